@@ -1,0 +1,41 @@
+* newcornerleak batch {{ cell.name }} {{ section }} {{ temp }} C {{ vdd }} V
+.lib cornerMOSlv.lib {{ section }}
+.include {{ kit_spice }}
+.temp {{ temp }}
+.option numdgt=12 {{ solver }} {{ options }}
+
+* ---- supplies and inputs ----------------------------------------------
+VDD       VDD  0  {{ vdd }}
+VSS       VSS  0  0
+{% for pin in cell.inputs -%}
+VIN_{{ pin }}  {{ pin }}  0  0
+{% endfor %}
+X1 {{ cell.ports | join(" ") }} {{ cell.name }}
+
+* ---- one operating point per state ------------------------------------
+* Source stepping leaves the diagonal gmin at the device gmin for every
+* later op of the run, so it is switched off here.
+.control
+optran 1 1 0 {{ optran }}
+{% for state in states -%}
+{% for step in state.approach -%}
+alter VDD dc={{ step.vdd }}
+{% for pin, level in step.levels -%}
+alter VIN_{{ pin }} dc={{ level }}
+{% endfor -%}
+op
+destroy all
+{% endfor -%}
+alter VDD dc={{ vdd }}
+{% for pin, level in state.levels -%}
+alter VIN_{{ pin }} dc={{ level }}
+{% endfor -%}
+echo newcornerleak state {{ state.name }}
+op
+print {{ probes | join(" ") }}
+echo newcornerleak end {{ state.name }}
+destroy all
+{% endfor -%}
+echo newcornerleak done
+.endc
+.end

@@ -1,0 +1,16 @@
+* newcornerleak {{ cell.name }} {{ section }} {{ label }}
+.lib cornerMOSlv.lib {{ section }}
+.temp {{ temp }}
+.option {{ solver }} {{ options }}
+
+* ---- supplies and inputs ----------------------------------------------
+VDD       VDD  0  {{ vdd }}
+VSS       VSS  0  0
+{% for pin in cell.inputs -%}
+VIN_{{ pin }}  {{ pin }}  0  0
+{% endfor %}
+* ---- cell, as read from the kit ---------------------------------------
+{{ cell.subckt() }}
+
+X1 {{ cell.ports | join(" ") }} {{ cell.name }}
+.end

@@ -1,0 +1,127 @@
+# ======================================================================
+# corners.py  corner table and fit grid from corners.toml
+# ======================================================================
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import pdk
+
+SECTIONS   = ("mos_tt", "mos_ss", "mos_ff")
+TEMP_RANGE = (-40.0, 125.0)
+CORNER_KEYS   = {"use", "models", "vdd", "temp", "shipped"}
+GRID_KEYS     = {"temps", "supplies", "sections"}
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:     str
+    use:      str
+    models:   str
+    vdd:      float
+    temp:     float
+    shipped:  str | None
+
+
+@dataclass(frozen=True)
+class Grid:
+    temps:     tuple
+    supplies:  tuple
+    sections:  tuple
+
+
+@dataclass(frozen=True)
+class Table:
+    kit:      str
+    corners:  dict
+    grid:     Grid
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise CornerError(f"corner '{name}' is not in the corner table")
+        return self.corners[name]
+
+
+# ---- reading ---------------------------------------------------------
+
+def load(path="corners.toml"):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CornerError(f"{path}: file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not valid TOML ({error})") from None
+
+    unknown = set(data) - {"kit", "corner", "grid"}
+    if unknown:
+        raise CornerError(f"{path}: unknown keys {sorted(unknown)}")
+    kit = data.get("kit")
+    if kit != pdk.KIT_NAME:
+        raise CornerError(f"{path}: kit '{kit}' is not supported; only {pdk.KIT_NAME} is")
+    if not data.get("corner"):
+        raise CornerError(f"{path}: no [corner.NAME] table")
+
+    corners = {name: _corner(path, name, entry) for name, entry in data["corner"].items()}
+    return Table(kit=kit, corners=corners, grid=_grid(path, data.get("grid")))
+
+
+def _number(path, where, entry, key):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CornerError(f"{path}: {where}: '{key}' must be a number")
+    return float(value)
+
+
+def _corner(path, name, entry):
+    where = f"corner {name}"
+    if not isinstance(entry, dict):
+        raise CornerError(f"{path}: {where} is not a table")
+    unknown = set(entry) - CORNER_KEYS
+    if unknown:
+        raise CornerError(f"{path}: {where}: unknown keys {sorted(unknown)}")
+    models = entry.get("models")
+    if models not in SECTIONS:
+        raise CornerError(f"{path}: {where}: models '{models}' is not one of {SECTIONS}")
+    vdd  = _number(path, where, entry, "vdd")
+    temp = _number(path, where, entry, "temp")
+    if not 0.0 < vdd < 2.0:
+        raise CornerError(f"{path}: {where}: vdd {vdd} V is outside 0 to 2 V")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        raise CornerError(f"{path}: {where}: temp {temp} C is outside -40 to 125 C")
+    shipped = entry.get("shipped")
+    if shipped is not None and not isinstance(shipped, str):
+        raise CornerError(f"{path}: {where}: 'shipped' must be a file name")
+    return Corner(name=name, use=str(entry.get("use", "")), models=models,
+                  vdd=vdd, temp=temp, shipped=shipped)
+
+
+def _axis(path, grid, key):
+    values = grid.get(key)
+    if not isinstance(values, list) or len(values) < 4:
+        raise CornerError(f"{path}: grid '{key}' needs at least four knots for a cubic fit")
+    values = [_number(path, "grid", {key: v}, key) for v in values]
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CornerError(f"{path}: grid '{key}' must rise strictly")
+    return tuple(values)
+
+
+def _grid(path, grid):
+    if not isinstance(grid, dict):
+        raise CornerError(f"{path}: no [grid] table")
+    unknown = set(grid) - GRID_KEYS
+    if unknown:
+        raise CornerError(f"{path}: grid: unknown keys {sorted(unknown)}")
+    temps    = _axis(path, grid, "temps")
+    supplies = _axis(path, grid, "supplies")
+    if temps[0] < TEMP_RANGE[0] or temps[-1] > TEMP_RANGE[1]:
+        raise CornerError(f"{path}: grid temperatures leave -40 to 125 C")
+    sections = tuple(grid.get("sections", ()))
+    if not sections or any(s not in SECTIONS for s in sections):
+        raise CornerError(f"{path}: grid sections must be drawn from {SECTIONS}")
+    return Grid(temps=temps, supplies=supplies, sections=sections)

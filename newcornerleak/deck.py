@@ -1,0 +1,158 @@
+# ======================================================================
+# deck.py  SPICE decks from templates, and their hashes
+# ======================================================================
+
+import functools
+import hashlib
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+
+# Default abstol (1e-12 A) is as large as a stacked state's leakage at -40 C.
+ABSTOL  = "1e-16"
+OPTIONS = f"gmin=1e-15 abstol={ABSTOL} reltol=1e-6 itl1=500"
+
+# At a few points no op meets abstol=1e-16 with either solver, because the
+# solution is limited by rounding. Those points are solved at 1e-15 A, ten
+# times below the 10 fA to which every record's residuals are checked.
+LAST_ABSTOL = "1e-15"
+
+# At these tolerances KLU and Sparse 1.3 each fail a few points that the
+# other solves directly, so every deck is rendered for both, KLU first.
+SOLVERS = ("klu", "sparse")
+
+# ngspice's transient op is never a result, so it is cut to 10 ps, which
+# keeps a failing op from running for minutes.
+OPTRAN     = "1e-13 1e-11 0"
+RAMP_STEPS = 10
+
+# ---- device probes ---------------------------------------------------
+
+QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",
+              "igidl", "igisl", "ijs", "ijd", "iavl")
+
+
+def device_path(device):
+    return f"n.x1.{device.name.lower()}.nsg13_lv_{device.polarity}mos"
+
+
+def probes(cell):
+    names  = ["i(VDD)", "i(VSS)"] + [f"i(VIN_{pin})" for pin in cell.inputs]
+    names += [f"v({net})" for net in cell.ports]
+    names += [f"v(x1.{net})" for net in cell.internal_nets]
+    for device in cell.devices:
+        names += [f"@{device_path(device)}[{q}]" for q in QUANTITIES]
+    return names
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    texts:  dict
+    hash:   str
+
+    @property
+    def text(self):
+        return next(iter(self.texts.values()))
+
+
+# ---- environment -----------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True,
+                              check=True)
+    except (FileNotFoundError, subprocess.CalledProcessError) as error:
+        raise DeckError(f"ngspice --version failed: {error}") from None
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise DeckError("ngspice --version printed no version line")
+
+
+def _file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def kit_fingerprint(kit):
+    """Digest of every model and OSDI file, the .spiceinit and ngspice."""
+    digest = hashlib.sha256()
+    for folder in (kit.models, kit.osdi):
+        for path in sorted(p for p in folder.rglob("*") if p.is_file()):
+            digest.update(f"{path.relative_to(kit.root)} {_file_digest(path)}\n".encode())
+    digest.update(f"spiceinit {_file_digest(kit.spiceinit)}\n".encode())
+    digest.update(f"ngspice {ngspice_version()}\n".encode())
+    return digest.hexdigest()
+
+
+def deck_hash(texts, kit, extra_files=()):
+    digest = hashlib.sha256()
+    for text in texts:
+        digest.update(text.encode())
+    digest.update(kit_fingerprint(kit).encode())
+    for path in extra_files:
+        digest.update(f"{Path(path).name} {_file_digest(path)}\n".encode())
+    return digest.hexdigest()
+
+
+# ---- rendering -------------------------------------------------------
+
+def _template(name):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECK_DIR),
+                                     undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(name)
+
+
+def _level(value):
+    return f"{value:.6g}"
+
+
+def cell_deck(kit, cell, section, temp, vdd, label):
+    texts = {solver: _template("cell.sp.j2").render(cell=cell, section=section,
+                                                    temp=_level(temp), vdd=_level(vdd),
+                                                    solver=solver, options=OPTIONS,
+                                                    label=label)
+             for solver in SOLVERS}
+    return Deck(texts=texts, hash=deck_hash(texts.values(), kit))
+
+
+def batch_deck(kit, cell, section, temp, vdd, states=None, solver=SOLVERS[0], approach=None,
+               abstol=ABSTOL):
+    """Deck of ngspice -b that includes the kit's SPICE file unchanged.
+
+    With approach "again", each state is solved once before the op that is
+    read. With a supply in volts, each state is first solved there and walked
+    to the deck's supply in steps, each op starting from the last.
+    """
+    rows = []
+    for state in states or cell.states():
+        bits   = cell.input_values(state)
+        levels = [(pin, _level(vdd * bit)) for pin, bit in bits.items()]
+        if approach is None:
+            supplies = []
+        elif approach == "again":
+            supplies = [vdd]
+        else:
+            supplies = [approach + (vdd - approach) * step / RAMP_STEPS
+                        for step in range(RAMP_STEPS)]
+        steps = [{"vdd": _level(here),
+                  "levels": [(pin, _level(here * bit)) for pin, bit in bits.items()]}
+                 for here in supplies]
+        rows.append({"name": state, "levels": levels, "approach": steps})
+    text = _template("batch.sp.j2").render(cell=cell, section=section, temp=_level(temp),
+                                           vdd=_level(vdd), solver=solver,
+                                           options=OPTIONS.replace(f"abstol={ABSTOL}",
+                                                                   f"abstol={abstol}"),
+                                           kit_spice=kit.spice, states=rows,
+                                           probes=probes(cell), optran=OPTRAN)
+    return Deck(texts={solver: text}, hash=deck_hash([text], kit, extra_files=[kit.spice]))

@@ -1,0 +1,398 @@
+# ======================================================================
+# liberty.py  per-cell Liberty files from state records
+# ======================================================================
+
+import itertools
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import netlist
+
+HEADER_CORNER = "typ_1p20V_25C"
+HEADER_FILE   = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+UNIT_KEYS = ("current_unit", "leakage_power_unit", "pulling_resistance_unit",
+             "time_unit", "voltage_unit")
+THRESHOLD_KEYS = ("input_threshold_pct_fall", "input_threshold_pct_rise",
+                  "output_threshold_pct_fall", "output_threshold_pct_rise",
+                  "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                  "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+                  "slew_derate_from_library")
+PROCESS = 1
+
+POWER_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ---- shipped library -------------------------------------------------
+
+def _group_text(text, start):
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:index + 1]
+    raise LibertyError("unbalanced braces")
+
+
+def shipped_text(kit, filename=HEADER_FILE):
+    path = kit.shipped_lib(filename)
+    return path, path.read_text()
+
+
+def shipped_header(kit):
+    """Units, thresholds and delay model of the shipped typical library."""
+    path, text = shipped_text(kit)
+    first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if not first:
+        raise LibertyError(f"{path}: no cell group")
+    library = parse_liberty(text[:first.start()] + "}")
+    header = {"delay_model": str(library["delay_model"])}
+    unit = library["capacitive_load_unit"]
+    if unit is None:
+        raise LibertyError(f"{path}: no capacitive_load_unit")
+    header["capacitive_load_unit"] = (float(unit[0]), str(unit[1]))
+    for key in UNIT_KEYS + THRESHOLD_KEYS:
+        value = library[key]
+        if value is None:
+            raise LibertyError(f"{path}: header has no {key}")
+        header[key] = value
+    return header
+
+
+def shipped_cell(kit, cell_name, filename=HEADER_FILE):
+    path, text = shipped_text(kit, filename)
+    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)", text, re.MULTILINE)
+    if not match:
+        raise LibertyError(f"{path}: no cell {cell_name}")
+    return parse_liberty("library (shipped) {\n" + _group_text(text, match.start()) + "\n}"
+                         ).get_group("cell", cell_name)
+
+
+def unquote(value):
+    return str(value).strip().strip('"')
+
+
+def power_scale(unit):
+    match = re.fullmatch(r'"?\s*1\s*([fpnum]?)W\s*"?', str(unit))
+    if not match:
+        raise LibertyError(f"leakage_power_unit {unit} is not a power unit")
+    return POWER_PREFIX[match.group(1)]
+
+
+# ---- boolean functions -----------------------------------------------
+
+def _tokens(text):
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
+    for token in tokens:
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]", token):
+            raise LibertyError(f"function '{text}': cannot read '{token}'")
+    return tokens
+
+
+class _Parser:
+    """Liberty function syntax: ! and ' negate, & * and juxtaposition AND,
+    | + OR, ^ XOR, in the precedence NOT, AND, XOR, OR."""
+
+    def __init__(self, text):
+        self.text   = text
+        self.tokens = _tokens(text)
+        self.index  = 0
+
+    def peek(self):
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise LibertyError(f"function '{self.text}' ends too soon")
+        self.index += 1
+        return token
+
+    def parse(self):
+        tree = self.parse_or()
+        if self.peek() is not None:
+            raise LibertyError(f"function '{self.text}': unexpected '{self.peek()}'")
+        return tree
+
+    def parse_or(self):
+        tree = self.parse_xor()
+        while self.peek() in ("|", "+"):
+            self.take()
+            tree = ("or", tree, self.parse_xor())
+        return tree
+
+    def parse_xor(self):
+        tree = self.parse_and()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.parse_and())
+        return tree
+
+    def parse_and(self):
+        tree = self.parse_not()
+        while self.peek() in ("&", "*") or (self.peek() not in (None, "|", "+", "^", ")", "'")):
+            if self.peek() in ("&", "*"):
+                self.take()
+            tree = ("and", tree, self.parse_not())
+        return tree
+
+    def parse_not(self):
+        if self.peek() == "!":
+            self.take()
+            tree = ("not", self.parse_not())
+        else:
+            tree = self.parse_atom()
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def parse_atom(self):
+        token = self.take()
+        if token == "(":
+            tree = self.parse_or()
+            if self.take() != ")":
+                raise LibertyError(f"function '{self.text}': missing ')'")
+            return tree
+        if token in ("0", "1"):
+            return ("const", int(token))
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            return ("pin", token)
+        raise LibertyError(f"function '{self.text}': unexpected '{token}'")
+
+
+def parse_function(text):
+    return _Parser(unquote(text)).parse()
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise LibertyError(f"function names pin {tree[1]}, which has no value")
+        return values[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    first, second = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+def truth_table(tree, pins):
+    return tuple(evaluate(tree, dict(zip(pins, bits)))
+                 for bits in itertools.product((0, 1), repeat=len(pins)))
+
+
+# ---- sum of products -------------------------------------------------
+
+def _combine(first, second):
+    differ = [i for i, (a, b) in enumerate(zip(first, second)) if a != b]
+    if len(differ) == 1 and "-" not in (first[differ[0]], second[differ[0]]):
+        return first[:differ[0]] + "-" + first[differ[0] + 1:]
+    return None
+
+
+def _covers(implicant, minterm):
+    return all(a in ("-", b) for a, b in zip(implicant, minterm))
+
+
+def minimise(pins, table):
+    """Prime implicants by Quine-McCluskey, then a smallest cover."""
+    minterms = ["".join(bits) for bits, value in
+                zip(itertools.product("01", repeat=len(pins)), table) if value]
+    if not minterms:
+        return "0"
+    if len(minterms) == len(table):
+        return "1"
+
+    terms, primes = set(minterms), set()
+    while terms:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(terms), 2):
+            joined = _combine(first, second)
+            if joined:
+                merged.add(joined)
+                used.update((first, second))
+        primes |= terms - used
+        terms = merged
+
+    primes = sorted(primes, key=lambda p: (-p.count("-"), p))
+    for size in range(1, len(primes) + 1):
+        for chosen in itertools.combinations(primes, size):
+            if all(any(_covers(p, m) for p in chosen) for m in minterms):
+                return " | ".join(_product(pins, p) for p in sorted(chosen))
+    raise LibertyError("no cover found")
+
+
+def _product(pins, implicant):
+    literals = [pin if bit == "1" else f"!{pin}"
+                for pin, bit in zip(pins, implicant) if bit != "-"]
+    return literals[0] if len(literals) == 1 else "(" + "&".join(literals) + ")"
+
+
+def derive_function(cell, output):
+    table = tuple(netlist.output_values(cell, state)[output] for state in cell.states())
+    text = minimise(cell.inputs, table)
+    if truth_table(parse_function(text), cell.inputs) != table:
+        raise LibertyError(f"{cell.name}: minimised function {text} loses the truth table")
+    return text, table
+
+
+def check_function(kit, cell, output, table):
+    shipped = shipped_cell(kit, cell.name)
+    for pin in shipped.get_groups("pin"):
+        if unquote(pin.args[0]) == output:
+            function = pin["function"]
+            if function is None:
+                raise LibertyError(f"shipped {cell.name}/{output} has no function")
+            expected = truth_table(parse_function(function), cell.inputs)
+            if expected != table:
+                raise LibertyError(f"{cell.name}: the netlist gives {output} a truth table "
+                                   f"{table}, the shipped function {unquote(function)} "
+                                   f"gives {expected}")
+            return unquote(function)
+    raise LibertyError(f"shipped {cell.name} has no pin {output}")
+
+
+# ---- when strings ----------------------------------------------------
+
+def when(cell, state):
+    return "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(cell.inputs, state))
+
+
+def state_of_when(text, inputs, drop=()):
+    """The input state a when string names; literals of dropped pins are ignored."""
+    values = {}
+    for literal in unquote(text).split("&"):
+        literal = literal.strip()
+        negated = literal.startswith("!")
+        pin = literal.lstrip("!").strip()
+        if pin in drop:
+            continue
+        if pin not in inputs or pin in values:
+            raise LibertyError(f"when '{unquote(text)}': cannot read literal '{literal}'")
+        values[pin] = 0 if negated else 1
+    if set(values) != set(inputs):
+        raise LibertyError(f"when '{unquote(text)}' does not name every input of {inputs}")
+    return "".join(str(values[pin]) for pin in inputs)
+
+
+# ---- writing ---------------------------------------------------------
+
+def library_name(corner, cell):
+    return f"newcornerleak_{corner.name}_{cell.name}"
+
+
+def _number(value):
+    return f"{value:.7g}"
+
+
+def write(path, kit, cell, corner, records, header=None):
+    """One whole library for one cell at one corner."""
+    header = header or shipped_header(kit)
+    scale  = power_scale(header["leakage_power_unit"])
+    states = cell.states()
+    missing = [s for s in states if s not in records]
+    if missing:
+        raise LibertyError(f"{cell.name} at {corner.name}: no record for states {missing}")
+
+    functions = {}
+    for output in cell.outputs:
+        text, table = derive_function(cell, output)
+        check_function(kit, cell, output, table)
+        functions[output] = text
+
+    values = {s: records[s]["power"] / scale for s in states}
+    mean   = sum(values.values()) / len(values)
+    load, unit = header["capacitive_load_unit"]
+
+    lines = [f"/* {cell.name} at {corner.name}: state-dependent leakage from newcornerleak's",
+             f"   own ngspice runs ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C). */",
+             f"library ({library_name(corner, cell)}) {{",
+             f"  delay_model : {header['delay_model']};",
+             f"  capacitive_load_unit ({load:g},{unit});"]
+    lines += [f"  {key} : {header[key]};" for key in UNIT_KEYS + THRESHOLD_KEYS]
+    lines += [f"  nom_process : {PROCESS};",
+              f"  nom_temperature : {corner.temp:g};",
+              f"  nom_voltage : {corner.vdd:g};",
+              f"  operating_conditions ({corner.name}) {{",
+              f"    process : {PROCESS};",
+              f"    temperature : {corner.temp:g};",
+              f"    voltage : {corner.vdd:g};",
+              "  }",
+              f"  default_operating_conditions : {corner.name};",
+              f"  voltage_map (VDD, {corner.vdd:g});",
+              "  voltage_map (VSS, 0);",
+              f"  cell ({cell.name}) {{",
+              f"    area : {cell.area:g};",
+              f"    cell_leakage_power : {_number(mean)};",
+              "    pg_pin (VDD) {",
+              "      pg_type : primary_power;",
+              "      voltage_name : VDD;",
+              "    }",
+              "    pg_pin (VSS) {",
+              "      pg_type : primary_ground;",
+              "      voltage_name : VSS;",
+              "    }"]
+    for state in states:
+        lines += ["    leakage_power () {",
+                  f"      when : \"{when(cell, state)}\";",
+                  f"      value : {_number(values[state])};",
+                  "      related_pg_pin : VDD;",
+                  "    }"]
+    for pin in cell.inputs:
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;",
+                  "    }"]
+    for pin in cell.outputs:
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : output;",
+                  f"      function : \"{functions[pin]}\";",
+                  "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;",
+                  "    }"]
+    lines += ["  }", "}", ""]
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+# ---- reading back ----------------------------------------------------
+
+def read_states(path, cell):
+    """The leakage values of a written file by state, in watts."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: file is missing") from None
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse ({error})") from None
+    scale = power_scale(library["leakage_power_unit"])
+    group = library.get_group("cell", cell.name)
+    if group is None:
+        raise LibertyError(f"{path}: no cell {cell.name}")
+    values = {}
+    for leakage in group.get_groups("leakage_power"):
+        if leakage["when"] is None:
+            raise LibertyError(f"{path}: {cell.name} has a leakage_power group with no when")
+        state = state_of_when(leakage["when"], cell.inputs)
+        if state in values:
+            raise LibertyError(f"{path}: {cell.name} state {state} has two when strings")
+        values[state] = float(leakage["value"]) * scale
+    mean = group["cell_leakage_power"]
+    return values, (float(mean) * scale if mean is not None else None)

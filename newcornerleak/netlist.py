@@ -1,0 +1,278 @@
+# ======================================================================
+# netlist.py  kit cell netlists, areas and switch-level logic
+# ======================================================================
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUPPLY   = "VDD"
+GROUND   = "VSS"
+RAILS    = (SUPPLY, GROUND)
+POLARITY = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+TERMINALS = ("d", "g", "s", "b")
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ---- SPICE numbers ---------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+# ---- devices and cells -----------------------------------------------
+
+@dataclass
+class Device:
+    name:    str
+    nets:    dict
+    model:   str
+    params:  dict
+
+    @property
+    def polarity(self):
+        return POLARITY[self.model]
+
+    @property
+    def w(self):
+        return spice_number(self.params["w"])
+
+    @property
+    def l(self):
+        return spice_number(self.params["l"])
+
+    @property
+    def fingers(self):
+        return int(round(spice_number(self.params.get("ng", "1"))))
+
+    def line(self):
+        nets   = " ".join(self.nets[t] for t in TERMINALS)
+        params = " ".join(f"{key}={value}" for key, value in self.params.items())
+        return f"{self.name} {nets} {self.model} {params}"
+
+
+@dataclass
+class Cell:
+    name:     str
+    ports:    list
+    devices:  list
+    inputs:   list = field(default_factory=list)
+    outputs:  list = field(default_factory=list)
+    area:     float = 0.0
+
+    @property
+    def nets(self):
+        found = []
+        for device in self.devices:
+            for terminal in TERMINALS:
+                net = device.nets[terminal]
+                if net not in found:
+                    found.append(net)
+        return found
+
+    @property
+    def internal_nets(self):
+        return [net for net in self.nets if net not in self.ports]
+
+    def subckt(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.line() for device in self.devices]
+        lines.append(".ends")
+        return "\n".join(lines)
+
+    def states(self):
+        return ["".join(bits) for bits in itertools.product("01", repeat=len(self.inputs))]
+
+    def input_values(self, state):
+        if len(state) != len(self.inputs) or set(state) - {"0", "1"}:
+            raise NetlistError(f"{self.name}: '{state}' is not a state of inputs {self.inputs}")
+        return {pin: int(bit) for pin, bit in zip(self.inputs, state)}
+
+
+# ---- kit SPICE -------------------------------------------------------
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def read_subckt(spice_path, name):
+    spice_path = Path(spice_path)
+    try:
+        text = spice_path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{spice_path}: file is missing") from None
+
+    lines = _logical_lines(text)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            start = index
+            break
+    if start is None:
+        raise NetlistError(f"{spice_path}: no .subckt {name}")
+
+    ports   = lines[start].split()[2:]
+    devices = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        devices.append(_device(spice_path, name, line))
+    else:
+        raise NetlistError(f"{spice_path}: .subckt {name} has no .ends")
+
+    if not devices:
+        raise NetlistError(f"{spice_path}: .subckt {name} holds no device")
+    for rail in RAILS:
+        if rail not in ports:
+            raise NetlistError(f"{spice_path}: .subckt {name} has no {rail} port")
+    return Cell(name=name, ports=ports, devices=devices)
+
+
+def _device(path, cell, line):
+    words = line.split()
+    if not words[0].upper().startswith("X") or len(words) < 6:
+        raise NetlistError(f"{path}: {cell}: cannot read device line '{line}'")
+    model = words[5]
+    if model not in POLARITY:
+        raise NetlistError(f"{path}: {cell}: device {words[0]} has unknown model {model}")
+    params = {}
+    for word in words[6:]:
+        key, sep, value = word.partition("=")
+        if not sep or not value:
+            raise NetlistError(f"{path}: {cell}: device {words[0]}: cannot read '{word}'")
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{path}: {cell}: device {words[0]} has no {key}")
+        spice_number(params[key])
+    return Device(name=words[0], nets=dict(zip(TERMINALS, words[1:5])),
+                  model=model, params=params)
+
+
+# ---- kit LEF ---------------------------------------------------------
+
+def read_macro(lef_path, name):
+    lef_path = Path(lef_path)
+    try:
+        text = lef_path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{lef_path}: file is missing") from None
+    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NetlistError(f"{lef_path}: no MACRO {name}")
+    body = match.group(1)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
+    if not size:
+        raise NetlistError(f"{lef_path}: MACRO {name} has no SIZE")
+    pins = {}
+    for pin, pin_body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body,
+                                    re.MULTILINE | re.DOTALL):
+        direction = re.search(r"DIRECTION\s+(\w+)", pin_body)
+        use       = re.search(r"USE\s+(\w+)", pin_body)
+        pins[pin] = (direction.group(1).lower() if direction else None,
+                     use.group(1).lower() if use else "signal")
+    return float(size.group(1)), float(size.group(2)), pins
+
+
+# ---- whole cell ------------------------------------------------------
+
+def load_cell(kit, name):
+    cell = read_subckt(kit.spice, name)
+    width, height, pins = read_macro(kit.lef, name)
+    cell.area = round(width * height, 6)
+
+    signals = [port for port in cell.ports if port not in RAILS]
+    for port in signals:
+        if port not in pins:
+            raise NetlistError(f"{name}: port {port} has no LEF pin")
+    cell.inputs  = [p for p in signals if pins[p][0] == "input"]
+    cell.outputs = [p for p in signals if pins[p][0] == "output"]
+    if len(cell.inputs) + len(cell.outputs) != len(signals) or not cell.outputs:
+        raise NetlistError(f"{name}: every signal port must be an input or output pin in LEF")
+
+    gates = {device.nets["g"] for device in cell.devices}
+    for pin in cell.inputs:
+        if pin not in gates:
+            raise NetlistError(f"{name}: input {pin} drives no gate")
+    return cell
+
+
+# ---- switch-level logic ----------------------------------------------
+
+def _conducts(device, values):
+    gate = values.get(device.nets["g"])
+    if gate is None:
+        return False
+    return gate == (1 if device.polarity == "n" else 0)
+
+
+def _reachable(cell, values, rail):
+    seen  = {rail}
+    stack = [rail]
+    while stack:
+        net = stack.pop()
+        for device in cell.devices:
+            if not _conducts(device, values):
+                continue
+            ends = (device.nets["d"], device.nets["s"])
+            if net in ends:
+                other = ends[1] if net == ends[0] else ends[0]
+                if other not in seen and other not in RAILS:
+                    seen.add(other)
+                    stack.append(other)
+    return seen
+
+
+def evaluate(cell, inputs):
+    """Settle every net from the input values; a floating net is None."""
+    values = {SUPPLY: 1, GROUND: 0}
+    values.update(inputs)
+    fixed = set(values)
+    for _ in range(len(cell.nets) + 2):
+        up   = _reachable(cell, values, SUPPLY)
+        down = _reachable(cell, values, GROUND)
+        new  = dict(values)
+        for net in cell.nets:
+            if net in fixed:
+                continue
+            if net in up and net in down:
+                raise NetlistError(f"{cell.name}: net {net} is driven to both rails by {inputs}")
+            new[net] = 1 if net in up else 0 if net in down else None
+        if new == values:
+            return values
+        values = new
+    raise NetlistError(f"{cell.name}: switch-level logic does not settle for {inputs}")
+
+
+def output_values(cell, state):
+    values  = evaluate(cell, cell.input_values(state))
+    outputs = {}
+    for pin in cell.outputs:
+        if values.get(pin) is None:
+            raise NetlistError(f"{cell.name}: output {pin} floats in state {state}")
+        outputs[pin] = values[pin]
+    return outputs

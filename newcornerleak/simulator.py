@@ -1,0 +1,591 @@
+# ======================================================================
+# simulator.py  libngspice binding, state solves and record checks
+# ======================================================================
+
+import ctypes
+import ctypes.util
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import deck as decks
+from . import netlist
+
+# ---- acceptance bounds -----------------------------------------------
+
+REL_BOUND     = 1e-3
+CURRENT_FLOOR = 10e-15
+POWER_FLOOR   = 10e-15
+RAIL_FRACTION = 0.10
+
+# ---- solve ladder ----------------------------------------------------
+
+RAMP_STEPS   = decks.RAMP_STEPS
+RAMP_ORIGINS = 6
+RAMP_VOLTS   = 0.05
+RAMP_DEGREES = 5.0
+
+
+class SimulationError(Exception):
+    pass
+
+
+class RejectedState(SimulationError):
+    pass
+
+
+# ---- records ---------------------------------------------------------
+
+def record_key(state, temp, vdd):
+    return f"{state} {temp:g} {vdd:g}"
+
+
+# PSP solves a device whose drain sits beyond its source (below it for NMOS,
+# above it for PMOS) with the two swapped, and reports its currents that way.
+SWAPPED = (("ide", "ise"), ("igd", "igs"), ("ijd", "ijs"), ("igidl", "igisl"))
+
+
+def reverse(currents):
+    turned = dict(currents)
+    for drain, source in SWAPPED:
+        turned[drain], turned[source] = currents[source], currents[drain]
+    turned["ids"] = -currents["ids"]
+    return turned
+
+
+def build_record(cell, state, temp, vdd, raw, converged):
+    """Turn the probe values of one operating point into a record."""
+    def value(name):
+        if name not in raw:
+            raise SimulationError(f"{cell.name} {state}: probe {name} has no value")
+        return raw[name]
+
+    sources = {"VDD": value("i(VDD)"), "VSS": value("i(VSS)")}
+    for pin in cell.inputs:
+        sources[pin] = value(f"i(VIN_{pin})")
+
+    voltages = {net: value(f"v({net})") for net in cell.ports}
+    voltages.update({net: value(f"v(x1.{net})") for net in cell.internal_nets})
+
+    # PSP gives PMOS currents with the sign of the mirrored NMOS device.
+    devices = {}
+    for device in cell.devices:
+        path = decks.device_path(device)
+        sign = -1.0 if device.polarity == "p" else 1.0
+        currents = {q: sign * value(f"@{path}[{q}]") for q in decks.QUANTITIES}
+        drop = voltages[device.nets["d"]] - voltages[device.nets["s"]]
+        if drop * sign < 0.0:
+            currents = reverse(currents)
+        devices[device.name] = currents
+
+    levels = {"VDD": vdd, "VSS": 0.0}
+    levels.update({pin: vdd * bit for pin, bit in cell.input_values(state).items()})
+    power = sum(-levels[name] * current for name, current in sources.items())
+
+    return {"state":     state,
+            "temp":      temp,
+            "vdd":       vdd,
+            "outputs":   netlist.output_values(cell, state),
+            "converged": converged,
+            "levels":    levels,
+            "sources":   sources,
+            "voltages":  voltages,
+            "devices":   devices,
+            "power":     power}
+
+
+# ---- acceptance checks -----------------------------------------------
+
+def device_power(cell, record):
+    voltages = record["voltages"]
+    total = 0.0
+    for device in cell.devices:
+        currents = record["devices"][device.name]
+        for terminal in netlist.TERMINALS:
+            total += voltages[device.nets[terminal]] * currents[f"i{terminal}e"]
+    return total
+
+
+def net_residuals(cell, record):
+    """KCL at every net: device terminal currents and source currents."""
+    terms = {net: [] for net in cell.nets}
+    for device in cell.devices:
+        currents = record["devices"][device.name]
+        for terminal in netlist.TERMINALS:
+            terms[device.nets[terminal]].append(currents[f"i{terminal}e"])
+    for name, current in record["sources"].items():
+        if name not in terms:
+            raise SimulationError(f"{cell.name}: source {name} drives no net of the cell")
+        terms[name].append(current)
+    return {net: (sum(values), max(abs(v) for v in values)) for net, values in terms.items()}
+
+
+def check_record(cell, record):
+    """Reasons for which the record is not a solution; empty when it is."""
+    problems = []
+    vdd = record["vdd"]
+
+    for pin, level in record["outputs"].items():
+        rail  = vdd * level
+        error = abs(record["voltages"][pin] - rail)
+        if error > RAIL_FRACTION * vdd:
+            problems.append(f"output {pin} at {record['voltages'][pin]:.4g} V is not within "
+                            f"10 % of the {rail:g} V rail")
+
+    for net, (residual, scale) in net_residuals(cell, record).items():
+        if abs(residual) > max(REL_BOUND * scale, CURRENT_FLOOR):
+            problems.append(f"currents at net {net} sum to {residual:.3e} A "
+                            f"against a largest term of {scale:.3e} A")
+
+    devices = device_power(cell, record)
+    sources = record["power"]
+    if abs(devices - sources) > max(REL_BOUND * abs(sources), POWER_FLOOR):
+        problems.append(f"device powers sum to {devices:.4e} W but the sources deliver "
+                        f"{sources:.4e} W")
+    return problems
+
+
+def accept(cell, record):
+    problems = check_record(cell, record)
+    if problems:
+        where = f"{cell.name} state {record['state']} at {record['temp']:g} C, {record['vdd']:g} V"
+        raise RejectedState(f"{where}: " + "; ".join(problems))
+    return record
+
+
+# ---- what ngspice printed --------------------------------------------
+
+BENIGN = [r"Note: No compatibility mode selected!?",
+          r"Circuit: .*",
+          r"Doing analysis at TEMP = \S+ and TNOM = \S+",
+          r"Using SPARSE 1\.3 as Direct Linear Solver",
+          r"Using KLU as Direct Linear Solver",
+          r"No\. of Data Rows : \d+",
+          r"Reference value : +\S+",
+          r"Note: Starting (?:dynamic|true|spice3) gmin stepping",
+          r"Note: (?:Dynamic|True|spice3) gmin stepping completed",
+          r"Warning: (?:Dynamic|True|spice3) gmin stepping failed",
+          r"Note: Starting source stepping",
+          r"Note: Source stepping completed",
+          r"Warning: source stepping failed"]
+BENIGN_RE = re.compile("|".join(f"(?:{p})" for p in BENIGN))
+
+SOLVER_LINES = {"klu":    "Using KLU as Direct Linear Solver",
+                "sparse": "Using SPARSE 1.3 as Direct Linear Solver"}
+
+
+def convergence_path(lines):
+    """How one op converged, from what ngspice printed while it ran."""
+    text = "\n".join(lines)
+    if "Transient op started" in text:
+        raise RejectedState("the operating point came from ngspice's transient op, "
+                            "which is never a result")
+    unknown = [line for line in lines if line and not BENIGN_RE.fullmatch(line)]
+    if unknown:
+        raise RejectedState("ngspice printed " + " | ".join(unknown[:4]))
+    if "Starting source stepping" in text:
+        if "Source stepping completed" not in text:
+            raise RejectedState("source stepping did not complete")
+        return "source stepping"
+    if "gmin stepping completed" in text:
+        return "gmin stepping"
+    if "Starting" in text:
+        raise RejectedState("gmin stepping failed and nothing followed")
+    return "direct"
+
+
+def analysis_temperature(lines):
+    found = [float(m.group(1)) for line in lines
+             for m in [re.match(r"Doing analysis at TEMP = (\S+)", line)] if m]
+    if len(found) != 1:
+        raise RejectedState(f"ngspice announced {len(found)} analysis temperatures, not one")
+    return found[0]
+
+
+def check_solver(lines, solver):
+    used = [line for line in lines if line.startswith("Using ")]
+    if used != [SOLVER_LINES[solver]]:
+        raise RejectedState(f"ngspice solved with {used or 'no named solver'}, not {solver}")
+
+
+# ---- libngspice binding ----------------------------------------------
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name",     ctypes.c_char_p),
+                ("v_type",     ctypes.c_int),
+                ("v_flags",    ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+                ("v_compdata", ctypes.c_void_p),
+                ("v_length",   ctypes.c_int)]
+
+
+SEND_CHAR       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+SEND_DATA       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int,
+                                   ctypes.c_void_p)
+SEND_INIT_DATA  = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+BG_RUNNING      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def _library_path():
+    for folder in ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu"):
+        path = Path(folder) / "libngspice.so.0"
+        if path.exists():
+            return str(path)
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SimulationError("libngspice is not installed")
+    return found
+
+
+class Ngspice:
+    """The process's one libngspice instance."""
+
+    def __init__(self, run_dir, kit):
+        self.run_dir = Path(run_dir).resolve()
+        self.kit     = kit
+        self.lines   = []
+        self.exited  = None
+        self.loaded  = False
+
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(kit.spiceinit, self.run_dir / ".spiceinit")
+        os.environ["PDK_ROOT"] = str(kit.pdk_root)
+        os.environ["PDK"] = kit.name
+        os.environ["OMP_NUM_THREADS"] = "1"
+
+        self.library = ctypes.CDLL(_library_path())
+        self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, SEND_DATA,
+                                              SEND_INIT_DATA, BG_RUNNING, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+
+        self._callbacks = (SEND_CHAR(self._on_char), SEND_STAT(lambda *a: 0),
+                           CONTROLLED_EXIT(self._on_exit), SEND_DATA(lambda *a: 0),
+                           SEND_INIT_DATA(lambda *a: 0), BG_RUNNING(lambda *a: 0))
+
+        # ngspice reads .spiceinit from the folder it starts in.
+        here = os.getcwd()
+        os.chdir(self.run_dir)
+        try:
+            status = self.library.ngSpice_Init(*self._callbacks, None)
+        finally:
+            os.chdir(here)
+        if status != 0:
+            raise SimulationError(f"ngSpice_Init returned {status}")
+        self.init_lines = self.take_lines()
+        self.version = self._version()
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+                break
+        self.lines.append(line.strip())
+        return 0
+
+    def _on_exit(self, status, unload, quit_requested, ident, user):
+        self.exited = status
+        return 0
+
+    def take_lines(self):
+        lines, self.lines = self.lines, []
+        return lines
+
+    def command(self, text):
+        status = self.library.ngSpice_Command(text.encode())
+        lines  = self.take_lines()
+        if status != 0 or self.exited is not None:
+            raise SimulationError(f"ngspice command '{text}' failed: " + " | ".join(lines[-4:]))
+        errors = [line for line in lines if re.search(r"(?i)error|warning", line)]
+        if errors:
+            raise SimulationError(f"ngspice command '{text}': " + " | ".join(errors[:4]))
+        return lines
+
+    def run_op(self):
+        status = self.library.ngSpice_Command(b"op")
+        lines  = self.take_lines()
+        return status == 0 and self.exited is None, lines
+
+    def load(self, text):
+        if self.loaded:
+            self.command("remcirc")
+        lines = [line.encode() for line in text.splitlines()] + [None]
+        array = (ctypes.c_char_p * len(lines))(*lines)
+        status = self.library.ngSpice_Circ(array)
+        printed = self.take_lines()
+        problems = [line for line in printed
+                    if re.search(r"(?i)error|warning|can't|cannot|unknown", line)]
+        if status != 0 or problems or self.exited is not None:
+            raise SimulationError("ngspice could not load the deck: "
+                                  + " | ".join(problems[:4] or printed[-4:]))
+        self.loaded = True
+        return printed
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.v_length < 1 or not info.contents.v_realdata:
+            raise SimulationError(f"ngspice has no vector {name}")
+        return info.contents.v_realdata[info.contents.v_length - 1]
+
+    def _version(self):
+        for line in self.command("version -s"):
+            match = re.search(r"ngspice-\S+", line)
+            if match:
+                return match.group(0)
+        raise SimulationError("libngspice did not state its version")
+
+
+_ENGINE = None
+
+
+def engine(run_dir, kit):
+    global _ENGINE
+    if _ENGINE is None:
+        _ENGINE = Ngspice(run_dir, kit)
+        expected = decks.ngspice_version()
+        if _ENGINE.version not in expected:
+            raise SimulationError(f"libngspice is {_ENGINE.version} but ngspice -b is "
+                                  f"'{expected}', so decks would carry the wrong hash")
+    elif _ENGINE.kit != kit:
+        raise SimulationError("libngspice is already loaded with another kit")
+    return _ENGINE
+
+
+# ---- state solves ----------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    state:  str
+    temp:   float
+    vdd:    float
+
+
+class Session:
+    """One cell deck; states, temperatures and supplies set by alter."""
+
+    def __init__(self, ngspice, cell, deck, temp, vdd):
+        self.ng       = ngspice
+        self.cell     = cell
+        self.deck     = deck
+        self.initial  = (temp, vdd)
+        self.probes   = decks.probes(cell)
+        self.names    = [f"p{index}" for index in range(len(self.probes))]
+        self.restores = 0
+        self.stepped  = False
+        self._load(decks.SOLVERS[0])
+
+    def _load(self, solver):
+        self.ng.load(self.deck.texts[solver])
+        self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
+        self.solver = solver
+        self.abstol = float(decks.ABSTOL)
+        self.temp, self.vdd = self.initial
+
+    # ---- settings ----------------------------------------------------
+
+    def _set_corner(self, temp, vdd):
+        if temp != self.temp:
+            self.ng.command(f"option temp={temp:.6g}")
+            self.temp = temp
+        if vdd != self.vdd:
+            self.ng.command(f"alter VDD dc={vdd:.6g}")
+            self.vdd = vdd
+
+    def _set_inputs(self, levels):
+        for pin, level in levels.items():
+            self.ng.command(f"alter VIN_{pin} dc={level:.6g}")
+
+    def _set_state(self, point):
+        self._set_corner(point.temp, point.vdd)
+        self._set_inputs({pin: point.vdd * bit
+                          for pin, bit in self.cell.input_values(point.state).items()})
+
+    # ---- operating points --------------------------------------------
+
+    def _op(self):
+        done, lines = self.ng.run_op()
+        self.stepped = any("Starting source stepping" in line for line in lines)
+        if not done:
+            raise RejectedState("op failed: " + " | ".join(lines[-4:]))
+        return lines
+
+    # Source stepping in ngspice 45 ends by setting the diagonal gmin to the
+    # device gmin (1e-15 S), which then shunts every node, gate nodes inside
+    # the PSP devices too, to ground in every later op of the circuit.
+    # Dynamic gmin stepping ends by setting it back to gshunt (0), so one op
+    # with gmin stepping alone follows any op that started source stepping.
+    def _release(self):
+        self.ng.command("destroy all")
+        if not self.stepped:
+            return
+        self.ng.command(f"optran 0 1 0 {decks.OPTRAN}")
+        done, _ = self.ng.run_op()
+        self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
+        self.ng.command("destroy all")
+        if self.ng.exited is not None:
+            raise SimulationError("ngspice exited in the op that resets the diagonal gmin")
+        self.stepped   = False
+        self.restores += 1
+
+    def _solve_here(self, point, start):
+        try:
+            lines     = self._op()
+            converged = convergence_path(lines)
+            check_solver(lines, self.solver)
+            temp = analysis_temperature(lines)
+            if abs(temp - point.temp) > 1e-9:
+                raise RejectedState(f"ngspice solved at {temp:g} C, not {point.temp:g} C")
+            raw = {}
+            for probe, name in zip(self.probes, self.names):
+                self.ng.command(f"let {name} = {probe}")
+                raw[probe] = self.ng.vector(name)
+        finally:
+            self._release()
+
+        record = build_record(self.cell, point.state, point.temp, point.vdd, raw, converged)
+        record["start"]  = start
+        record["solver"] = self.solver
+        record["abstol"] = self.abstol
+        return accept(self.cell, record)
+
+    def _step(self):
+        try:
+            convergence_path(self._op())
+        finally:
+            self._release()
+
+    def solve(self, point):
+        """Solve one point from the last solution; the record or RejectedState."""
+        self._set_state(point)
+        return self._solve_here(point, "previous solution")
+
+    # ---- continuation ------------------------------------------------
+
+    def _ramp_state(self, origin, point):
+        """Walk the inputs from a solved state to the point's state in steps."""
+        self.solve(Point(origin, point.temp, point.vdd))
+        start  = self.cell.input_values(origin)
+        target = self.cell.input_values(point.state)
+        for step in range(1, RAMP_STEPS + 1):
+            share = step / RAMP_STEPS
+            self._set_inputs({pin: point.vdd * (start[pin] + (target[pin] - start[pin]) * share)
+                              for pin in target if start[pin] != target[pin]})
+            self._step()
+        return self._solve_here(point, f"ramp from {origin}")
+
+    def _ramp_corner(self, point, temp, vdd):
+        """Walk temperature and supply from a nearby point of the same state."""
+        self.solve(Point(point.state, temp, vdd))
+        high = [pin for pin, bit in self.cell.input_values(point.state).items() if bit]
+        for step in range(1, RAMP_STEPS + 1):
+            share = step / RAMP_STEPS
+            here  = vdd + (point.vdd - vdd) * share
+            self._set_corner(temp + (point.temp - temp) * share, here)
+            self._set_inputs({pin: here for pin in high})
+            self._step()
+        self._set_state(point)
+        return self._solve_here(point, f"ramp from {temp:g} C, {vdd:g} V")
+
+    def _nearby(self, point):
+        return ((point.temp, point.vdd - RAMP_VOLTS), (point.temp, point.vdd + RAMP_VOLTS),
+                (point.temp - RAMP_DEGREES, point.vdd), (point.temp + RAMP_DEGREES, point.vdd))
+
+    def _rescue(self, point, records):
+        """Further ways to a point whose own op failed; None when all fail."""
+        attempts = [lambda o=o: self._ramp_state(o, point)
+                    for o in sorted(records, key=lambda s: (_distance(s, point.state), s))
+                    [:RAMP_ORIGINS]]
+        attempts += [lambda t=t, v=v: self._ramp_corner(point, t, v)
+                     for t, v in self._nearby(point)]
+        attempts.append(lambda: self._again(point))
+        for attempt in attempts:
+            try:
+                return attempt()
+            except RejectedState:
+                continue
+
+        # Each solver fails on its own few points at these tolerances.
+        self._load(decks.SOLVERS[1])
+        try:
+            for attempt in [lambda: self.solve(point), lambda: self._again(point)] + [
+                    lambda t=t, v=v: self._ramp_corner(point, t, v)
+                    for t, v in self._nearby(point)]:
+                try:
+                    return attempt()
+                except RejectedState:
+                    continue
+        finally:
+            self._load(decks.SOLVERS[0])
+
+        for solver in decks.SOLVERS:
+            self._load(solver)
+            self.ng.command(f"option abstol={decks.LAST_ABSTOL}")
+            self.abstol = float(decks.LAST_ABSTOL)
+            try:
+                return self.solve(point)
+            except RejectedState:
+                continue
+            finally:
+                self._load(decks.SOLVERS[0])
+        return None
+
+    def _again(self, point):
+        """Solve twice; the second op must converge directly from the first.
+
+        The first op may end in ngspice's transient op. Its values are never
+        read: they only give the second op its starting point.
+        """
+        self._set_state(point)
+        try:
+            self._op()
+        except RejectedState:
+            pass
+        finally:
+            self._release()
+        record = self._solve_here(point, "second op of two")
+        if record["converged"] != "direct":
+            raise RejectedState(f"the second op converged by {record['converged']}")
+        return record
+
+    def solve_group(self, points):
+        """Solve points of one temperature and supply; failures get a rescue."""
+        records, failures = {}, {}
+        for point in points:
+            try:
+                records[point.state] = self.solve(point)
+            except RejectedState as error:
+                failures[point] = str(error)
+
+        for point in list(failures):
+            record = self._rescue(point, records)
+            if record is not None:
+                records[point.state] = record
+                del failures[point]
+        return records, failures
+
+
+def _distance(first, second):
+    return sum(a != b for a, b in zip(first, second))
+
+
+def solve_points(session, points):
+    """Solve points grouped by temperature and supply, in the given order."""
+    groups = {}
+    for point in points:
+        groups.setdefault((point.temp, point.vdd), []).append(point)
+    records, failures = {}, {}
+    for group in groups.values():
+        done, failed = session.solve_group(group)
+        for state, record in done.items():
+            records[record_key(state, record["temp"], record["vdd"])] = record
+        for point, reason in failed.items():
+            failures[record_key(point.state, point.temp, point.vdd)] = reason
+    return records, failures

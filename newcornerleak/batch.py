@@ -81,8 +81,10 @@ def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only
             if direct_only and converged != "direct":
                 raise simulator.RejectedState(f"the second op converged by {converged}")
             simulator.check_solver(notes, solver)
-            if abs(simulator.analysis_temperature(notes) - temp) > 1e-9:
-                raise simulator.RejectedState(f"ngspice solved away from {temp:g} C")
+            solved = simulator.analysis_temperature(notes)
+            if abs(solved - temp) > 1e-9:
+                raise BatchError(f"{cell.name}: ngspice solved at {solved:g} C, not {temp:g} C; "
+                                 "the deck and the point disagree")
             named = {probe: raw.get(probe.lower()) for probe in decks.probes(cell)}
             missing = [probe for probe, value in named.items() if value is None]
             if missing:

@@ -442,7 +442,8 @@ class Session:
             check_solver(lines, self.solver)
             temp = analysis_temperature(lines)
             if abs(temp - point.temp) > 1e-9:
-                raise RejectedState(f"ngspice solved at {temp:g} C, not {point.temp:g} C")
+                raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:g} C, not "
+                                      f"{point.temp:g} C; the deck and the corner disagree")
             raw = {}
             for probe, name in zip(self.probes, self.names):
                 self.ng.command(f"let {name} = {probe}")

@@ -396,3 +396,36 @@ def read_states(path, cell):
         values[state] = float(leakage["value"]) * scale
     mean = group["cell_leakage_power"]
     return values, (float(mean) * scale if mean is not None else None)
+
+
+# ---- written values against records ----------------------------------
+
+AGREEMENT = 1e-4
+
+
+def check_against_records(path, cell, records):
+    """Problems of a written file against the records it was written from."""
+    try:
+        values, mean = read_states(path, cell)
+    except LibertyError as error:
+        return [str(error)]
+    problems = []
+    for state in cell.states():
+        if state not in records:
+            problems.append(f"{cell.name}: no record for state {state}")
+        elif state not in values:
+            problems.append(f"{path}: {cell.name} state {state} has no when string")
+        else:
+            expected = records[state]["power"]
+            if abs(values[state] - expected) > AGREEMENT * abs(expected):
+                problems.append(f"{path}: {cell.name} state {state} is written as "
+                                f"{values[state]:.6e} W, its record holds {expected:.6e} W")
+    extra = sorted(set(values) - set(cell.states()))
+    if extra:
+        problems.append(f"{path}: {cell.name} has when strings for unknown states {extra}")
+    if records and all(s in records for s in cell.states()):
+        average = sum(records[s]["power"] for s in cell.states()) / len(cell.states())
+        if mean is None or abs(mean - average) > AGREEMENT * abs(average):
+            problems.append(f"{path}: {cell.name} cell_leakage_power is {mean} W, the mean "
+                            f"of its records is {average:.6e} W")
+    return problems

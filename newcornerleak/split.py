@@ -1,0 +1,35 @@
+# ======================================================================
+# split.py  channel, gate and remaining parts of device power
+# ======================================================================
+
+
+def device_parts(device, record):
+    """Power parts of one device in watts, from its record currents."""
+    volts    = record["voltages"]
+    currents = record["devices"][device.name]
+    vd, vg, vs, vb = (volts[device.nets[t]] for t in ("d", "g", "s", "b"))
+
+    total = vd * currents["ide"] + vg * currents["ige"] + vs * currents["ise"] \
+        + vb * currents["ibe"]
+    channel = currents["ids"] * (vd - vs)
+    gate = currents["igs"] * (vg - vs) + currents["igd"] * (vg - vd) \
+        + currents["igb"] * (vg - vb)
+    return {"channel": channel, "gate": gate, "other": total - channel - gate,
+            "total": total}
+
+
+def parts(cell, record):
+    """Sum of the device parts over the cell."""
+    summed = {"channel": 0.0, "gate": 0.0, "other": 0.0, "total": 0.0}
+    for device in cell.devices:
+        for name, value in device_parts(device, record).items():
+            summed[name] += value
+    return summed
+
+
+def source_powers(cell, record):
+    """Power delivered by the VDD source and by the input sources."""
+    levels, sources = record["levels"], record["sources"]
+    supply = -levels["VDD"] * sources["VDD"]
+    inputs = sum(-levels[pin] * sources[pin] for pin in cell.inputs)
+    return supply, inputs

@@ -1,0 +1,89 @@
+# ======================================================================
+# test_project.py  signoff configuration, pending list and faults
+# ======================================================================
+
+import re
+import tomllib
+from pathlib import Path
+
+from newcornerleak import corners
+
+ROOT     = Path(__file__).resolve().parent.parent
+CONFIG   = ROOT / "signoff" / "newcornerleak.toml"
+PENDING  = ROOT / "signoff" / "pending"
+PROCESS  = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
+
+
+def _config():
+    return tomllib.loads(CONFIG.read_text())
+
+
+def _make_list(name):
+    text = (ROOT / "Makefile").read_text()
+    match = re.search(rf"^{name}\s*:=\s*(.*)$", text, re.MULTILINE)
+    assert match, f"Makefile has no {name}"
+    return match.group(1).split()
+
+
+def _pending_rows():
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+# ---- corners ---------------------------------------------------------
+
+def test_configuration_lists_every_corner_of_the_table():
+    table = corners.load(ROOT / "corners.toml")
+    listed = {c["name"]: c for c in _config()["corner"]}
+    assert set(listed) == set(table.corners)
+    for name, corner in table.corners.items():
+        assert listed[name]["vdd"] == corner.vdd
+        assert listed[name]["temp"] == corner.temp
+        assert listed[name]["process"] == PROCESS[corner.models]
+
+
+def test_only_built_corners_carry_a_library():
+    with_lib = {c["name"] for c in _config()["corner"] if "lib" in c}
+    assert with_lib == set(_make_list("CORNERS"))
+
+
+def test_every_corner_without_a_library_stands_on_the_list():
+    rows = _pending_rows()
+    for corner in _config()["corner"]:
+        key = f"newcornerleak:liberty:{corner['name']}/present"
+        assert (key in rows) == ("lib" not in corner), key
+
+
+def test_library_cells_are_the_built_cells():
+    assert _config()["library"]["cells"] == _make_list("CELLS")
+
+
+# ---- pending list ----------------------------------------------------
+
+def test_no_accuracy_gate_stands_on_the_list():
+    for key, reason in _pending_rows().items():
+        text = f"{key} {reason}".lower()
+        for gate in ("median", "unseen", "timed path", "validate"):
+            assert gate not in text, key
+
+
+def test_every_row_gives_a_reason():
+    for key, reason in _pending_rows().items():
+        assert reason, key
+
+
+# ---- faults ----------------------------------------------------------
+
+def test_every_fault_patch_says_it_is_a_deliberate_test_bug():
+    for fault in _config()["fault"]:
+        patch = ROOT / fault["patch"]
+        assert patch.read_text().startswith("deliberate test bug"), patch
+
+
+def test_no_fault_is_a_switch_in_the_package():
+    for path in (ROOT / "newcornerleak").glob("*.py"):
+        assert "deliberate test bug" not in path.read_text(), path

@@ -1,0 +1,149 @@
+# ======================================================================
+# test_written.py  built libraries against their records
+# ======================================================================
+
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from newcornerleak import liberty, netlist, pdk, split
+
+ROOT  = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def built():
+    found = sorted((BUILD / "records").glob("*/*.json"))
+    if not found:
+        pytest.fail("build/records holds no records; run make before the tests")
+    return found
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return pdk.locate()
+
+
+def _records(path):
+    return json.loads(path.read_text())["records"]
+
+
+# ---- every built library ---------------------------------------------
+
+def test_written_libraries_match_their_records(kit):
+    problems = []
+    for path in built():
+        corner, name = path.parent.name, path.stem
+        cell = netlist.load_cell(kit, name)
+        records = _records(path)
+        problems += liberty.check_against_records(BUILD / "lib" / corner / f"{name}.lib",
+                                                  cell, records)
+        problems += liberty.check_against_records(BUILD / "lib" / f"newcornerleak_{corner}.lib",
+                                                  cell, records)
+    assert problems == []
+
+
+# ---- the check itself ------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written(kit, tmp_path_factory):
+    path = BUILD / "records" / "typ_1p20V_25C" / "sg13g2_inv_8.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    return netlist.load_cell(kit, "sg13g2_inv_8"), _records(path), \
+        BUILD / "lib" / "typ_1p20V_25C" / "sg13g2_inv_8.lib"
+
+
+def _scaled(records, state, factor):
+    changed = copy.deepcopy(records)
+    changed[state]["power"] *= factor
+    return changed
+
+
+def test_value_just_past_the_agreement_is_found(written):
+    cell, records, path = written
+    assert liberty.check_against_records(path, cell, _scaled(records, "0", 1 + 2e-4))
+
+
+def test_value_just_inside_the_agreement_passes(written):
+    cell, records, path = written
+    assert liberty.check_against_records(path, cell, _scaled(records, "0", 1 + 2e-5)) == []
+
+
+def test_swapped_states_are_found(written):
+    cell, records, path = written
+    swapped = {"0": records["1"], "1": records["0"]}
+    assert len(liberty.check_against_records(path, cell, swapped)) >= 2
+
+
+def test_duplicate_when_fails(written, tmp_path):
+    cell, records, path = written
+    text = path.read_text().replace('when : "A";', 'when : "!A";')
+    copy_path = tmp_path / "duplicate.lib"
+    copy_path.write_text(text)
+    problems = liberty.check_against_records(copy_path, cell, records)
+    assert any("two when strings" in p for p in problems)
+
+
+def test_missing_file_fails(written, tmp_path):
+    cell, records, _ = written
+    assert liberty.check_against_records(tmp_path / "none.lib", cell, records)
+
+
+def test_garbled_file_fails(written, tmp_path):
+    cell, records, _ = written
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (sg13g2_inv_8) { leakage_power ( {")
+    assert liberty.check_against_records(garbled, cell, records)
+
+
+# ---- channel and gate parts at one point -----------------------------
+
+SPLIT_AGREEMENT = 0.02
+
+
+@pytest.fixture(scope="module")
+def nand4_1111(kit):
+    path = BUILD / "records" / "typ_1p20V_25C" / "sg13g2_nand4_1.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    return netlist.load_cell(kit, "sg13g2_nand4_1"), _records(path)["1111"]
+
+
+def _split_agrees(cell, record):
+    parts = split.parts(cell, record)
+    supply, inputs = split.source_powers(cell, record)
+    return (abs(parts["channel"] - supply) <= SPLIT_AGREEMENT * supply
+            and abs(parts["gate"] - inputs) <= SPLIT_AGREEMENT * inputs)
+
+
+def test_nand4_all_high_channel_is_vdd_power_and_gate_is_input_power(nand4_1111):
+    cell, record = nand4_1111
+    assert _split_agrees(cell, record)
+
+
+def test_parts_add_up_to_the_device_power(nand4_1111):
+    cell, record = nand4_1111
+    parts = split.parts(cell, record)
+    assert parts["channel"] + parts["gate"] + parts["other"] == pytest.approx(parts["total"])
+    assert parts["total"] == pytest.approx(record["power"], rel=1e-3)
+
+
+def test_pmos_channel_current_left_mirrored_is_found(nand4_1111):
+    cell, record = nand4_1111
+    broken = copy.deepcopy(record)
+    for device in cell.devices:
+        if device.polarity == "p":
+            broken["devices"][device.name]["ids"] *= -1.0
+    assert not _split_agrees(cell, broken)
+
+
+def test_hand_split_of_one_pmos(nand4_1111):
+    cell, record = nand4_1111
+    device = next(d for d in cell.devices if d.name == "XP0")
+    volts, currents = record["voltages"], record["devices"]["XP0"]
+    vds = volts[device.nets["d"]] - volts[device.nets["s"]]
+    assert split.device_parts(device, record)["channel"] == pytest.approx(currents["ids"] * vds)
+    assert currents["ids"] * vds > 0.0

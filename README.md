@@ -1,0 +1,59 @@
+# newcornerleak
+
+newcornerleak re-characterises the state-dependent leakage of IHP sg13g2_stdcell cells at
+corners that the kit does not ship, for blocks that sleep at low supply. Every value comes from
+the project's own ngspice runs on the kit's netlists and models. The package writes one Liberty
+library per corner that OpenSTA and Yosys read.
+
+## 1 Commands
+
+The project is driven by make, and exactly two commands are used, as the following table shows.
+
+| command | effect |
+|---|---|
+| `make` | installs the package into `.venv`, characterises every built cell at every built corner, fits the leakage model and writes build/lib/ and build/reports/ |
+| `make check` | runs `make`, the tests, the project's own checks and `signoff run signoff/newcornerleak.toml` whole |
+
+The test command of the project is `make check`.
+
+## 2 Tools
+
+The tools listed in the following table must be on PATH. They are not installed by the project.
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, through the shared library and in batch mode |
+| signoff | the project's sign-off |
+| OpenSTA (`sta`) and Yosys | read by signoff's Liberty check |
+| Python 3.11 or newer, GNU make, stdbuf | the package and its job control |
+
+The kit must be installed at `$PDK_ROOT/ihp-sg13g2`. The package sets `PDK=ihp-sg13g2` itself,
+because the machine's default PDK is another kit.
+
+## 3 Sign-off
+
+signoff is a tool that the project needs, and it is the project's sign-off. Only the last line
+`SIGNOFF PASS` of a whole run is signed off. `SIGNOFF OPEN` means that every failing item stands
+on signoff/pending, which lists every cell, corner, check, study and fault of the design that is
+not built yet, each with its reason. No release is made while that list holds a row.
+
+## 4 Simulator binding
+
+libngspice is bound with ctypes. InSpice 1.6.3.3, the last release for Python 3.11, fails to
+import on 3.11 with a syntax error, and InSpice 1.7 needs Python 3.12. The binding loads each
+cell deck once and sets every input state with `alter`, so a state costs one operating point and
+no deck load.
+
+## 5 Layout
+
+The repository is laid out as follows.
+
+| path | content |
+|---|---|
+| newcornerleak/ | the package, one module per step |
+| decks/ | SPICE deck templates (Jinja2) |
+| corners.toml | corner table and fit grid |
+| signoff/ | signoff configuration and the pending list |
+| tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (planted bugs) |
+| doc/ | the design review table and run summaries |
+| .ci/run | the CI script |

@@ -40,9 +40,7 @@ def run_deck(kit, text, run_dir):
                           env=_environment(kit), text=True, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT)
     (run_dir / "batch.out").write_text(done.stdout)
-    # ngspice ends a progress line with a carriage return, so a note can follow on it.
-    text = re.sub(r"(?=(?:Note|Warning|Error): )", "\n", done.stdout.replace("\r", "\n"))
-    lines = [line.strip() for line in text.splitlines()]
+    lines = output_lines(done.stdout)
     if f"{MARK} done" not in lines:
         raise BatchError(f"ngspice -b stopped early (exit {done.returncode}) in {run_dir}: "
                          + " | ".join(lines[-4:]))
@@ -50,6 +48,13 @@ def run_deck(kit, text, run_dir):
 
 
 # ---- output ----------------------------------------------------------
+
+def output_lines(text):
+    """Lines of ngspice's output, a note that shares a line split off."""
+    # ngspice ends a progress line with a carriage return, so a note can follow on it.
+    text = re.sub(r"(?=(?:Note|Warning|Error): )", "\n", text.replace("\r", "\n"))
+    return [line.strip() for line in text.splitlines()]
+
 
 VALUE_RE = re.compile(r"^(\S+) = (\S+)$")
 FRAME    = {"No. of Data Rows : 1", "Note: Simulation executed from .control section"}
@@ -61,12 +66,12 @@ def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only
     index = 0
     for state in states:
         try:
-            start = lines.index(f"{MARK} state {state}", index)
-            end   = lines.index(f"{MARK} end {state}", start)
+            first = lines.index(f"{MARK} state {state}", index)
+            last  = lines.index(f"{MARK} end {state}", first)
         except ValueError:
             raise BatchError(f"the batch output has no block for state {state}") from None
-        index = end
-        block = lines[start + 1:end]
+        index = last
+        block = lines[first + 1:last]
         raw, notes = {}, []
         for line in block:
             match = VALUE_RE.match(line)

@@ -174,7 +174,8 @@ def cmd_kit(args):
     path = report.kit_report(args.build, corner, errors, median, passed)
     verdict = "PASS" if passed else "FAIL"
     print(f"{verdict} kit median {corner.name}: {100 * median:.2f} % over {len(errors)} states "
-          f"(bound {100 * kit.MEDIAN_BOUND:.0f} %), report {path}")
+          f"(bound {100 * kit.MEDIAN_BOUND:.0f} %), made at commit {report.commit()}, "
+          f"report {path}")
     return 0 if passed else 1
 
 
@@ -211,7 +212,7 @@ def cmd_validate(args):
         print(_verdict("corner records against model", args.section, against, worst_corner))
     else:
         print(f"NOTE no corner of {args.section} lies inside the grid, so none was compared")
-    print(f"report {path}")
+    print(f"made at commit {report.commit()}, report {path}")
     return 0 if passed else 1
 
 

@@ -6,7 +6,7 @@ import itertools
 import re
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from . import netlist
 
@@ -99,8 +99,8 @@ def _tokens(text):
 
 
 class _Parser:
-    """Liberty function syntax: ! and ' negate, & * and juxtaposition AND,
-    | + OR, ^ XOR, in the precedence NOT, AND, XOR, OR."""
+    """Liberty function syntax: ! and ' negate, ^ is XOR, & * and juxtaposition
+    AND, | + OR, in that order of precedence."""
 
     def __init__(self, text):
         self.text   = text
@@ -124,25 +124,25 @@ class _Parser:
         return tree
 
     def parse_or(self):
-        tree = self.parse_xor()
+        tree = self.parse_and()
         while self.peek() in ("|", "+"):
             self.take()
-            tree = ("or", tree, self.parse_xor())
-        return tree
-
-    def parse_xor(self):
-        tree = self.parse_and()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.parse_and())
+            tree = ("or", tree, self.parse_and())
         return tree
 
     def parse_and(self):
-        tree = self.parse_not()
+        tree = self.parse_xor()
         while self.peek() in ("&", "*") or (self.peek() not in (None, "|", "+", "^", ")", "'")):
             if self.peek() in ("&", "*"):
                 self.take()
-            tree = ("and", tree, self.parse_not())
+            tree = ("and", tree, self.parse_xor())
+        return tree
+
+    def parse_xor(self):
+        tree = self.parse_not()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.parse_not())
         return tree
 
     def parse_not(self):
@@ -380,7 +380,7 @@ def read_states(path, cell):
         library = parse_liberty(path.read_text())
     except FileNotFoundError:
         raise LibertyError(f"{path}: file is missing") from None
-    except Exception as error:
+    except LibertyParserError as error:
         raise LibertyError(f"{path}: does not parse ({error})") from None
     scale = power_scale(library["leakage_power_unit"])
     group = library.get_group("cell", cell.name)

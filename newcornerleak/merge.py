@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 
 class MergeError(Exception):
@@ -45,7 +45,10 @@ def merge(paths, name, out):
 
     text = (f"/* {name}: merged from {len(bodies)} per-cell libraries of newcornerleak. */\n"
             f"library ({name}) {{{reference[1]}" + "".join(bodies) + "}\n")
-    parse_liberty(text)
+    try:
+        parse_liberty(text)
+    except LibertyParserError as error:
+        raise MergeError(f"the merged library {name} does not parse ({error})") from None
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

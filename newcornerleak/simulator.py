@@ -516,7 +516,7 @@ class Session:
         # Each solver fails on its own few points at these tolerances.
         self._load(decks.SOLVERS[1])
         try:
-            for attempt in [lambda: self.solve(point), lambda: self._again(point)] + [
+            for attempt in [lambda: self._fresh(point), lambda: self._again(point)] + [
                     lambda t=t, v=v: self._ramp_corner(point, t, v)
                     for t, v in self._nearby(point)]:
                 try:
@@ -531,12 +531,16 @@ class Session:
             self.ng.command(f"option abstol={decks.LAST_ABSTOL}")
             self.abstol = float(decks.LAST_ABSTOL)
             try:
-                return self.solve(point)
+                return self._fresh(point)
             except RejectedState:
                 continue
             finally:
                 self._load(decks.SOLVERS[0])
         return None
+
+    def _fresh(self, point):
+        self._set_state(point)
+        return self._solve_here(point, "first op after a fresh load")
 
     def _again(self, point):
         """Solve twice; the second op must converge directly from the first.

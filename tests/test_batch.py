@@ -1,0 +1,174 @@
+# ======================================================================
+# test_batch.py  ngspice -b reference runs and their output
+# ======================================================================
+
+from pathlib import Path
+
+import pytest
+
+from newcornerleak import batch, netlist, pdk, simulator
+from newcornerleak import deck as decks
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",
+              "igidl", "igisl", "ijs", "ijd", "iavl")
+
+TRANSIENT = ["Note: Transient op started", "Note: Transient op finished successfully"]
+
+
+# ---- fixtures --------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def kit():
+    return pdk.locate()
+
+
+@pytest.fixture(scope="session")
+def inverter(kit):
+    return netlist.load_cell(kit, "sg13g2_inv_8")
+
+
+@pytest.fixture(scope="session")
+def reference_run(kit, inverter, tmp_path_factory):
+    folder    = tmp_path_factory.mktemp("reference")
+    cache_dir = folder / "cache"
+    run_dir   = folder / "run"
+    records   = batch.reference(kit, inverter, "mos_tt", 25, 1.2, cache_dir, run_dir)
+    return records, cache_dir, run_dir
+
+
+# ---- helpers ---------------------------------------------------------
+
+def probe_values(cell, record):
+    """Raw probe values from which build_record makes the record again."""
+    raw = {"i(VDD)": record["sources"]["VDD"], "i(VSS)": record["sources"]["VSS"]}
+    raw.update({f"i(VIN_{pin})": record["sources"][pin] for pin in cell.inputs})
+    raw.update({f"v({net})": record["voltages"][net] for net in cell.ports})
+    raw.update({f"v(x1.{net})": record["voltages"][net] for net in cell.internal_nets})
+    for device in cell.devices:
+        sign     = -1.0 if device.polarity == "p" else 1.0
+        currents = record["devices"][device.name]
+        drop     = record["voltages"][device.nets["d"]] - record["voltages"][device.nets["s"]]
+        if drop * sign < 0.0:
+            currents = simulator.reverse(currents)
+        for quantity in QUANTITIES:
+            raw[f"@{decks.device_path(device)}[{quantity}]"] = sign * currents[quantity]
+    return raw
+
+
+def state_block(cell, state, record, notes=()):
+    values = probe_values(cell, record)
+    lines  = [f"{batch.MARK} state {state}",
+              "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+              "",
+              "Using KLU as Direct Linear Solver",
+              "",
+              "No. of Data Rows : 1"]
+    lines += list(notes)
+    lines += [f"{probe.lower()} = {values[probe]:.16e}" for probe in decks.probes(cell)]
+    lines.append(f"{batch.MARK} end {state}")
+    return lines
+
+
+def output_lines(cell, records, notes=None):
+    notes = notes or {}
+    lines = ["Note: No compatibility mode selected!", "",
+             f"Circuit: * newcornerleak batch {cell.name} mos_tt 25 c 1.2 v", ""]
+    for state in cell.states():
+        record = records[simulator.record_key(state, 25, 1.2)]
+        lines += state_block(cell, state, record, notes.get(state, ()))
+    lines.append(f"{batch.MARK} done")
+    return lines
+
+
+# ---- reference runs --------------------------------------------------
+
+@pytest.mark.ngspice
+def test_reference_gives_every_state(reference_run, inverter):
+    records, _, _ = reference_run
+    assert sorted(records) == sorted(simulator.record_key(s, 25, 1.2)
+                                     for s in inverter.states())
+
+
+@pytest.mark.ngspice
+def test_reference_records_pass_checks(reference_run, inverter):
+    records, _, _ = reference_run
+    assert [simulator.check_record(inverter, r) for r in records.values()] == [[], []]
+
+
+@pytest.mark.ngspice
+def test_reference_is_cached(reference_run, kit, inverter, monkeypatch):
+    records, cache_dir, run_dir = reference_run
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("ngspice ran although the cache holds every state")
+
+    monkeypatch.setattr(batch, "run_deck", refuse)
+    again = batch.reference(kit, inverter, "mos_tt", 25, 1.2, cache_dir, run_dir)
+    assert {k: r["power"] for k, r in again.items()} == \
+           {k: r["power"] for k, r in records.items()}
+
+
+@pytest.mark.ngspice
+def test_run_deck_stopping_early(kit, tmp_path):
+    text = (CASES / "batch_quits_early.sp").read_text()
+    with pytest.raises(batch.BatchError, match="stopped early"):
+        batch.run_deck(kit, text, tmp_path)
+
+
+@pytest.mark.ngspice
+def test_run_deck_ends_with_done_marker(kit, inverter, tmp_path):
+    deck  = decks.batch_deck(kit, inverter, "mos_tt", 25, 1.2)
+    lines = batch.run_deck(kit, deck.text, tmp_path)
+    assert f"{batch.MARK} done" in lines
+    assert (tmp_path / "batch.out").is_file()
+
+
+# ---- output parse ----------------------------------------------------
+
+@pytest.mark.ngspice
+def test_parse_accepts_state(reference_run, inverter):
+    records, _, _ = reference_run
+    found, failures = batch.parse(inverter, output_lines(inverter, records),
+                                  inverter.states(), 25, 1.2, "klu")
+    assert failures == {}
+    key = simulator.record_key("0", 25, 1.2)
+    assert found[key]["power"] == pytest.approx(records[key]["power"], rel=1e-12)
+
+
+@pytest.mark.ngspice
+def test_parse_rejects_transient_op_state_only(reference_run, inverter):
+    records, _, _ = reference_run
+    lines = output_lines(inverter, records, notes={"1": TRANSIENT})
+    found, failures = batch.parse(inverter, lines, inverter.states(), 25, 1.2, "klu")
+    assert list(found) == [simulator.record_key("0", 25, 1.2)]
+    assert list(failures) == [simulator.record_key("1", 25, 1.2)]
+    assert "transient op" in failures[simulator.record_key("1", 25, 1.2)]
+
+
+@pytest.mark.ngspice
+def test_parse_missing_end_marker(reference_run, inverter):
+    records, _, _ = reference_run
+    lines = output_lines(inverter, records)
+    lines.remove(f"{batch.MARK} end 1")
+    with pytest.raises(batch.BatchError, match="no block for state 1"):
+        batch.parse(inverter, lines, inverter.states(), 25, 1.2, "klu")
+
+
+@pytest.mark.ngspice
+def test_parse_wrong_solver_rejected(reference_run, inverter):
+    records, _, _ = reference_run
+    found, failures = batch.parse(inverter, output_lines(inverter, records),
+                                  inverter.states(), 25, 1.2, "sparse")
+    assert found == {}
+    assert sorted(failures) == sorted(simulator.record_key(s, 25, 1.2)
+                                      for s in inverter.states())
+
+
+@pytest.mark.ngspice
+def test_parse_keeps_start_label(reference_run, inverter):
+    records, _, _ = reference_run
+    found, _ = batch.parse(inverter, output_lines(inverter, records), ["0"], 25, 1.2, "klu",
+                           start="batch run, solved twice")
+    assert found[simulator.record_key("0", 25, 1.2)]["start"] == "batch run, solved twice"

@@ -4,14 +4,9 @@
 
 import pytest
 
-from newcornerleak import batch, deck, netlist, pdk, simulator
+from newcornerleak import batch, deck, netlist, simulator
 
 pytestmark = pytest.mark.ngspice
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return pdk.locate()
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,8 @@ import copy
 
 import pytest
 
-from newcornerleak import batch, netlist, pdk, simulator
+from helpers import probe_values
+from newcornerleak import batch, netlist, simulator
 from newcornerleak import deck as decks
 
 QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",
@@ -19,11 +20,6 @@ FALSE_VDD_CURRENT = -10.7e-9
 
 
 # ---- fixtures --------------------------------------------------------
-
-@pytest.fixture(scope="session")
-def kit():
-    return pdk.locate()
-
 
 @pytest.fixture(scope="session")
 def engine(kit, tmp_path_factory):
@@ -72,23 +68,6 @@ def inv8_batch(kit, tmp_path_factory):
 
 
 # ---- helpers ---------------------------------------------------------
-
-def probe_values(cell, record):
-    """Raw probe values from which build_record makes the record again."""
-    raw = {"i(VDD)": record["sources"]["VDD"], "i(VSS)": record["sources"]["VSS"]}
-    raw.update({f"i(VIN_{pin})": record["sources"][pin] for pin in cell.inputs})
-    raw.update({f"v({net})": record["voltages"][net] for net in cell.ports})
-    raw.update({f"v(x1.{net})": record["voltages"][net] for net in cell.internal_nets})
-    for device in cell.devices:
-        sign     = -1.0 if device.polarity == "p" else 1.0
-        currents = record["devices"][device.name]
-        drop     = record["voltages"][device.nets["d"]] - record["voltages"][device.nets["s"]]
-        if drop * sign < 0.0:
-            currents = simulator.reverse(currents)
-        for quantity in QUANTITIES:
-            raw[f"@{decks.device_path(device)}[{quantity}]"] = sign * currents[quantity]
-    return raw
-
 
 def within(value, reference, relative, floor=0.0):
     return abs(value - reference) <= max(relative * abs(reference), floor)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from newcornerleak import liberty, netlist, pdk, split
+from newcornerleak import liberty, netlist, split
 
 ROOT  = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -19,11 +19,6 @@ def built():
     if not found:
         pytest.fail("build/records holds no records; run make before the tests")
     return found
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return pdk.locate()
 
 
 def _records(path):

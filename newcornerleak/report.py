@@ -44,8 +44,8 @@ def _write(path, lines):
 def histogram(path, values, xlabel, title, bound=None):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.hist(values, bins=40, color="#4a6fa5", edgecolor="#1f3550")
-    for edge in ([-bound, bound] if bound is not None else []):
-        axes.axvline(edge, color="#b03a2e", linestyle="--", linewidth=1)
+    if bound is not None:
+        title += f" (bound {bound:g} %)"
     axes.set_xlabel(xlabel)
     axes.set_ylabel("count")
     axes.set_title(title)

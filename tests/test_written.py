@@ -4,10 +4,12 @@
 
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
 
+from newcornerleak import kit as kits
 from newcornerleak import liberty, netlist, split
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -142,3 +144,23 @@ def test_hand_split_of_one_pmos(nand4_1111):
     vds = volts[device.nets["d"]] - volts[device.nets["s"]]
     assert split.device_parts(device, record)["channel"] == pytest.approx(currents["ids"] * vds)
     assert currents["ids"] * vds > 0.0
+
+
+# ---- kit error at one point ------------------------------------------
+
+def test_kit_error_of_inverter_low_by_hand(kit):
+    cell = netlist.load_cell(kit, "sg13g2_inv_8")
+    path = BUILD / "lib" / "typ_1p20V_25C" / "sg13g2_inv_8.lib"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    written, _ = liberty.read_states(path, cell)
+    shipped_text = kit.shipped_lib("sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    group = shipped_text[shipped_text.index("cell (sg13g2_inv_8)"):]
+    value = float(re.search(r'value : ([0-9.]+);\s*when : "!A&Y";', group).group(1)) * 1e-12
+    by_hand = (written["0"] - value) / value
+    errors = kits.compare(written, kits.shipped_states(kit, cell,
+                                                       "sg13g2_stdcell_typ_1p20V_25C.lib"),
+                          cell.name)
+    assert errors[0].state == "0"
+    assert errors[0].error == pytest.approx(by_hand, rel=1e-9)
+    assert -0.2 < by_hand < 0.0

@@ -105,10 +105,14 @@ The findings are listed in the following table, most severe first.
        temperature and process, and every corner without a library stands on the pending list.
    * - R11
      - low
-     - The resolution floor of the split was finer than the 10 fW that the record checks hold.
-     - Not built yet. The floor of a part is never below the acceptance bound.
-     - Comes with the split (pending row ``plan:study:resolution_floor``): tests just below and
-       just above the floor.
+     - The resolution floor of the split was finer than the 10 fW that the record checks hold,
+       and a re-solve after other states moved a 0.15 pA result by 0.7 %.
+     - ``split.resolution_floor`` is the larger of the acceptance bound (10 fW, or 1e-3 of the
+       state's total) and the change of the part on a re-solve, and a part below it is printed
+       as "below resolution" with the floor.
+     - ``tests/test_written.py``: the floor at the acceptance bound, a larger re-solve change,
+       and parts just below and just above the floor. The re-solve with abstol ten times smaller
+       comes with the split report (pending row ``plan:study:resolution_floor``).
    * - R12
      - low
      - State, op and point counts did not match the cells and the grid.

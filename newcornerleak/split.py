@@ -33,3 +33,26 @@ def source_powers(cell, record):
     supply = -levels["VDD"] * sources["VDD"]
     inputs = sum(-levels[pin] * sources[pin] for pin in cell.inputs)
     return supply, inputs
+
+
+# ---- resolution floor ------------------------------------------------
+
+REL_BOUND   = 1e-3
+POWER_FLOOR = 10e-15
+
+
+def resolution_floor(total, change):
+    """Smallest part that is reported as a number, in watts.
+
+    The floor is never finer than the acceptance bound of the records, and
+    never finer than the change of the part when the state is solved again
+    with abstol ten times smaller.
+    """
+    return max(POWER_FLOOR, REL_BOUND * abs(total), abs(change))
+
+
+def shown(value, floor):
+    """A part as printed: a number, or 'below resolution' with the floor."""
+    if abs(value) < floor:
+        return f"below resolution ({floor * 1e12:.3g} pW)"
+    return f"{value * 1e12:.4g}"

@@ -164,3 +164,22 @@ def test_kit_error_of_inverter_low_by_hand(kit):
     assert errors[0].state == "0"
     assert errors[0].error == pytest.approx(by_hand, rel=1e-9)
     assert -0.2 < by_hand < 0.0
+
+
+# ---- resolution floor ------------------------------------------------
+
+def test_floor_is_never_below_the_acceptance_bound():
+    assert split.resolution_floor(1e-12, 0.09e-15) == pytest.approx(10e-15)
+    assert split.resolution_floor(100e-12, 0.0) == pytest.approx(100e-15)
+
+
+def test_floor_follows_a_larger_re_solve_change():
+    assert split.resolution_floor(1e-12, -30e-15) == pytest.approx(30e-15)
+
+
+def test_part_just_below_the_floor_is_not_a_number():
+    assert split.shown(9.99e-15, 10e-15).startswith("below resolution")
+
+
+def test_part_just_above_the_floor_is_a_number():
+    assert split.shown(10.01e-15, 10e-15) == "0.01001"

@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import kit, model  # noqa: E402
+from . import kit, model, split  # noqa: E402
 
 
 # ---- provenance ------------------------------------------------------
@@ -133,8 +133,7 @@ def corner_report(build, corner, cells):
                   "|---|---|---|---|---|---|---|---|"]
         for state in cell.states():
             r = records[state]
-            supply = -r["levels"]["VDD"] * r["sources"]["VDD"]
-            inputs = sum(-r["levels"][p] * r["sources"][p] for p in cell.inputs)
+            supply, inputs = split.source_powers(cell, r)
             outputs = " ".join(f"{k}={v}" for k, v in r["outputs"].items())
             lines.append(f"| {state} | {outputs} | {pw(r['power'])} | {pw(supply)} | "
                          f"{pw(inputs)} | {r['converged']} | {r['start']} | {r['solver']} |")

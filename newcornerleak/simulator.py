@@ -98,14 +98,15 @@ def build_record(cell, state, temp, vdd, raw, converged):
 
 # ---- acceptance checks -----------------------------------------------
 
-def device_power(cell, record):
+def terminal_power(device, record):
+    """Power into one device: each terminal voltage times its current."""
     voltages = record["voltages"]
-    total = 0.0
-    for device in cell.devices:
-        currents = record["devices"][device.name]
-        for terminal in netlist.TERMINALS:
-            total += voltages[device.nets[terminal]] * currents[f"i{terminal}e"]
-    return total
+    currents = record["devices"][device.name]
+    return sum(voltages[device.nets[t]] * currents[f"i{t}e"] for t in netlist.TERMINALS)
+
+
+def device_power(cell, record):
+    return sum(terminal_power(device, record) for device in cell.devices)
 
 
 def net_residuals(cell, record):

@@ -2,6 +2,8 @@
 # split.py  channel, gate and remaining parts of device power
 # ======================================================================
 
+from . import simulator
+
 
 def device_parts(device, record):
     """Power parts of one device in watts, from its record currents."""
@@ -9,8 +11,7 @@ def device_parts(device, record):
     currents = record["devices"][device.name]
     vd, vg, vs, vb = (volts[device.nets[t]] for t in ("d", "g", "s", "b"))
 
-    total = vd * currents["ide"] + vg * currents["ige"] + vs * currents["ise"] \
-        + vb * currents["ibe"]
+    total   = simulator.terminal_power(device, record)
     channel = currents["ids"] * (vd - vs)
     gate = currents["igs"] * (vg - vs) + currents["igd"] * (vg - vd) \
         + currents["igb"] * (vg - vb)
@@ -37,10 +38,6 @@ def source_powers(cell, record):
 
 # ---- resolution floor ------------------------------------------------
 
-REL_BOUND   = 1e-3
-POWER_FLOOR = 10e-15
-
-
 def resolution_floor(total, change):
     """Smallest part that is reported as a number, in watts.
 
@@ -48,7 +45,7 @@ def resolution_floor(total, change):
     never finer than the change of the part when the state is solved again
     with abstol ten times smaller.
     """
-    return max(POWER_FLOOR, REL_BOUND * abs(total), abs(change))
+    return max(simulator.POWER_FLOOR, simulator.REL_BOUND * abs(total), abs(change))
 
 
 def shown(value, floor):

@@ -145,35 +145,22 @@ def test_nand4_high_record_passes_unchanged(nand4_typical):
 
 
 @pytest.mark.ngspice
-def test_current_sum_just_above_limit_is_rejected(nand4_typical):
+@pytest.mark.parametrize("perturb, message", [(current_sum_perturbed, "currents at net A sum to"),
+                                              (power_perturbed, "device powers sum to")])
+def test_just_above_limit_is_rejected(nand4_typical, perturb, message):
     cell, record = nand4_high(nand4_typical)
-    problems = simulator.check_record(cell, current_sum_perturbed(cell, record, 1.01))
+    problems = simulator.check_record(cell, perturb(cell, record, 1.01))
     assert len(problems) == 1
-    assert problems[0].startswith("currents at net A sum to")
+    assert problems[0].startswith(message)
     with pytest.raises(simulator.RejectedState):
         simulator.accept(cell, record)
 
 
 @pytest.mark.ngspice
-def test_current_sum_just_below_limit_is_accepted(nand4_typical):
+@pytest.mark.parametrize("perturb", [current_sum_perturbed, power_perturbed])
+def test_just_below_limit_is_accepted(nand4_typical, perturb):
     cell, record = nand4_high(nand4_typical)
-    assert simulator.accept(cell, current_sum_perturbed(cell, record, 0.99)) is record
-
-
-@pytest.mark.ngspice
-def test_power_just_above_limit_is_rejected(nand4_typical):
-    cell, record = nand4_high(nand4_typical)
-    problems = simulator.check_record(cell, power_perturbed(cell, record, 1.01))
-    assert len(problems) == 1
-    assert problems[0].startswith("device powers sum to")
-    with pytest.raises(simulator.RejectedState):
-        simulator.accept(cell, record)
-
-
-@pytest.mark.ngspice
-def test_power_just_below_limit_is_accepted(nand4_typical):
-    cell, record = nand4_high(nand4_typical)
-    assert simulator.accept(cell, power_perturbed(cell, record, 0.99)) is record
+    assert simulator.accept(cell, perturb(cell, record, 0.99)) is record
 
 
 @pytest.mark.ngspice

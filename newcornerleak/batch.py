@@ -2,6 +2,7 @@
 # batch.py  reference runs with ngspice -b on the kit netlist
 # ======================================================================
 
+import functools
 import os
 import re
 import shutil
@@ -60,6 +61,14 @@ VALUE_RE = re.compile(r"^(\S+) = (\S+)$")
 FRAME    = {"No. of Data Rows : 1", "Note: Simulation executed from .control section"}
 
 
+def _number(text):
+    """A printed value, or None when it is no number; NaN is left to the record checks."""
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
 def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only=False):
     """Records of every state that passes the acceptance checks, and the others."""
     records, failures = {}, {}
@@ -77,7 +86,11 @@ def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only
             match = VALUE_RE.match(line)
             if match and not line.startswith(("Doing analysis", "Reference value")):
                 name, text = match.groups()
-                raw[name.lower()] = float(text)
+                number = _number(text)
+                if number is None or name.lower() in raw:
+                    notes.append(line)
+                else:
+                    raw[name.lower()] = number
             elif line and line not in FRAME:
                 notes.append(line)
         key = simulator.record_key(state, temp, vdd)
@@ -87,8 +100,8 @@ def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only
                 raise simulator.RejectedState(f"the second op converged by {converged}")
             simulator.check_solver(notes, solver)
             solved = simulator.analysis_temperature(notes)
-            if abs(solved - temp) > 1e-9:
-                raise BatchError(f"{cell.name}: ngspice solved at {solved:g} C, not {temp:g} C; "
+            if not simulator.within(solved, temp, 0.0, 1e-9):
+                raise BatchError(f"{cell.name}: ngspice solved at {solved:.9g} C, not {temp:.9g} C; "
                                  "the deck and the point disagree")
             named = {probe: raw.get(probe.lower()) for probe in decks.probes(cell)}
             missing = [probe for probe, value in named.items() if value is None]
@@ -112,7 +125,8 @@ def reference(kit, cell, section, temp, vdd, cache_dir, run_dir):
     with abstol 1e-15 A.
     """
     main   = decks.batch_deck(kit, cell, section, temp, vdd)
-    cached = cache.load(cache_dir, main.hash)
+    check  = functools.partial(simulator.stored_problems, cell)
+    cached = cache.load(cache_dir, main.hash, check)
     wanted = {simulator.record_key(s, temp, vdd): s for s in cell.states()}
     if all(key in cached for key in wanted):
         return {key: cached[key] for key in wanted}
@@ -149,7 +163,7 @@ def reference(kit, cell, section, temp, vdd, cache_dir, run_dir):
                 break
             failures[key] += f"; then {how} with {solver}: {failed[key]}"
     if records:
-        cache.store(cache_dir, main.hash, main.text, records)
+        cache.store(cache_dir, main.hash, main.text, records, check)
     if failures:
         raise BatchError(f"{cell.name} {section} at {temp:g} C, {vdd:g} V: "
                          + "; ".join(f"{k}: {v}" for k, v in failures.items()))

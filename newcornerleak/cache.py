@@ -23,8 +23,13 @@ def path_for(folder, deck_hash):
 
 # ---- reading ---------------------------------------------------------
 
-def load(folder, deck_hash):
-    """The cached records of a deck, {} when there are none yet."""
+def load(folder, deck_hash, check=None):
+    """The cached records of a deck, {} when there are none yet.
+
+    check(key, record) gives the problems of one record. A record with
+    problems makes the whole file an error, because the acceptance checks
+    can have changed since it was stored.
+    """
     path = path_for(folder, deck_hash)
     if not path.exists():
         return {}
@@ -44,16 +49,20 @@ def load(folder, deck_hash):
     for key, record in records.items():
         if not isinstance(record, dict) or "power" not in record or "state" not in record:
             raise CacheError(f"{path}: record '{key}' is incomplete")
+        problems = check(key, record) if check else []
+        if problems:
+            raise CacheError(f"{path}: record '{key}' fails its checks ("
+                             + "; ".join(problems[:3]) + "); remove the file to simulate again")
     return records
 
 
 # ---- writing ---------------------------------------------------------
 
-def store(folder, deck_hash, deck_text, records):
+def store(folder, deck_hash, deck_text, records, check=None):
     """Add records to a deck's cache file, written whole and renamed."""
     path = path_for(folder, deck_hash)
     path.parent.mkdir(parents=True, exist_ok=True)
-    merged = load(folder, deck_hash)
+    merged = load(folder, deck_hash, check)
     for key, record in records.items():
         if key in merged and merged[key]["power"] != record["power"]:
             raise CacheError(f"{path}: record '{key}' would change from "

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import functools
 import json
 import sys
 from pathlib import Path
@@ -45,7 +46,8 @@ def _read_json(path, what):
 
 def simulate(the_kit, cell, deck, points, run_dir, cache_dir):
     """Records of every point, from the cache where it holds them."""
-    cached  = cache.load(cache_dir, deck.hash)
+    check   = functools.partial(simulator.stored_problems, cell)
+    cached  = cache.load(cache_dir, deck.hash, check)
     missing = [p for p in points
                if simulator.record_key(p.state, p.temp, p.vdd) not in cached]
     if not missing:
@@ -54,7 +56,7 @@ def simulate(the_kit, cell, deck, points, run_dir, cache_dir):
     session = simulator.Session(ngspice, cell, deck, points[0].temp, points[0].vdd)
     records, failures = simulator.solve_points(session, missing)
     if records:
-        cached = cache.store(cache_dir, deck.hash, deck.text, records)
+        cached = cache.store(cache_dir, deck.hash, deck.text, records, check)
     return cached, failures
 
 
@@ -95,8 +97,23 @@ def cmd_characterise(args):
 
 
 def load_records(build, corner, cell):
-    data = _read_json(records_path(build, corner, cell), f"records of {cell} at {corner}")
-    return data["records"]
+    """The records of a cell at a corner, each passing its checks again."""
+    path = records_path(build, corner.name, cell.name)
+    data = _read_json(path, f"records of {cell.name} at {corner.name}")
+    records = data.get("records") if isinstance(data, dict) else None
+    if not isinstance(records, dict) or (data.get("cell"), data.get("corner")) != \
+            (cell.name, corner.name):
+        raise StepError(f"{path}: not the records file of {cell.name} at {corner.name}")
+    if sorted(records) != cell.states():
+        raise StepError(f"{path}: holds states {sorted(records)}, not the "
+                        f"{len(cell.states())} states of {cell.name}")
+    for state, record in records.items():
+        key = simulator.record_key(state, corner.temp, corner.vdd)
+        problems = simulator.stored_problems(cell, key, record)
+        if problems:
+            raise StepError(f"{path}: state {state} fails its checks (" + "; ".join(problems[:3])
+                            + ")")
+    return records
 
 
 # ---- merge -----------------------------------------------------------
@@ -119,6 +136,7 @@ def batch_path(build, section, cell):
 
 def cmd_grid(args):
     table, the_kit = _setup(args)
+    _grid_section(table, args.section)
     cell = netlist.load_cell(the_kit, args.cell)
     grid = table.grid
     temp, vdd = grid.temps[0], grid.supplies[0]
@@ -137,13 +155,60 @@ def cmd_grid(args):
     print(f"{cell.name} {args.section}: {len(keys)} grid points")
 
 
+SLIM = ("state", "temp", "vdd", "power", "levels", "sources", "converged", "start", "solver",
+        "abstol")
+
+
 def _slim(record):
-    return {key: record[key] for key in ("state", "temp", "vdd", "power", "converged",
-                                         "start", "solver", "abstol")}
+    return {key: record[key] for key in SLIM}
+
+
+def _slim_records(path, data, cell, section, keys):
+    """Power records of a grid or batch file: exactly the keys, each one sound."""
+    records = data.get("records") if isinstance(data, dict) else None
+    if not isinstance(records, dict) or (data.get("cell"), data.get("section")) != \
+            (cell.name, section):
+        raise StepError(f"{path}: not a file of {cell.name} in {section}")
+    missing = sorted(set(keys) - set(records))
+    extra   = sorted(set(records) - set(keys))
+    if missing or extra:
+        raise StepError(f"{path}: {len(missing)} records missing ({', '.join(missing[:3])}) "
+                        f"and {len(extra)} not asked for ({', '.join(extra[:3])}); "
+                        "remove the file and run make")
+    for key, record in records.items():
+        problem = _slim_problem(cell, key, record)
+        if problem:
+            raise StepError(f"{path}: record '{key}' {problem}")
+    return records
+
+
+def _slim_problem(cell, key, record):
+    if not isinstance(record, dict) or any(k not in record for k in SLIM):
+        return "is incomplete"
+    values = [record["temp"], record["vdd"], record["power"]]
+    if not isinstance(record["levels"], dict) or not isinstance(record["sources"], dict):
+        return "has no source table"
+    values += list(record["levels"].values()) + list(record["sources"].values())
+    if not all(simulator.finite(v) for v in values):
+        return "holds a value that is not a finite number"
+    if record.get("state") not in cell.states() or \
+            key != simulator.record_key(record["state"], record["temp"], record["vdd"]):
+        return "is filed under the wrong key"
+    levels = simulator.source_levels(cell, record["state"], record["vdd"])
+    if set(record["sources"]) != set(levels) or record["levels"] != levels:
+        return "has source levels that are not those of its state"
+    delivered = simulator.source_power(levels, record["sources"])
+    if not simulator.within(record["power"], delivered, 1e-9, 1e-24):
+        return (f"holds power {record['power']:.6e} W, but its sources deliver "
+                f"{delivered:.6e} W")
+    if not record["power"] > 0.0:
+        return f"holds power {record['power']:.6e} W, which is not positive"
+    return None
 
 
 def cmd_batch(args):
     table, the_kit = _setup(args)
+    _grid_section(table, args.section)
     cell   = netlist.load_cell(the_kit, args.cell)
     points = model.unseen_points(table.grid, table.corners.values(), args.section)
     run    = Path(args.build) / "run" / f"{cell.name}.{args.section}.batch"
@@ -179,40 +244,65 @@ def cmd_kit(args):
     return 0 if passed else 1
 
 
+def _grid_section(table, section):
+    if section not in table.grid.sections:
+        raise StepError(f"section '{section}' is not one of the fitted sections "
+                        f"{list(table.grid.sections)} of the corner table")
+    return section
+
+
+def _point_label(points):
+    labels = {f"{temp:g} {vdd:g}": label for temp, vdd, label in points}
+    return lambda temp, vdd: labels[f"{temp:g} {vdd:g}"]
+
+
 def cmd_validate(args):
     table, the_kit = _setup(args)
+    section = _grid_section(table, args.section)
+    grid    = table.grid
+    points  = model.unseen_points(grid, table.corners.values(), section)
+    listed  = [table.corner(name) for name in args.corners]
+    corners = [corner for corner in listed if corner.models == section]
+    if not corners:
+        raise StepError(f"none of the corners {args.corners} uses {section}, so no corner "
+                        "record can be compared with its model")
+    for corner in corners:
+        if not model.inside(grid, corner.temp, corner.vdd):
+            raise StepError(f"corner {corner.name} at {corner.temp:g} C, {corner.vdd:g} V lies "
+                            f"outside the fit grid of {section}")
+
     unseen, against = [], []
     for name in args.cells:
-        cell  = netlist.load_cell(the_kit, name)
-        grid  = _read_json(grid_path(args.build, args.section, name), f"grid of {name}")
-        refs  = _read_json(batch_path(args.build, args.section, name), f"batch runs of {name}")
-        models = model.fit(cell, grid["records"], grid["temps"], grid["supplies"])
-        labels = {(p[0], p[1]): p[2]
-                  for p in model.unseen_points(table.grid, table.corners.values(),
-                                               args.section)}
-        unseen += model.compare(models, cell, refs["records"],
-                                lambda t, v: labels.get((t, v), "batch"))
-        for corner_name in args.corners:
-            corner = table.corner(corner_name)
-            if corner.models != args.section:
-                continue
-            if not models[cell.states()[0]].inside(corner.temp, corner.vdd):
-                continue
-            records = load_records(args.build, corner.name, name)
+        cell = netlist.load_cell(the_kit, name)
+        path = grid_path(args.build, section, name)
+        data = _read_json(path, f"grid of {name}")
+        if (data.get("temps"), data.get("supplies")) != (list(grid.temps), list(grid.supplies)):
+            raise StepError(f"{path}: its knots are not those of the corner table")
+        keys = [simulator.record_key(s, t, v) for t in grid.temps for v in grid.supplies
+                for s in cell.states()]
+        models = model.fit(cell, _slim_records(path, data, cell, section, keys),
+                           grid.temps, grid.supplies)
+
+        path = batch_path(args.build, section, name)
+        keys = [simulator.record_key(s, t, v) for t, v, _ in points for s in cell.states()]
+        references = _slim_records(path, _read_json(path, f"batch runs of {name}"), cell,
+                                   section, keys)
+        unseen += model.compare(models, cell, references, _point_label(points))
+
+        for corner in corners:
+            records = load_records(args.build, corner, cell)
             keyed = {simulator.record_key(s, r["temp"], r["vdd"]): r for s, r in records.items()}
             against += model.compare(models, cell, keyed, lambda t, v, c=corner.name: c)
 
     worst_unseen = model.worst(unseen)
-    worst_corner = model.worst(against) if against else None
-    passed = worst_unseen.passes and (worst_corner is None or worst_corner.passes)
-    path = report.model_report(args.build, args.section, unseen, against,
-                               worst_unseen, worst_corner)
-    print(_verdict("unseen points", args.section, unseen, worst_unseen))
-    if worst_corner is not None:
-        print(_verdict("corner records against model", args.section, against, worst_corner))
-    else:
-        print(f"NOTE no corner of {args.section} lies inside the grid, so none was compared")
-    print(f"made at commit {report.commit()}, report {path}")
+    worst_corner = model.worst(against)
+    passed = worst_unseen.passes and worst_corner.passes
+    path = report.model_report(args.build, section, unseen, against, worst_unseen, worst_corner)
+    print(_verdict("unseen points", section, unseen, worst_unseen))
+    print(_verdict("corner records against model", section, against, worst_corner))
+    print(f"compared {len(points)} unseen points and the corners "
+          f"{', '.join(c.name for c in corners)}; made at commit {report.commit()}, "
+          f"report {path}")
     return 0 if passed else 1
 
 
@@ -231,7 +321,7 @@ def cmd_report(args):
         cells = []
         for name in args.cells:
             cell = netlist.load_cell(the_kit, name)
-            cells.append((cell, load_records(args.build, corner.name, name)))
+            cells.append((cell, load_records(args.build, corner, cell)))
         print(f"report {report.corner_report(args.build, corner, cells)}")
 
 
@@ -272,7 +362,7 @@ def main(argv=None):
     step = commands.add_parser("validate", help="fitted model at unseen points")
     step.add_argument("--section", required=True)
     step.add_argument("--cells", nargs="+", required=True)
-    step.add_argument("--corners", nargs="*", default=[])
+    step.add_argument("--corners", nargs="+", required=True)
     step.set_defaults(run=cmd_validate)
 
     step = commands.add_parser("report", help="state tables per corner")

@@ -2,6 +2,7 @@
 # corners.py  corner table and fit grid from corners.toml
 # ======================================================================
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,8 @@ from pathlib import Path
 from . import pdk
 
 SECTIONS   = ("mos_tt", "mos_ss", "mos_ff")
-TEMP_RANGE = (-40.0, 125.0)
+TEMP_RANGE   = (-40.0, 125.0)
+SUPPLY_RANGE = (0.0, 2.0)
 CORNER_KEYS   = {"use", "models", "vdd", "temp", "shipped"}
 GRID_KEYS     = {"temps", "supplies", "sections"}
 
@@ -73,8 +75,9 @@ def load(path="corners.toml"):
 
 def _number(path, where, entry, key):
     value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CornerError(f"{path}: {where}: '{key}' must be a number")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise CornerError(f"{path}: {where}: '{key}' must be a finite number")
     return float(value)
 
 
@@ -90,7 +93,7 @@ def _corner(path, name, entry):
         raise CornerError(f"{path}: {where}: models '{models}' is not one of {SECTIONS}")
     vdd  = _number(path, where, entry, "vdd")
     temp = _number(path, where, entry, "temp")
-    if not 0.0 < vdd < 2.0:
+    if not SUPPLY_RANGE[0] < vdd < SUPPLY_RANGE[1]:
         raise CornerError(f"{path}: {where}: vdd {vdd} V is outside 0 to 2 V")
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         raise CornerError(f"{path}: {where}: temp {temp} C is outside -40 to 125 C")
@@ -121,6 +124,8 @@ def _grid(path, grid):
     supplies = _axis(path, grid, "supplies")
     if temps[0] < TEMP_RANGE[0] or temps[-1] > TEMP_RANGE[1]:
         raise CornerError(f"{path}: grid temperatures leave -40 to 125 C")
+    if not (SUPPLY_RANGE[0] < supplies[0] and supplies[-1] < SUPPLY_RANGE[1]):
+        raise CornerError(f"{path}: grid supplies leave 0 to 2 V")
     sections = tuple(grid.get("sections", ()))
     if not sections or any(s not in SECTIONS for s in sections):
         raise CornerError(f"{path}: grid sections must be drawn from {SECTIONS}")

@@ -2,8 +2,10 @@
 # deck.py  SPICE decks from templates, and their hashes
 # ======================================================================
 
+import ctypes.util
 import functools
 import hashlib
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,20 +80,50 @@ def ngspice_version():
     raise DeckError("ngspice --version printed no version line")
 
 
+def libngspice_path():
+    for folder in ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu"):
+        path = Path(folder) / "libngspice.so.0"
+        if path.exists():
+            return path
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise DeckError("libngspice is not installed")
+    return Path(found)
+
+
+def ngspice_path():
+    found = shutil.which("ngspice")
+    if not found:
+        raise DeckError("ngspice is not on PATH")
+    return Path(found)
+
+
 def _file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 @functools.lru_cache(maxsize=None)
 def kit_fingerprint(kit):
-    """Digest of every model and OSDI file, the .spiceinit and ngspice."""
+    """Digest of every model and OSDI file, the .spiceinit and both ngspice builds."""
     digest = hashlib.sha256()
     for folder in (kit.models, kit.osdi):
         for path in sorted(p for p in folder.rglob("*") if p.is_file()):
             digest.update(f"{path.relative_to(kit.root)} {_file_digest(path)}\n".encode())
     digest.update(f"spiceinit {_file_digest(kit.spiceinit)}\n".encode())
-    digest.update(f"ngspice {ngspice_version()}\n".encode())
+    digest.update(f"ngspice {ngspice_version()} {_file_digest(ngspice_path())}\n".encode())
+    digest.update(f"libngspice {_file_digest(libngspice_path())}\n".encode())
     return digest.hexdigest()
+
+
+def stamp_text(kit):
+    """What every make product was made from: the kit's files and ngspice."""
+    digest = hashlib.sha256(kit_fingerprint(kit).encode())
+    views  = [kit.spice, kit.lef] + sorted(kit.liberty.glob("*.lib"))
+    for path in views:
+        digest.update(f"{path.relative_to(kit.root)} {_file_digest(path)}\n".encode())
+    return (f"kit          {kit.name}\n"
+            f"fingerprint  {digest.hexdigest()}\n"
+            f"ngspice      {ngspice_version()}\n")
 
 
 def deck_hash(texts, kit, extra_files=()):

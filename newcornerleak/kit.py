@@ -30,14 +30,11 @@ def shipped_states(kit, cell, filename):
     """The kit's leakage by input state; the output literal of each when is dropped."""
     group  = liberty.shipped_cell(kit, cell.name, filename)
     scale  = liberty.power_scale(_library_unit(kit, filename))
-    values = {}
-    for leakage in group.get_groups("leakage_power"):
-        if leakage["when"] is None:
-            raise KitCompareError(f"{filename}: {cell.name} has a leakage_power with no when")
-        state = liberty.state_of_when(leakage["when"], cell.inputs, drop=cell.outputs)
-        if state in values:
-            raise KitCompareError(f"{filename}: {cell.name} state {state} appears twice")
-        values[state] = float(leakage["value"]) * scale
+    try:
+        values, _ = liberty.leakage_states(filename, group, cell.inputs, scale,
+                                           drop=cell.outputs)
+    except liberty.LibertyError as error:
+        raise KitCompareError(str(error)) from None
     missing = [s for s in cell.states() if s not in values]
     if missing:
         raise KitCompareError(f"{filename}: {cell.name} has no value for states {missing}")
@@ -59,9 +56,10 @@ def compare(written, shipped, cell_name):
                               f"{sorted(shipped)} differ")
     errors = []
     for state in sorted(written):
-        if shipped[state] <= 0.0:
-            raise KitCompareError(f"{cell_name} {state}: kit value {shipped[state]} is not "
-                                  "positive")
+        for source, value in (("kit", shipped[state]), ("written", written[state])):
+            if not liberty.leakage_value(value):
+                raise KitCompareError(f"{cell_name} {state}: {source} value {value} is not a "
+                                      "finite positive number")
         errors.append(StateError(cell_name, state, written[state], shipped[state]))
     return errors
 

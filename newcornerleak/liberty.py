@@ -3,6 +3,7 @@
 # ======================================================================
 
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -75,6 +76,23 @@ def shipped_cell(kit, cell_name, filename=HEADER_FILE):
         raise LibertyError(f"{path}: no cell {cell_name}")
     return parse_liberty("library (shipped) {\n" + _group_text(text, match.start()) + "\n}"
                          ).get_group("cell", cell_name)
+
+
+def leakage_value(value):
+    """A leakage figure must be a finite positive number."""
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0.0)
+
+
+def number(text, where):
+    """A Liberty value as a float; anything else is an error that names its place."""
+    try:
+        value = float(unquote(text))
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {value} is not a finite number")
+    return value
 
 
 def unquote(value):
@@ -312,8 +330,14 @@ def write(path, kit, cell, corner, records, header=None):
         check_function(kit, cell, output, table)
         functions[output] = text
 
-    values = {s: records[s]["power"] / scale for s in states}
-    mean   = sum(values.values()) / len(values)
+    values = {}
+    for state in states:
+        power = records[state].get("power") if isinstance(records[state], dict) else None
+        if not leakage_value(power):
+            raise LibertyError(f"{cell.name} at {corner.name}: state {state} has power "
+                               f"{power!r}, not a finite positive number")
+        values[state] = power / scale
+    mean = sum(values.values()) / len(values)
     load, unit = header["capacitive_load_unit"]
 
     lines = [f"/* {cell.name} at {corner.name}: state-dependent leakage from newcornerleak's",
@@ -386,16 +410,27 @@ def read_states(path, cell):
     group = library.get_group("cell", cell.name)
     if group is None:
         raise LibertyError(f"{path}: no cell {cell.name}")
+    return leakage_states(path, group, cell.inputs, scale)
+
+
+def leakage_states(path, group, inputs, scale, drop=()):
+    """Leakage by input state of one cell group, in watts, each finite and positive."""
+    name = unquote(group.args[0])
     values = {}
     for leakage in group.get_groups("leakage_power"):
         if leakage["when"] is None:
-            raise LibertyError(f"{path}: {cell.name} has a leakage_power group with no when")
-        state = state_of_when(leakage["when"], cell.inputs)
+            raise LibertyError(f"{path}: {name} has a leakage_power group with no when")
+        state = state_of_when(leakage["when"], inputs, drop)
         if state in values:
-            raise LibertyError(f"{path}: {cell.name} state {state} has two when strings")
-        values[state] = float(leakage["value"]) * scale
+            raise LibertyError(f"{path}: {name} state {state} has two when strings")
+        values[state] = number(leakage["value"], f"{path}: {name} state {state} value") * scale
     mean = group["cell_leakage_power"]
-    return values, (float(mean) * scale if mean is not None else None)
+    if mean is not None:
+        mean = number(mean, f"{path}: {name} cell_leakage_power") * scale
+    for state, value in list(values.items()) + [("cell_leakage_power", mean)]:
+        if value is not None and not value > 0.0:
+            raise LibertyError(f"{path}: {name} {state} is {value:.6e} W, not positive")
+    return values, mean
 
 
 # ---- written values against records ----------------------------------

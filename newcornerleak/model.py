@@ -43,14 +43,19 @@ class StateModel:
         self.spline   = RectBivariateSpline(self.inverse, supplies,
                                             np.log(currents)[::-1, :], kx=3, ky=3, s=0)
 
-    def inside(self, temp, vdd):
-        return (self.temps[0] <= temp <= self.temps[-1]
-                and self.supplies[0] <= vdd <= self.supplies[-1])
-
     def current(self, temp, vdd):
-        if not self.inside(temp, vdd):
+        if not inside(self, temp, vdd):
             raise ModelError(f"{temp:g} C, {vdd:g} V lies outside the fitted grid")
-        return math.exp(float(self.spline(1.0 / (temp + KELVIN), vdd)[0, 0]))
+        value = math.exp(float(self.spline(1.0 / (temp + KELVIN), vdd)[0, 0]))
+        if not math.isfinite(value) or value <= 0.0:
+            raise ModelError(f"the model gives {value} A at {temp:g} C, {vdd:g} V")
+        return value
+
+
+def inside(grid, temp, vdd):
+    """Whether a point lies in the grid's range, edges included; NaN never does."""
+    return (grid.temps[0] <= temp <= grid.temps[-1]
+            and grid.supplies[0] <= vdd <= grid.supplies[-1])
 
 
 def fit(cell, records, temps, supplies):
@@ -104,6 +109,16 @@ class PointError:
     model:      float
     reference:  float
 
+    def __post_init__(self):
+        for name in ("temp", "vdd", "model", "reference"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{self.cell} {self.state} ({self.label}): {name} is {value}, "
+                                 "not a finite number")
+        if self.reference <= 0.0:
+            raise ModelError(f"{self.cell} {self.state} at {self.temp:g} C, {self.vdd:g} V: "
+                             f"reference current {self.reference} A is not positive")
+
     @property
     def difference(self):
         return self.model - self.reference
@@ -129,6 +144,10 @@ class PointError:
 def worst(errors):
     if not errors:
         raise ModelError("no point was compared")
+    for error in errors:
+        if not math.isfinite(error.margin):
+            raise ModelError(f"{error.cell} {error.state} at {error.temp:g} C, "
+                             f"{error.vdd:g} V: error {error.margin} is not finite")
     return max(errors, key=lambda e: (e.margin, e.cell, e.state, e.temp, e.vdd))
 
 

@@ -3,7 +3,7 @@
 # ======================================================================
 
 import ctypes
-import ctypes.util
+import math
 import os
 import re
 import shutil
@@ -42,6 +42,22 @@ def record_key(state, temp, vdd):
     return f"{state} {temp:g} {vdd:g}"
 
 
+def finite(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def source_levels(cell, state, vdd):
+    levels = {"VDD": vdd, "VSS": 0.0}
+    levels.update({pin: vdd * bit for pin, bit in cell.input_values(state).items()})
+    return levels
+
+
+def source_power(levels, sources):
+    """Power delivered by the DC sources, V times I of each."""
+    return sum(-levels[name] * current for name, current in sources.items())
+
+
 # PSP solves a device whose drain sits beyond its source (below it for NMOS,
 # above it for PMOS) with the two swapped, and reports its currents that way.
 SWAPPED = (("ide", "ise"), ("igd", "igs"), ("ijd", "ijs"), ("igidl", "igisl"))
@@ -60,6 +76,9 @@ def build_record(cell, state, temp, vdd, raw, converged):
     def value(name):
         if name not in raw:
             raise SimulationError(f"{cell.name} {state}: probe {name} has no value")
+        if not finite(raw[name]):
+            raise RejectedState(f"{cell.name} {state}: probe {name} is {raw[name]!r}, "
+                                "not a finite number")
         return raw[name]
 
     sources = {"VDD": value("i(VDD)"), "VSS": value("i(VSS)")}
@@ -80,9 +99,8 @@ def build_record(cell, state, temp, vdd, raw, converged):
             currents = reverse(currents)
         devices[device.name] = currents
 
-    levels = {"VDD": vdd, "VSS": 0.0}
-    levels.update({pin: vdd * bit for pin, bit in cell.input_values(state).items()})
-    power = sum(-levels[name] * current for name, current in sources.items())
+    levels = source_levels(cell, state, vdd)
+    power  = source_power(levels, sources)
 
     return {"state":     state,
             "temp":      temp,
@@ -123,28 +141,90 @@ def net_residuals(cell, record):
     return {net: (sum(values), max(abs(v) for v in values)) for net, values in terms.items()}
 
 
+def _table_problems(where, table, names, exact=False):
+    if not isinstance(table, dict):
+        return [f"{where} is not a table"]
+    problems = [f"{where} has no {name}" for name in names if name not in table]
+    problems += [f"{where} {name} is {table[name]!r}, not a finite number"
+                 for name in names if name in table and not finite(table[name])]
+    if exact:
+        problems += [f"{where} holds unknown {name}" for name in table if name not in names]
+    return problems
+
+
+def value_problems(cell, record):
+    """Entries of a record that are missing or not finite numbers."""
+    if not isinstance(record, dict):
+        return ["the record is not a table"]
+    pins = ["VDD", "VSS"] + list(cell.inputs)
+    problems  = _table_problems("record", record, ("temp", "vdd", "power"))
+    problems += _table_problems("sources", record.get("sources"), pins, exact=True)
+    problems += _table_problems("levels", record.get("levels"), pins, exact=True)
+    problems += _table_problems("voltages", record.get("voltages"),
+                                list(cell.ports) + cell.internal_nets)
+    devices = record.get("devices")
+    if not isinstance(devices, dict):
+        problems.append("devices is not a table")
+    else:
+        for device in cell.devices:
+            problems += _table_problems(f"device {device.name}", devices.get(device.name),
+                                        decks.QUANTITIES)
+    if record.get("state") not in cell.states():
+        problems.append(f"state {record.get('state')!r} is not a state of {cell.name}")
+    return problems
+
+
+def within(value, reference, relative, floor):
+    """Agreement to the larger of a relative and an absolute bound; NaN never agrees."""
+    return abs(value - reference) <= max(relative * abs(reference), floor)
+
+
 def check_record(cell, record):
     """Reasons for which the record is not a solution; empty when it is."""
-    problems = []
-    vdd = record["vdd"]
+    problems = value_problems(cell, record)
+    if problems:
+        return problems
+    vdd, state = record["vdd"], record["state"]
 
-    for pin, level in record["outputs"].items():
-        rail  = vdd * level
-        error = abs(record["voltages"][pin] - rail)
-        if error > RAIL_FRACTION * vdd:
+    outputs = netlist.output_values(cell, state)
+    if record.get("outputs") != outputs:
+        problems.append(f"outputs {record.get('outputs')} differ from the switch-level "
+                        f"{outputs}")
+    for pin, level in outputs.items():
+        rail = vdd * level
+        if not within(record["voltages"][pin], rail, 0.0, RAIL_FRACTION * vdd):
             problems.append(f"output {pin} at {record['voltages'][pin]:.4g} V is not within "
                             f"10 % of the {rail:g} V rail")
 
+    levels = source_levels(cell, state, vdd)
+    if any(not within(record["levels"][name], level, 0.0, 1e-12)
+           for name, level in levels.items()):
+        problems.append(f"source levels {record['levels']} are not those of state {state} "
+                        f"at {vdd:g} V")
+
+    delivered = source_power(levels, record["sources"])
+    if not within(record["power"], delivered, 1e-9, 1e-24):
+        problems.append(f"power {record['power']:.6e} W is not the {delivered:.6e} W that its "
+                        "source currents deliver")
+
     for net, (residual, scale) in net_residuals(cell, record).items():
-        if abs(residual) > max(REL_BOUND * scale, CURRENT_FLOOR):
+        if not within(residual, 0.0, 0.0, max(REL_BOUND * scale, CURRENT_FLOOR)):
             problems.append(f"currents at net {net} sum to {residual:.3e} A "
                             f"against a largest term of {scale:.3e} A")
 
     devices = device_power(cell, record)
-    sources = record["power"]
-    if abs(devices - sources) > max(REL_BOUND * abs(sources), POWER_FLOOR):
+    if not within(devices, delivered, REL_BOUND, POWER_FLOOR):
         problems.append(f"device powers sum to {devices:.4e} W but the sources deliver "
-                        f"{sources:.4e} W")
+                        f"{delivered:.4e} W")
+    return problems
+
+
+def stored_problems(cell, key, record):
+    """Problems of a record read back from a file under the given key."""
+    problems = check_record(cell, record)
+    if not problems and key != record_key(record["state"], record["temp"], record["vdd"]):
+        problems.append(f"it holds state {record['state']} at {record['temp']:g} C, "
+                        f"{record['vdd']:g} V")
     return problems
 
 
@@ -197,11 +277,44 @@ def convergence_path(lines):
     return "direct"
 
 
+RESET_START = "Note: Starting dynamic gmin stepping"
+RESET_ENDS  = ("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+
+
+def check_reset(lines, where):
+    """The op after source stepping must run dynamic gmin stepping to its end.
+
+    That routine sets the diagonal gmin back to gshunt (0) before its last
+    iteration, whether that iteration converges or not, and neither true gmin
+    stepping nor the transient op touches it again. So the op's own result and
+    any failure after that point do not matter, but source stepping must not
+    run again.
+    """
+    problems = []
+    if RESET_START not in lines:
+        problems.append("no dynamic gmin stepping started")
+        before, after = lines, []
+    else:
+        start  = lines.index(RESET_START)
+        before, after = lines[:start], lines[start + 1:]
+        if not any(line in RESET_ENDS for line in after):
+            problems.append("dynamic gmin stepping did not end")
+        if any("Starting source stepping" in line for line in after):
+            problems.append("source stepping ran again")
+    problems += [line for line in before if line and not BENIGN_RE.fullmatch(line)]
+    if problems:
+        raise SimulationError(f"{where}: the op that resets the diagonal gmin after source "
+                              "stepping failed (" + " | ".join(problems[:4]) + "), so later "
+                              "ops would carry the 1e-15 S shunt")
+
+
 def analysis_temperature(lines):
     found = [float(m.group(1)) for line in lines
              for m in [re.match(r"Doing analysis at TEMP = (\S+)", line)] if m]
     if len(found) != 1:
         raise RejectedState(f"ngspice announced {len(found)} analysis temperatures, not one")
+    if not math.isfinite(found[0]):
+        raise RejectedState(f"ngspice announced the analysis temperature {found[0]}")
     return found[0]
 
 
@@ -232,17 +345,6 @@ SEND_INIT_DATA  = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, 
 BG_RUNNING      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
-def _library_path():
-    for folder in ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu"):
-        path = Path(folder) / "libngspice.so.0"
-        if path.exists():
-            return str(path)
-    found = ctypes.util.find_library("ngspice")
-    if not found:
-        raise SimulationError("libngspice is not installed")
-    return found
-
-
 class Ngspice:
     """The process's one libngspice instance."""
 
@@ -259,7 +361,7 @@ class Ngspice:
         os.environ["PDK"] = kit.name
         os.environ["OMP_NUM_THREADS"] = "1"
 
-        self.library = ctypes.CDLL(_library_path())
+        self.library = ctypes.CDLL(str(decks.libngspice_path()))
         self.library.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, SEND_DATA,
                                               SEND_INIT_DATA, BG_RUNNING, ctypes.c_void_p]
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -428,11 +530,16 @@ class Session:
         if not self.stepped:
             return
         self.ng.command(f"optran 0 1 0 {decks.OPTRAN}")
-        done, _ = self.ng.run_op()
-        self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
-        self.ng.command("destroy all")
+        try:
+            _, lines = self.ng.run_op()
+        finally:
+            self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
+            self.ng.command("destroy all")
+        where = f"{self.cell.name} at {self.temp:g} C, {self.vdd:g} V"
         if self.ng.exited is not None:
-            raise SimulationError("ngspice exited in the op that resets the diagonal gmin")
+            raise SimulationError(f"{where}: ngspice exited in the op that resets the "
+                                  "diagonal gmin")
+        check_reset(lines, where)
         self.stepped   = False
         self.restores += 1
 
@@ -442,9 +549,9 @@ class Session:
             converged = convergence_path(lines)
             check_solver(lines, self.solver)
             temp = analysis_temperature(lines)
-            if abs(temp - point.temp) > 1e-9:
-                raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:g} C, not "
-                                      f"{point.temp:g} C; the deck and the corner disagree")
+            if not within(temp, point.temp, 0.0, 1e-9):
+                raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:.9g} C, not "
+                                      f"{point.temp:.9g} C; the deck and the corner disagree")
             raw = {}
             for probe, name in zip(self.probes, self.names):
                 self.ng.command(f"let {name} = {probe}")

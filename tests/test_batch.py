@@ -33,10 +33,10 @@ def reference_run(kit, inverter, tmp_path_factory):
 
 # ---- helpers ---------------------------------------------------------
 
-def state_block(cell, state, record, notes=()):
+def state_block(cell, state, record, notes=(), announced="25.000000"):
     values = probe_values(cell, record)
     lines  = [f"{batch.MARK} state {state}",
-              "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+              f"Doing analysis at TEMP = {announced} and TNOM = 27.000000",
               "",
               "Using KLU as Direct Linear Solver",
               "",
@@ -47,13 +47,13 @@ def state_block(cell, state, record, notes=()):
     return lines
 
 
-def output_lines(cell, records, notes=None):
+def output_lines(cell, records, notes=None, announced="25.000000"):
     notes = notes or {}
     lines = ["Note: No compatibility mode selected!", "",
              f"Circuit: * newcornerleak batch {cell.name} mos_tt 25 c 1.2 v", ""]
     for state in cell.states():
         record = records[simulator.record_key(state, 25, 1.2)]
-        lines += state_block(cell, state, record, notes.get(state, ()))
+        lines += state_block(cell, state, record, notes.get(state, ()), announced)
     lines.append(f"{batch.MARK} done")
     return lines
 
@@ -110,7 +110,7 @@ def test_parse_accepts_state(reference_run, inverter):
                                   inverter.states(), 25, 1.2, "klu")
     assert failures == {}
     key = simulator.record_key("0", 25, 1.2)
-    assert found[key]["power"] == pytest.approx(records[key]["power"], rel=1e-12)
+    assert found[key]["power"] == pytest.approx(records[key]["power"], rel=1e-12, abs=0)
 
 
 @pytest.mark.ngspice
@@ -148,3 +148,20 @@ def test_parse_keeps_start_label(reference_run, inverter):
     found, _ = batch.parse(inverter, output_lines(inverter, records), ["0"], 25, 1.2, "klu",
                            start="batch run, solved twice")
     assert found[simulator.record_key("0", 25, 1.2)]["start"] == "batch run, solved twice"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("announced", ["25.000001", "24.999999"])
+def test_parse_temperature_just_apart_fails(reference_run, inverter, announced):
+    records, _, _ = reference_run
+    lines = output_lines(inverter, records, announced=announced)
+    with pytest.raises(batch.BatchError, match="the deck and the point disagree"):
+        batch.parse(inverter, lines, inverter.states(), 25, 1.2, "klu")
+
+
+@pytest.mark.ngspice
+def test_parse_temperature_equal_passes(reference_run, inverter):
+    records, _, _ = reference_run
+    lines = output_lines(inverter, records, announced="25.000000")
+    found, failures = batch.parse(inverter, lines, inverter.states(), 25, 1.2, "klu")
+    assert failures == {} and sorted(found) == sorted(records)

@@ -2,12 +2,17 @@
 # test_cache.py  state records cached under the deck hash
 # ======================================================================
 
+import functools
 import hashlib
 import json
+from pathlib import Path
 
 import pytest
 
-from newcornerleak import cache
+from newcornerleak import cache, cli, netlist, simulator
+from newcornerleak import deck as decks
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 DECK  = "* deck text for the cache tests\n.end\n"
 HASH  = hashlib.sha256(DECK.encode()).hexdigest()
@@ -82,3 +87,81 @@ def test_changed_power_keeps_file(tmp_path):
 def test_non_hex_hash(tmp_path, name):
     with pytest.raises(cache.CacheError, match="SHA-256"):
         cache.load(tmp_path, name)
+
+
+# ---- records read back -----------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter_hot(kit):
+    path = BUILD / "records" / "standby_hot" / "sg13g2_inv_8.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    records = json.loads(path.read_text())["records"]
+    return netlist.load_cell(kit, "sg13g2_inv_8"), {
+        simulator.record_key(s, r["temp"], r["vdd"]): r for s, r in records.items()}
+
+
+def stored(folder, cell, records):
+    check = functools.partial(simulator.stored_problems, cell)
+    cache.store(folder, HASH, DECK, records, check)
+    return check
+
+
+def test_sound_records_load_with_their_checks(tmp_path, inverter_hot):
+    cell, records = inverter_hot
+    check = stored(tmp_path, cell, records)
+    assert cache.load(tmp_path, HASH, check) == records
+
+
+def test_power_scaled_by_1000_names_the_file(tmp_path, inverter_hot):
+    cell, records = inverter_hot
+    check = stored(tmp_path, cell, records)
+    path  = tmp_path / f"{HASH}.json"
+    data  = json.loads(path.read_text())
+    data["records"]["0 85 0.9"]["power"] *= 1000.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(cache.CacheError, match=rf"{path.name}: record '0 85 0.9' fails"):
+        cache.load(tmp_path, HASH, check)
+
+
+def test_record_under_another_key_fails(tmp_path, inverter_hot):
+    cell, records = inverter_hot
+    check = stored(tmp_path, cell, records)
+    path  = tmp_path / f"{HASH}.json"
+    data  = json.loads(path.read_text())
+    data["records"]["0 85 0.9"], data["records"]["1 85 0.9"] = \
+        data["records"]["1 85 0.9"], data["records"]["0 85 0.9"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(cache.CacheError, match="holds state 1"):
+        cache.load(tmp_path, HASH, check)
+
+
+def test_tighter_bounds_refuse_stored_records(tmp_path, inverter_hot, monkeypatch):
+    cell, records = inverter_hot
+    check = stored(tmp_path, cell, records)
+    monkeypatch.setattr(simulator, "REL_BOUND", 0.0)
+    monkeypatch.setattr(simulator, "CURRENT_FLOOR", 0.0)
+    monkeypatch.setattr(simulator, "POWER_FLOOR", 0.0)
+    with pytest.raises(cache.CacheError, match="fails its checks"):
+        cache.load(tmp_path, HASH, check)
+
+
+def test_characterise_refuses_a_changed_cache_file(tmp_path, kit, table, inverter_hot):
+    cell, _ = inverter_hot
+    corner  = table.corner("standby_hot")
+    deck    = decks.cell_deck(kit, cell, corner.models, corner.temp, corner.vdd, corner.name)
+    source  = BUILD / "cache" / f"{deck.hash}.json"
+    if not source.exists():
+        pytest.fail(f"{source} is missing; run make before the tests")
+    data = json.loads(source.read_text())
+    data["records"]["1 85 0.9"]["power"] *= 1000.0
+    (tmp_path / source.name).write_text(json.dumps(data))
+    points = [simulator.Point(s, corner.temp, corner.vdd) for s in cell.states()]
+
+    def refuse(*args):
+        raise AssertionError("libngspice was started although the cache file is refused")
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(simulator, "engine", refuse)
+        with pytest.raises(cache.CacheError, match=source.name):
+            cli.simulate(kit, cell, deck, points, tmp_path / "run", tmp_path)

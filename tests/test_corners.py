@@ -2,6 +2,7 @@
 # test_corners.py  corner table, temperature range and kit lookup
 # ======================================================================
 
+import json
 from pathlib import Path
 
 import pytest
@@ -24,20 +25,29 @@ EXPECTED = {
 }
 
 
-def one_corner(temp):
-    return "\n".join([
-        '# one corner at a chosen temperature',
-        'kit = "ihp-sg13g2"',
-        "[corner.probe]",
-        'models = "mos_tt"',
-        "vdd    = 1.2",
-        f"temp   = {temp}",
-        "[grid]",
-        "temps    = [-40, 0, 40, 80, 125]",
-        "supplies = [0.75, 0.95, 1.15, 1.35, 1.55]",
-        'sections = ["mos_tt"]',
-        "",
-    ])
+GRID = {"temps":    [-40, 0, 40, 80, 125],
+        "supplies": [0.75, 0.95, 1.15, 1.35, 1.55],
+        "sections": ["mos_tt"]}
+
+
+def one_corner(temp=25, vdd=1.2, models="mos_tt", **grid):
+    """A table of one corner; a grid key given as None is left out."""
+    lines = ['# one corner and a grid chosen by the test',
+             'kit = "ihp-sg13g2"',
+             "[corner.probe]",
+             f'models = "{models}"',
+             f"vdd    = {vdd}",
+             f"temp   = {temp}",
+             "[grid]"]
+    lines += [f"{key} = {json.dumps(value)}" for key, value in {**GRID, **grid}.items()
+              if value is not None]
+    return "\n".join(lines) + "\n"
+
+
+def load_text(tmp_path, text):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    return corners.load(path)
 
 
 # ---- corner table ----------------------------------------------------
@@ -82,17 +92,104 @@ def test_missing_table(tmp_path):
 
 @pytest.mark.parametrize("temp", [125.001, -40.001])
 def test_temperature_past_range_fails(tmp_path, temp):
-    path = tmp_path / "corners.toml"
-    path.write_text(one_corner(temp))
     with pytest.raises(corners.CornerError, match="outside -40 to 125 C"):
-        corners.load(path)
+        load_text(tmp_path, one_corner(temp=temp))
 
 
 @pytest.mark.parametrize("temp", [125, -40])
 def test_temperature_at_range_ends_passes(tmp_path, temp):
-    path = tmp_path / "corners.toml"
-    path.write_text(one_corner(temp))
-    assert corners.load(path).corner("probe").temp == temp
+    assert load_text(tmp_path, one_corner(temp=temp)).corner("probe").temp == temp
+
+
+# ---- supply range ----------------------------------------------------
+
+@pytest.mark.parametrize("vdd", [2.0, 0.0, -0.001])
+def test_supply_past_range_fails(tmp_path, vdd):
+    with pytest.raises(corners.CornerError, match="outside 0 to 2 V"):
+        load_text(tmp_path, one_corner(vdd=vdd))
+
+
+@pytest.mark.parametrize("vdd", [1.999, 0.001])
+def test_supply_just_inside_range_passes(tmp_path, vdd):
+    assert load_text(tmp_path, one_corner(vdd=vdd)).corner("probe").vdd == vdd
+
+
+def test_made_up_corner_section_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="'mos_nokit' is not one of"):
+        load_text(tmp_path, one_corner(models="mos_nokit"))
+
+
+# ---- grid knots ------------------------------------------------------
+
+@pytest.mark.parametrize("axis, knots", [
+    ("temps",    [-40, 40, 125]),
+    ("supplies", [0.75, 1.15, 1.55]),
+])
+def test_three_grid_knots_fail(tmp_path, axis, knots):
+    with pytest.raises(corners.CornerError, match=f"'{axis}' needs at least four knots"):
+        load_text(tmp_path, one_corner(**{axis: knots}))
+
+
+@pytest.mark.parametrize("axis, knots", [
+    ("temps",    [-40, 0, 40, 125]),
+    ("supplies", [0.75, 0.95, 1.15, 1.55]),
+])
+def test_four_grid_knots_pass(tmp_path, axis, knots):
+    grid = load_text(tmp_path, one_corner(**{axis: knots})).grid
+    assert getattr(grid, axis) == tuple(float(k) for k in knots)
+
+
+def test_missing_grid_axis_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="'supplies' needs at least four knots"):
+        load_text(tmp_path, one_corner(supplies=None))
+
+
+@pytest.mark.parametrize("axis, knots", [
+    ("temps",    [-40, 0, 0, 40, 125]),
+    ("temps",    [-40, 40, 0, 80, 125]),
+    ("supplies", [0.75, 0.95, 0.95, 1.15, 1.55]),
+    ("supplies", [0.75, 1.15, 0.95, 1.35, 1.55]),
+])
+def test_grid_knots_equal_or_falling_fail(tmp_path, axis, knots):
+    with pytest.raises(corners.CornerError, match=f"'{axis}' must rise strictly"):
+        load_text(tmp_path, one_corner(**{axis: knots}))
+
+
+# ---- grid temperature range ------------------------------------------
+
+@pytest.mark.parametrize("knots", [[-40.001, 0, 40, 125], [-40, 0, 40, 125.001]])
+def test_grid_temperature_past_range_fails(tmp_path, knots):
+    with pytest.raises(corners.CornerError, match="grid temperatures leave -40 to 125 C"):
+        load_text(tmp_path, one_corner(temps=knots))
+
+
+def test_grid_temperature_at_range_ends_passes(tmp_path):
+    grid = load_text(tmp_path, one_corner(temps=[-40, 0, 40, 125])).grid
+    assert (grid.temps[0], grid.temps[-1]) == (-40.0, 125.0)
+
+
+@pytest.mark.parametrize("knots", [[0.0, 0.5, 1.0, 1.5], [0.5, 1.0, 1.5, 2.0]])
+def test_grid_supply_past_range_fails(tmp_path, knots):
+    with pytest.raises(corners.CornerError, match="grid supplies leave 0 to 2 V"):
+        load_text(tmp_path, one_corner(supplies=knots))
+
+
+def test_grid_supply_just_inside_range_passes(tmp_path):
+    grid = load_text(tmp_path, one_corner(supplies=[0.001, 0.5, 1.0, 1.999])).grid
+    assert (grid.supplies[0], grid.supplies[-1]) == (0.001, 1.999)
+
+
+# ---- grid sections ---------------------------------------------------
+
+@pytest.mark.parametrize("sections", [["mos_nokit"], ["mos_tt", "mos_nokit"], [], None])
+def test_made_up_or_missing_grid_section_fails(tmp_path, sections):
+    with pytest.raises(corners.CornerError, match="grid sections must be drawn from"):
+        load_text(tmp_path, one_corner(sections=sections))
+
+
+def test_known_grid_sections_pass(tmp_path):
+    grid = load_text(tmp_path, one_corner(sections=["mos_tt", "mos_ff"])).grid
+    assert grid.sections == ("mos_tt", "mos_ff")
 
 
 # ---- kit lookup ------------------------------------------------------

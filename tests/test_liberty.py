@@ -124,13 +124,13 @@ def test_when_repeated_input():
 def test_written_states_read_back(written, cell):
     values, _ = liberty.read_states(written, cell(INV8))
     for state, record in INV8_RECORDS.items():
-        assert values[state] == pytest.approx(record["power"], rel=1e-4)
+        assert values[state] == pytest.approx(record["power"], rel=1e-4, abs=0)
 
 
 def test_written_mean(written, cell):
     _, mean = liberty.read_states(written, cell(INV8))
     expected = sum(r["power"] for r in INV8_RECORDS.values()) / len(INV8_RECORDS)
-    assert mean == pytest.approx(expected, rel=1e-6)
+    assert mean == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_written_power_unit(written):

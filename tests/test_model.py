@@ -2,6 +2,7 @@
 # test_model.py  fitted model, unseen points and the error bound
 # ======================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -48,19 +49,19 @@ def test_synthetic_values_all_differ(table):
 
 @pytest.mark.parametrize("temp, vdd", [(-33.0, 0.78), (30.0, 1.0), (71.3, 1.234)])
 def test_off_grid(fitted, temp, vdd):
-    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-6)
+    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-6, abs=0)
 
 
 def test_last_interval_of_both_axes(fitted, table):
     temps, supplies = table.grid.temps, table.grid.supplies
     temp = temps[-2] + 0.37 * (temps[-1] - temps[-2])
     vdd  = supplies[-2] + 0.61 * (supplies[-1] - supplies[-2])
-    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-6)
+    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-6, abs=0)
 
 
 def test_at_knot(fitted, table):
     temp, vdd = table.grid.temps[3], table.grid.supplies[5]
-    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-9)
+    assert fitted.current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-9, abs=0)
 
 
 # ---- bad tables ------------------------------------------------------
@@ -79,10 +80,19 @@ def test_wrong_shape(table):
         model.StateModel(table.grid.temps, table.grid.supplies, currents)
 
 
-def test_three_knots():
-    temps, supplies = [-40.0, 25.0, 125.0], [0.8, 1.0, 1.2, 1.4]
+@pytest.mark.parametrize("temps, supplies", [
+    ([-40.0, 25.0, 125.0],       [0.8, 1.0, 1.2, 1.4]),
+    ([-40.0, 0.0, 40.0, 125.0],  [0.8, 1.0, 1.2]),
+])
+def test_three_knots(temps, supplies):
     with pytest.raises(model.ModelError, match="four knots"):
         model.StateModel(temps, supplies, synthetic_table(temps, supplies))
+
+
+def test_four_knots():
+    temps, supplies = [-40.0, 0.0, 40.0, 125.0], [0.8, 1.0, 1.2, 1.4]
+    fitted = model.StateModel(temps, supplies, synthetic_table(temps, supplies))
+    assert fitted.current(10.0, 1.1) == pytest.approx(synthetic(10.0, 1.1), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("temp, vdd", [(125.001, 1.0), (-40.001, 1.0), (25.0, 0.7499),
@@ -136,6 +146,27 @@ def test_standby_corner_places(table, name, temp_place, vdd_place):
     assert position(corner.vdd, table.grid.supplies) == vdd_place
 
 
+def _standby_moved(table, temp, vdd):
+    moved = dataclasses.replace(table.corner("standby_typ"), temp=temp, vdd=vdd)
+    return [moved if corner.name == moved.name else corner for corner in table.corners.values()]
+
+
+def test_standby_corner_on_a_knot_fails(table):
+    grid = table.grid
+    corners = _standby_moved(table, grid.temps[4], grid.supplies[2])
+    with pytest.raises(model.ModelError, match="standby_typ .* is a grid knot"):
+        model.unseen_points(grid, corners, "mos_tt")
+
+
+@pytest.mark.parametrize("temp_offset, vdd_offset", [(0.0, 1e-6), (0.0, -1e-6),
+                                                     (1e-6, 0.0), (-1e-6, 0.0)])
+def test_standby_corner_just_off_a_knot_passes(table, temp_offset, vdd_offset):
+    grid = table.grid
+    temp, vdd = grid.temps[4] + temp_offset, grid.supplies[2] + vdd_offset
+    points = model.unseen_points(grid, _standby_moved(table, temp, vdd), "mos_tt")
+    assert (temp, vdd, "standby_typ") in points
+
+
 # ---- error bound -----------------------------------------------------
 
 @pytest.mark.parametrize("reference, error, passes", [
@@ -169,7 +200,7 @@ def test_fit_through_knots(table, cell):
     inverter, grid = cell(INV8), table.grid
     models = model.fit(inverter, grid_records(inverter, grid), grid.temps, grid.supplies)
     temp, vdd = grid.temps[-1], grid.supplies[0]
-    assert models["1"].current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-9)
+    assert models["1"].current(temp, vdd) == pytest.approx(synthetic(temp, vdd), rel=1e-9, abs=0)
 
 
 def test_fit_missing_record(table, cell):

@@ -41,13 +41,13 @@ def test_nand4_pins(cell):
 
 def test_nand4_area_from_lef(kit, cell):
     width, height = lef_size(kit, NAND4)
-    assert cell(NAND4).area == pytest.approx(width * height, rel=1e-9)
+    assert cell(NAND4).area == pytest.approx(width * height, rel=1e-9, abs=0)
 
 
 def test_nand4_bottom_device(cell):
     device = next(d for d in cell(NAND4).devices if d.name == "XN3")
     assert [device.nets[t] for t in "dgsb"] == ["net5", "D", "VSS", "VSS"]
-    assert device.l == pytest.approx(130e-9, rel=1e-12)
+    assert device.l == pytest.approx(130e-9, rel=1e-12, abs=0)
 
 
 # ---- SPICE numbers ---------------------------------------------------
@@ -55,7 +55,7 @@ def test_nand4_bottom_device(cell):
 @pytest.mark.parametrize("text, value", [("740.00n", 740e-9), ("1.12u", 1.12e-6),
                                          ("5e-3", 5e-3), ("2meg", 2e6)])
 def test_spice_number(text, value):
-    assert netlist.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert netlist.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_garbled_spice_number():

@@ -69,8 +69,8 @@ def test_last_rung_agrees_with_the_batch_run(cold_centre):
     records, _, references = cold_centre
     batch_one = references[simulator.record_key("1", -32.5, 0.8)]
     assert "abstol 1e-15" in batch_one["start"]
-    assert records["1"]["power"] == pytest.approx(batch_one["power"], rel=1e-3)
-    assert records["0"]["power"] != pytest.approx(batch_one["power"], rel=0.2)
+    assert records["1"]["power"] == pytest.approx(batch_one["power"], rel=1e-3, abs=0)
+    assert records["0"]["power"] != pytest.approx(batch_one["power"], rel=0.2, abs=0)
 
 
 # ---- diagonal gmin after source stepping -----------------------------

@@ -115,27 +115,41 @@ def nand4_high(nand4_typical):
     return cell, copy.deepcopy(records["1111"])
 
 
+def rebuilt(cell, record, probe, offset):
+    """The record that ngspice would have given with one probe value moved."""
+    raw = probe_values(cell, record)
+    raw[probe] += offset
+    return simulator.build_record(cell, record["state"], record["temp"], record["vdd"], raw,
+                                  record["converged"])
+
+
+def bound_share(measured, scale, relative, floor):
+    return abs(measured) / max(relative * abs(scale), floor)
+
+
 def current_sum_perturbed(cell, record, share):
     residual, scale = simulator.net_residuals(cell, record)["A"]
     bound  = max(1e-3 * scale, 10e-15)
     target = share * bound if record["sources"]["A"] > 0 else -share * bound
-    record["sources"]["A"] += target - residual
+    moved  = rebuilt(cell, record, "i(VIN_A)", target - residual)
 
     # bound of the perturbed net
-    moved, scale = simulator.net_residuals(cell, record)["A"]
-    ratio = abs(moved) / max(1e-3 * scale, 10e-15)
-    assert abs(ratio - share) < 0.005
-    return record
+    residual, scale = simulator.net_residuals(cell, moved)["A"]
+    assert abs(bound_share(residual, scale, 1e-3, 10e-15) - share) < 0.005
+    return moved
 
 
 def power_perturbed(cell, record, share):
-    devices = simulator.device_power(cell, record)
-    record["power"] = devices + share * max(1e-3 * abs(record["power"]), 10e-15)
+    """Move the VDD node voltage, which only the device powers read."""
+    base  = simulator.device_power(cell, record)
+    slope = (simulator.device_power(cell, rebuilt(cell, record, "v(VDD)", 1e-3)) - base) / 1e-3
+    bound = max(1e-3 * abs(record["power"]), 10e-15)
+    moved = rebuilt(cell, record, "v(VDD)", (share * bound - (base - record["power"])) / slope)
 
     # bound of the perturbed power
-    ratio = abs(devices - record["power"]) / max(1e-3 * abs(record["power"]), 10e-15)
-    assert abs(ratio - share) < 0.005
-    return record
+    apart = simulator.device_power(cell, moved) - moved["power"]
+    assert abs(bound_share(apart, moved["power"], 1e-3, 10e-15) - share) < 0.005
+    return moved
 
 
 @pytest.mark.ngspice
@@ -149,18 +163,20 @@ def test_nand4_high_record_passes_unchanged(nand4_typical):
                                               (power_perturbed, "device powers sum to")])
 def test_just_above_limit_is_rejected(nand4_typical, perturb, message):
     cell, record = nand4_high(nand4_typical)
-    problems = simulator.check_record(cell, perturb(cell, record, 1.01))
+    moved    = perturb(cell, record, 1.01)
+    problems = simulator.check_record(cell, moved)
     assert len(problems) == 1
     assert problems[0].startswith(message)
     with pytest.raises(simulator.RejectedState):
-        simulator.accept(cell, record)
+        simulator.accept(cell, moved)
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("perturb", [current_sum_perturbed, power_perturbed])
 def test_just_below_limit_is_accepted(nand4_typical, perturb):
     cell, record = nand4_high(nand4_typical)
-    assert simulator.accept(cell, perturb(cell, record, 0.99)) is record
+    moved = perturb(cell, record, 0.99)
+    assert simulator.accept(cell, moved) is moved
 
 
 @pytest.mark.ngspice
@@ -390,3 +406,76 @@ def test_deck_temperature_agreeing_with_point(engine, kit):
     deck    = decks.cell_deck(kit, cell, "mos_tt", 85, 0.9, "standby_hot")
     session = simulator.Session(engine, cell, deck, temp=85, vdd=0.9)
     assert session.solve(simulator.Point("0", 85, 0.9))["temp"] == 85
+
+
+# ---- diagonal gmin reset ---------------------------------------------
+
+TRUE_START  = "Note: Starting true gmin stepping"
+TRUE_FAILED = "Warning: True gmin stepping failed"
+TRANSIENT_DONE = "Note: Transient op finished successfully"
+
+
+@pytest.mark.parametrize("lines", [
+    [GMIN_START, GMIN_DONE],
+    [GMIN_START, GMIN_FAILED, TRUE_START, TRUE_FAILED, TRANSIENT, TRANSIENT_DONE],
+    [GMIN_START, GMIN_FAILED, TRUE_START, TRUE_FAILED, TRANSIENT,
+     "Error: Transient op failed, timestep too small"],
+], ids=["completed", "failed_then_transient", "failed_then_transient_failed"])
+def test_reset_after_dynamic_gmin_stepping_passes(lines):
+    simulator.check_reset(["Doing analysis at TEMP = 95.000000 and TNOM = 27.000000",
+                           "Using KLU as Direct Linear Solver"] + lines, "test")
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], "no dynamic gmin stepping started"),
+    ([GMIN_START], "did not end"),
+    ([GMIN_START, GMIN_FAILED, SOURCE_START, SOURCE_DONE], "source stepping ran again"),
+    (["Error: singular matrix", GMIN_START, GMIN_DONE], "singular matrix"),
+], ids=["none", "unended", "source_again", "error_first"])
+def test_reset_without_its_gmin_stepping_fails(lines, message):
+    with pytest.raises(simulator.SimulationError, match=message):
+        simulator.check_reset(lines, "test")
+
+
+@pytest.mark.ngspice
+def test_failed_reset_op_stops_the_solve(engine, kit, monkeypatch):
+    cell    = netlist.load_cell(kit, "sg13g2_nor4_2")
+    deck    = decks.cell_deck(kit, cell, "mos_tt", 95, 0.85, "test")
+    session = simulator.Session(engine, cell, deck, 95, 0.85)
+    real, calls = engine.run_op, []
+
+    def reset_fails():
+        calls.append(len(calls))
+        if len(calls) == 2:
+            return False, ["Error: iteration limit reached"]
+        return real()
+
+    monkeypatch.setattr(engine, "run_op", reset_fails)
+    with pytest.raises(simulator.SimulationError, match="resets the diagonal gmin"):
+        session.solve(simulator.Point("1001", 95, 0.85))
+    assert len(calls) == 2
+
+
+@pytest.mark.ngspice
+def test_reset_whose_transient_op_fails_leaves_no_shunt(engine, kit, monkeypatch):
+    """sg13g2_inv_8 state 1 at 50 C, 0.95 V needs source stepping in the grid deck, and
+    the transient op of the reset op after it fails. The high input of a later
+    state must still carry no 1e-15 S shunt (1.05 fA at 1.05 V)."""
+    cell    = netlist.load_cell(kit, "sg13g2_inv_8")
+    deck    = decks.cell_deck(kit, cell, "mos_tt", -40, 0.75, "fit grid")
+    session = simulator.Session(engine, cell, deck, -40, 0.75)
+    real, resets = engine.run_op, []
+
+    def watch():
+        done, lines = real()
+        if session.stepped:
+            resets.append(lines)
+        return done, lines
+
+    monkeypatch.setattr(engine, "run_op", watch)
+    for temp, vdd, state in [(50, 0.85, "1"), (50, 0.95, "0"), (50, 0.95, "1")]:
+        session.solve(simulator.Point(state, temp, vdd))
+    later = session.solve(simulator.Point("1", 50, 1.05))
+    assert any("Error: Transient op failed, timestep too small" in lines for lines in resets)
+    assert session.restores == 1
+    assert abs(simulator.net_residuals(cell, later)["A"][0]) < 0.5e-15

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import copy
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -53,20 +54,29 @@ def written(kit, tmp_path_factory):
         BUILD / "lib" / "typ_1p20V_25C" / "sg13g2_inv_8.lib"
 
 
-def _scaled(records, state, factor):
-    changed = copy.deepcopy(records)
-    changed[state]["power"] *= factor
-    return changed
+def _apart(path, cell, state, offset):
+    """Records equal to the written values, one state moved by a relative offset."""
+    values, _ = liberty.read_states(path, cell)
+    records = {s: {"state": s, "power": value} for s, value in values.items()}
+    records[state]["power"] = values[state] / (1.0 + offset)
+    return records
 
 
-def test_value_just_past_the_agreement_is_found(written):
-    cell, records, path = written
-    assert liberty.check_against_records(path, cell, _scaled(records, "0", 1 + 2e-4))
+# Records are built from the values read back, so the 7-digit rounding of the
+# written file does not move the case across the 1e-4 agreement.
+@pytest.mark.parametrize("state", ["0", "1"])
+@pytest.mark.parametrize("offset", [1.01e-4, -1.01e-4])
+def test_value_just_past_the_agreement_is_found(written, state, offset):
+    cell, _, path = written
+    problems = liberty.check_against_records(path, cell, _apart(path, cell, state, offset))
+    assert len(problems) == 1 and f"state {state} is written as" in problems[0]
 
 
-def test_value_just_inside_the_agreement_passes(written):
-    cell, records, path = written
-    assert liberty.check_against_records(path, cell, _scaled(records, "0", 1 + 2e-5)) == []
+@pytest.mark.parametrize("state", ["0", "1"])
+@pytest.mark.parametrize("offset", [0.99e-4, -0.99e-4])
+def test_value_just_inside_the_agreement_passes(written, state, offset):
+    cell, _, path = written
+    assert liberty.check_against_records(path, cell, _apart(path, cell, state, offset)) == []
 
 
 def test_swapped_states_are_found(written):
@@ -121,11 +131,9 @@ def test_nand4_all_high_channel_is_vdd_power_and_gate_is_input_power(nand4_1111)
     assert _split_agrees(cell, record)
 
 
-def test_parts_add_up_to_the_device_power(nand4_1111):
+def test_device_powers_sum_to_the_source_power(nand4_1111):
     cell, record = nand4_1111
-    parts = split.parts(cell, record)
-    assert parts["channel"] + parts["gate"] + parts["other"] == pytest.approx(parts["total"])
-    assert parts["total"] == pytest.approx(record["power"], rel=1e-3)
+    assert split.parts(cell, record)["total"] == pytest.approx(record["power"], rel=1e-3, abs=0)
 
 
 def test_pmos_channel_current_left_mirrored_is_found(nand4_1111):
@@ -137,13 +145,80 @@ def test_pmos_channel_current_left_mirrored_is_found(nand4_1111):
     assert not _split_agrees(cell, broken)
 
 
-def test_hand_split_of_one_pmos(nand4_1111):
-    cell, record = nand4_1111
-    device = next(d for d in cell.devices if d.name == "XP0")
-    volts, currents = record["voltages"], record["devices"]["XP0"]
-    vds = volts[device.nets["d"]] - volts[device.nets["s"]]
-    assert split.device_parts(device, record)["channel"] == pytest.approx(currents["ids"] * vds)
-    assert currents["ids"] * vds > 0.0
+# ---- remaining part of one device ------------------------------------
+
+@pytest.fixture(scope="module")
+def nand4_hot(kit):
+    path = BUILD / "records" / "standby_hot" / "sg13g2_nand4_1.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    return netlist.load_cell(kit, "sg13g2_nand4_1"), _records(path)
+
+
+def _device(cell, name):
+    return next(d for d in cell.devices if d.name == name)
+
+
+def _junction_by_hand(device, record):
+    """Drain and source junctions, GIDL, GISL and avalanche current, each times its drop."""
+    volts    = record["voltages"]
+    currents = record["devices"][device.name]
+    vd, vs, vb = (volts[device.nets[t]] for t in ("d", "s", "b"))
+    return (currents["ijd"] * (vb - vd) + currents["ijs"] * (vb - vs)
+            + (currents["igidl"] + currents["iavl"]) * (vd - vb)
+            + currents["igisl"] * (vs - vb))
+
+
+def _terminals_by_parts(i):
+    """PSP terminal currents from their parts, as the record stores them."""
+    return {"ide": i["ids"] - i["igd"] - i["ijd"] + i["igidl"] + i["iavl"],
+            "ige": i["igs"] + i["igd"] + i["igb"],
+            "ise": -i["ids"] - i["igs"] - i["ijs"] + i["igisl"],
+            "ibe": i["ijd"] + i["ijs"] - i["igidl"] - i["igisl"] - i["iavl"] - i["igb"]}
+
+
+def test_terminal_currents_are_the_sum_of_their_parts():
+    for path in built():
+        for record in _records(path).values():
+            for name, currents in record["devices"].items():
+                largest = max(abs(value) for value in currents.values())
+                for terminal, value in _terminals_by_parts(currents).items():
+                    where = f"{path.parent.name} {path.stem} {record['state']} {name} {terminal}"
+                    assert currents[terminal] == pytest.approx(value, rel=0,
+                                                               abs=1e-12 * largest), where
+
+
+# XN0 in 0111 is the OFF top NMOS with its drain at VDD (about 40 fW of drain
+# junction), XP0 in 1111 an OFF PMOS with its drain at VSS (about 4.8 pW).
+LEAST = {("0111", "XN0"): 30e-15, ("1111", "XP0"): 4e-12}
+
+
+@pytest.mark.parametrize("state, name", list(LEAST))
+def test_remaining_part_is_the_junction_sum(nand4_hot, state, name):
+    cell, records = nand4_hot
+    device, record = _device(cell, name), records[state]
+    by_hand = _junction_by_hand(device, record)
+    assert by_hand > LEAST[state, name]
+    assert split.device_parts(device, record)["other"] == pytest.approx(by_hand, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("state, name", list(LEAST))
+def test_drain_and_source_swapped_moves_the_remaining_part(nand4_hot, state, name):
+    cell, records = nand4_hot
+    device, record = _device(cell, name), records[state]
+    swapped = dataclasses.replace(device, nets={**device.nets, "d": device.nets["s"],
+                                                "s": device.nets["d"]})
+    other = split.device_parts(swapped, record)["other"]
+    assert other != pytest.approx(_junction_by_hand(device, record), rel=1e-6, abs=0)
+
+
+def test_pmos_left_mirrored_moves_the_remaining_part(nand4_hot):
+    cell, records = nand4_hot
+    device, record = _device(cell, "XP0"), records["1111"]
+    broken = copy.deepcopy(record)
+    broken["devices"]["XP0"]["ids"] *= -1.0
+    other = split.device_parts(device, broken)["other"]
+    assert other != pytest.approx(_junction_by_hand(device, record), rel=1e-6, abs=0)
 
 
 # ---- kit error at one point ------------------------------------------
@@ -169,12 +244,12 @@ def test_kit_error_of_inverter_low_by_hand(kit):
 # ---- resolution floor ------------------------------------------------
 
 def test_floor_is_never_below_the_acceptance_bound():
-    assert split.resolution_floor(1e-12, 0.09e-15) == pytest.approx(10e-15)
-    assert split.resolution_floor(100e-12, 0.0) == pytest.approx(100e-15)
+    assert split.resolution_floor(1e-12, 0.09e-15) == pytest.approx(10e-15, abs=0)
+    assert split.resolution_floor(100e-12, 0.0) == pytest.approx(100e-15, abs=0)
 
 
 def test_floor_follows_a_larger_re_solve_change():
-    assert split.resolution_floor(1e-12, -30e-15) == pytest.approx(30e-15)
+    assert split.resolution_floor(1e-12, -30e-15) == pytest.approx(30e-15, abs=0)
 
 
 def test_part_just_below_the_floor_is_not_a_number():

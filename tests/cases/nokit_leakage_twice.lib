@@ -1,0 +1,31 @@
+/* Test input written for newcornerleak's tests: the state A high given twice.
+   ======================================================================
+   nokit_leakage_twice.lib  inverter leakage, one state twice
+   ====================================================================== */
+
+library (nokit_leakage) {
+  delay_model : table_lookup;
+  leakage_power_unit : "1nW";
+  cell (sg13g2_inv_8) {
+    area : 18.144;
+    leakage_power () {
+      value : 0.625;
+      when : "A&!Y";
+    }
+    leakage_power () {
+      value : 0.375;
+      when : "!A&Y";
+    }
+    leakage_power () {
+      value : 0.625;
+      when : "A";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+    }
+    pin (A) {
+      direction : "input";
+    }
+  }
+}

@@ -84,26 +84,48 @@ source stepping switched off.
 3.2 Simulator facts the method rests on
 ---------------------------------------
 
-The behaviours of ngspice 45 and of the kit's PSP models in the following list were measured on
-this machine and shaped the method. Tests in tests/ cover each of them except the drain-source
-gmin and the length of the cut transient op.
+The behaviours of ngspice 45 and of the kit's PSP models in the following table were measured on
+this machine and shaped the method. The last column names the test that covers each one, or says
+that none does.
 
-- KLU and Sparse 1.3 each fail a few points that the other solves directly at the design's
-  tolerances. KLU is tried first. In the mos_tt grid of the run of section 2 (2,376 points of
-  both cells), 2,370 points converged directly, 5 by gmin stepping and 1 by source stepping, and
-  one point needed Sparse 1.3. Of the 2,034 batch references of that run, 2 needed abstol
-  1e-15 A.
-- At a few points no op meets abstol 1e-16 A with either solver, even from the converged
-  solution at 1e-15 A. sg13g2_inv_8 in state 1 at -32.5 C, 0.80 V is one, and its record at
-  1e-15 A agrees with the batch run within 1e-3 and passes every residual check at 10 fA.
-- Gillespie source stepping ends by setting the diagonal gmin to the device gmin, 1e-15 S from
-  every node to ground, for every later op of the circuit. After such an op the session runs one
-  op with gmin stepping alone, which sets the diagonal gmin back to zero.
-- PSP reports the currents of a device whose drain sits beyond its source (below it for NMOS,
-  above it for PMOS) with drain and source swapped, and the currents of PMOS devices with the
-  sign of the mirrored NMOS device. The record undoes both.
-- The PSP devices carry gmin (1e-15 S) from drain to source, which is not in their reported
-  currents. It stays below the 10 fA of the residual checks at every supply of the grid.
-- ngspice's transient op is never a result. It is cut to 10 ps, so a failing op returns at once.
-- ngspice announces the temperature of every op, and the simulator stops when it differs from
-  the corner's.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - fact
+     - covered by
+   * - KLU and Sparse 1.3 each fail a few points that the other solves directly at the design's
+       tolerances, so KLU is tried first and Sparse 1.3 next. sg13g2_inv_8 in state 1 at 110 C,
+       1.05 V fails with KLU alone.
+     - ``tests/test_rescue.py``: ``test_klu_alone_fails_inverter_high_at_110C`` and
+       ``test_ladder_reaches_inverter_high_at_110C_with_sparse``
+   * - At a few points no op meets abstol 1e-16 A with either solver. sg13g2_inv_8 in state 1 at
+       -32.5 C, 0.80 V is one, and its record at 1e-15 A agrees with the batch run within 1e-3
+       and passes every residual check at 10 fA.
+     - ``tests/test_rescue.py``: ``test_last_rung_solves_at_abstol_1e15`` and
+       ``test_last_rung_agrees_with_the_batch_run``
+   * - Gillespie source stepping ends by setting the diagonal gmin to the device gmin, 1e-15 S
+       from every node to ground, for every later op of the circuit. After such an op the
+       session runs one op with gmin stepping alone. Dynamic gmin stepping sets the diagonal
+       gmin back to gshunt (0) before its last iteration, whether that iteration converges or
+       not, so the reset holds even when that op ends in a failed transient op.
+     - ``tests/test_rescue.py``: ``test_reset_after_source_stepping_leaves_no_shunt`` and
+       ``test_without_the_reset_each_high_input_leaks_to_ground``. ``tests/test_simulator.py``:
+       ``test_reset_whose_transient_op_fails_leaves_no_shunt``
+   * - PSP reports the currents of a device whose drain sits beyond its source (below it for
+       NMOS, above it for PMOS) with drain and source swapped, and the currents of PMOS devices
+       with the sign of the mirrored NMOS device. The record undoes both.
+     - ``tests/test_simulator.py``: ``test_on_pmos_source_current_flows_in``,
+       ``test_nor4_reversed_pmos_state_is_accepted`` and the ``reverse`` tests.
+       ``tests/test_written.py``: ``test_terminal_currents_are_the_sum_of_their_parts``
+   * - The PSP devices carry gmin (1e-15 S) from drain to source, which is not in their reported
+       currents. It stays below the 10 fA of the residual checks at every supply of the grid.
+     - No test. The net residual check on every record bounds its effect at 10 fA.
+   * - ngspice's transient op is never a result. It is cut to 10 ps, so a failing op returns at
+       once.
+     - ``tests/test_simulator.py``: ``test_transient_op_is_rejected``. The length of the cut op
+       has no test.
+   * - ngspice announces the temperature of every op, and the simulator stops when it differs
+       from the corner's.
+     - ``tests/test_simulator.py``: ``test_deck_temperature_disagreeing_with_point``, and the
+       ``hot_corner_at_25C`` fault of the signoff configuration

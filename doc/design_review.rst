@@ -6,8 +6,8 @@ newcornerleak design review findings
 =======
 
 This table holds the findings of the review of the architecture (R1 to R12), of the second
-review of the plan (S1), and of the runs of the first cells with bad data (B1 to B9), each with
-its failing case, its severity, the fix made or the reason for none, and the test or run that
+review of the plan (S1), of the runs of the first cells with bad data (B1 to B9) and of the runs
+of the first cells as a new user (U1 to U8), each with its failing case, its severity, the fix made or the reason for none, and the test or run that
 covers it. A row whose cover comes with a later part of the project names that part, and the
 part stands on signoff/pending until it is built.
 
@@ -103,7 +103,11 @@ The findings are listed in the following table, most severe first.
      - Every corner of corners.toml has a [[corner]] entry, which carries ``lib`` only when the
        corner is built and passes.
      - ``tests/test_project.py``: the configuration lists every corner with its supply,
-       temperature and process, and every corner without a library stands on the pending list.
+       temperature and process, a corner carries ``lib`` exactly when the Makefile builds it,
+       and every corner without a library stands on the pending list. Only "built" is tested.
+       typ_1p20V_25C is the one shipped corner built so far, and a miss of its median fails CI.
+       Leaving out a built corner that misses comes with the all-cells part, which builds the
+       other shipped corners.
    * - R11
      - low
      - The resolution floor of the split was finer than the 10 fW that the record checks hold,
@@ -218,6 +222,86 @@ The findings are listed in the following table, most severe first.
        corner supplies (0 to 2 V).
      - ``tests/test_corners.py``, ``tests/test_model.py``, ``tests/test_batch.py``,
        ``tests/test_kit.py`` and ``tests/test_written.py`` (agreement at 1.01e-4 and 0.99e-4).
+
+   * - U1
+     - high
+     - With one parameter of the mos_tt section changed in a copy of the kit (given by
+       PDK_ROOT), ``make`` exited 0 and left both merged libraries unchanged, because the
+       products depended on the project's sources only. A new ngspice would have gone unnoticed
+       in the same way.
+     - Every product depends on build/stamp, which holds a fingerprint of the kit's model, OSDI,
+       netlist, LEF and Liberty files and of the ngspice and libngspice builds. The stamp is
+       rewritten only when that changes. The ngspice builds are also in the deck hash.
+     - ``tests/test_make.py``: the changed copy remakes the records and the library with a new
+       value, an unchanged copy remakes nothing, and the kit itself gives the first value
+       again. ``tests/test_commands.py``: the stamp follows the ngspice build.
+   * - U2
+     - medium
+     - Deleting or truncating a records file made every later ``make`` fail, because the
+       records were a second output that make did not track.
+     - The records of a cell and corner are a make target of their own, and the library is
+       written from them by a second step. Each records, grid and batch file also depends on
+       the cache files it was read from, through a make rule that ``characterise``, ``grid``
+       and ``batch`` write beside it.
+     - ``tests/test_make.py``: a deleted records file is made again, a truncated one is named,
+       and a changed cache file remakes its records, which then fail naming the cache file.
+   * - U3
+     - high
+     - A per-cell library edited to ``value : abc;`` passed ``make`` into the merged library.
+       ``merge`` also accepted a dropped state, a negative value, a renamed cell and a cell with
+       no pins. The library-against-records check ran only under pytest, and
+       ``newcornerleak kit`` ended in a traceback on the same file.
+     - ``merge`` checks every input against its cell: the library of that cell at the named
+       corner, every state exactly once with a finite positive value, the pins and directions of
+       the netlist, the function's truth table and the LEF area. ``make`` runs the
+       library-against-records check on every written library (``newcornerleak written``).
+     - ``tests/test_merge.py``: fourteen damaged inputs, each named. ``tests/test_commands.py``:
+       ``kit`` on ``value : abc;`` and ``value : nan;``, and ``written`` on one value of the
+       merged library changed by 0.1 %.
+   * - U4
+     - medium
+     - A per-cell library cut to 2000 bytes gave an error that named neither the input file nor
+       a line of it.
+     - Each input is parsed alone, and the error names the file and the line counted from 1.
+     - ``tests/test_merge.py``: ``test_cut_input_names_a_line_of_its_own``.
+   * - U5
+     - medium
+     - ``merge --corner standby_hot`` given the typ_1p20V_25C files wrote a library named for
+       standby_hot. ``--out`` equal to an input overwrote it. A missing input, random bytes and
+       ``--out`` naming a folder each ended in a traceback.
+     - Each input must carry the library name, operating conditions, nominal values and
+       voltage map of the named corner. ``--out`` may be neither an input nor a folder. Every
+       error names its file, and none is a traceback.
+     - ``tests/test_merge.py``: each of these cases through the command line.
+   * - U6
+     - low
+     - Unsupported cells got misleading messages (sg13g2_dfrbp_1 "output Q floats", sg13g2_tielo
+       with no state, sg13g2_antennanp "unknown model w=780n"). ``grid --section mos_xx`` ran
+       until ngspice failed and left a run folder. Ctrl-C ended in a traceback. Cache files were
+       made with mode 0600. ``--help`` described no option.
+     - A cell is refused with its reason: no device, no transistor, no input (tie or decap), a
+       pin that is neither input nor output, a loop from gate to channel-connected group and
+       back (sequential), or a floating output (three-state). The section is checked before
+       anything runs, an interrupt ends with exit 130 and one line, cache files follow the
+       umask, and every option has a help text.
+     - ``tests/test_netlist.py`` and ``tests/test_commands.py``.
+   * - U7
+     - low
+     - The README did not say that PDK_ROOT must be set, where the built cells and corners are
+       chosen, or that the libraries hold leakage only. It named tests/fixtures/, which did not
+       exist. corners.toml said that the knots sit off every standby corner, while standby_cold
+       and standby_worst lie on temperature knots. The data
+       sheet said that tests cover each simulator fact, and it named another commit than this
+       table for the same figures.
+     - The documents were corrected. The data sheet names, for each simulator fact, the test
+       that covers it or that none does.
+     - None needed.
+   * - U8
+     - low
+     - The histograms cut their title off at the right and put counts at fractional ticks.
+     - The title is wrapped and the count axis takes whole numbers only.
+     - ``tests/test_commands.py``: ``test_histogram_counts_sit_on_whole_numbers`` and
+       ``test_histogram_title_fits_the_figure``.
 
 3 Runs
 ======

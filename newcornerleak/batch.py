@@ -101,8 +101,8 @@ def parse(cell, lines, states, temp, vdd, solver, start="batch run", direct_only
             simulator.check_solver(notes, solver)
             solved = simulator.analysis_temperature(notes)
             if not simulator.within(solved, temp, 0.0, 1e-9):
-                raise BatchError(f"{cell.name}: ngspice solved at {solved:.9g} C, not {temp:.9g} C; "
-                                 "the deck and the point disagree")
+                raise BatchError(f"{cell.name}: ngspice solved at {solved:.9g} C, not "
+                                 f"{temp:.9g} C; the deck and the point disagree")
             named = {probe: raw.get(probe.lower()) for probe in decks.probes(cell)}
             missing = [probe for probe, value in named.items() if value is None]
             if missing:

@@ -58,6 +58,13 @@ def load(folder, deck_hash, check=None):
 
 # ---- writing ---------------------------------------------------------
 
+def _umask():
+    """The process's umask; mkstemp makes files 0600 whatever it is."""
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
 def store(folder, deck_hash, deck_text, records, check=None):
     """Add records to a deck's cache file, written whole and renamed."""
     path = path_for(folder, deck_hash)
@@ -74,6 +81,7 @@ def store(folder, deck_hash, deck_text, records, check=None):
     try:
         with os.fdopen(handle, "w") as stream:
             json.dump(data, stream, indent=1, sort_keys=True)
+        os.chmod(temporary, 0o666 & ~_umask())
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)

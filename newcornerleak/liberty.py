@@ -7,9 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
-from . import netlist
+from . import netlist, provenance
 
 HEADER_CORNER = "typ_1p20V_25C"
 HEADER_FILE   = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -28,6 +26,30 @@ POWER_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0
 
 class LibertyError(Exception):
     pass
+
+
+# ---- parsing ---------------------------------------------------------
+
+def parse(text, where):
+    """A Liberty text as liberty-parser reads it; an error names the place and line.
+
+    liberty-parser is imported here, on first use, because it loads sympy,
+    which takes longer than most steps that never read Liberty.
+    """
+    from liberty.parser import LibertyParserError, parse_liberty
+    try:
+        return parse_liberty(text)
+    except LibertyParserError as error:
+        raise LibertyError(f"{where}: does not parse ({parse_error(error)})") from None
+
+
+def parse_error(error):
+    """The parser's message with its line counted from 1, as editors count."""
+    text  = str(error)
+    match = re.match(r"Error on line (\d+), position (\d+): (.*)", text, re.DOTALL)
+    if not match:
+        return text
+    return f"line {int(match.group(1)) + 1}, column {int(match.group(2)) + 1}: {match.group(3)}"
 
 
 # ---- shipped library -------------------------------------------------
@@ -55,7 +77,7 @@ def shipped_header(kit):
     first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     if not first:
         raise LibertyError(f"{path}: no cell group")
-    library = parse_liberty(text[:first.start()] + "}")
+    library = parse(text[:first.start()] + "}", path)
     header = {"delay_model": str(library["delay_model"])}
     unit = library["capacitive_load_unit"]
     if unit is None:
@@ -74,8 +96,8 @@ def shipped_cell(kit, cell_name, filename=HEADER_FILE):
     match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)", text, re.MULTILINE)
     if not match:
         raise LibertyError(f"{path}: no cell {cell_name}")
-    return parse_liberty("library (shipped) {\n" + _group_text(text, match.start()) + "\n}"
-                         ).get_group("cell", cell_name)
+    return parse("library (shipped) {\n" + _group_text(text, match.start()) + "\n}",
+                 path).get_group("cell", cell_name)
 
 
 def leakage_value(value):
@@ -340,8 +362,11 @@ def write(path, kit, cell, corner, records, header=None):
     mean = sum(values.values()) / len(values)
     load, unit = header["capacitive_load_unit"]
 
+    made  = provenance.lines(kit)
     lines = [f"/* {cell.name} at {corner.name}: state-dependent leakage from newcornerleak's",
-             f"   own ngspice runs ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C). */",
+             f"   own ngspice runs ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C).",
+             f"   Made at {made[0]}, from {made[1]} with {made[2]}.",
+             "   The library holds leakage only: no capacitance and no timing. */",
              f"library ({library_name(corner, cell)}) {{",
              f"  delay_model : {header['delay_model']};",
              f"  capacitive_load_unit ({load:g},{unit});"]
@@ -391,7 +416,9 @@ def write(path, kit, cell, corner, records, header=None):
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    temporary = path.with_name(f".{path.name}.tmp")
+    temporary.write_text("\n".join(lines))
+    temporary.replace(path)
     return path
 
 
@@ -401,11 +428,12 @@ def read_states(path, cell):
     """The leakage values of a written file by state, in watts."""
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
         raise LibertyError(f"{path}: file is missing") from None
-    except LibertyParserError as error:
-        raise LibertyError(f"{path}: does not parse ({error})") from None
+    except (UnicodeDecodeError, OSError) as error:
+        raise LibertyError(f"{path}: cannot be read as text ({error})") from None
+    library = parse(text, path)
     scale = power_scale(library["leakage_power_unit"])
     group = library.get_group("cell", cell.name)
     if group is None:

@@ -6,7 +6,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import RectBivariateSpline
 
 from .simulator import record_key
 
@@ -35,6 +34,9 @@ class StateModel:
             raise ModelError("every grid current must be finite and positive")
         if len(temps) < 4 or len(supplies) < 4:
             raise ModelError("a bicubic fit needs four knots in each axis")
+
+        # scipy is imported on first use, so steps that fit nothing start faster.
+        from scipy.interpolate import RectBivariateSpline
 
         # 1/T falls as T rises, so the temperature axis is reversed.
         self.temps    = temps

@@ -21,6 +21,10 @@ class NetlistError(Exception):
     pass
 
 
+class UnsupportedCell(NetlistError):
+    pass
+
+
 # ---- SPICE numbers ---------------------------------------------------
 
 def spice_number(text):
@@ -144,7 +148,17 @@ def read_subckt(spice_path, name):
         raise NetlistError(f"{spice_path}: .subckt {name} has no .ends")
 
     if not devices:
-        raise NetlistError(f"{spice_path}: .subckt {name} holds no device")
+        raise UnsupportedCell(f"{name} holds no device (a filler), so it has no leakage to "
+                              "characterise")
+    others = [d for d in devices if d.model not in POLARITY]
+    if len(others) == len(devices):
+        kinds = ", ".join(f"{d.name} is a {d.model}" for d in others)
+        raise UnsupportedCell(f"{name} holds no transistor ({kinds}), and the method solves "
+                              "transistor stacks only")
+    if others:
+        raise NetlistError(f"{spice_path}: {name}: device {others[0].name} has model "
+                           f"{others[0].model} with {len(others[0].nets)} terminals, not a "
+                           "four-terminal MOSFET model of the kit")
     for rail in RAILS:
         if rail not in ports:
             raise NetlistError(f"{spice_path}: .subckt {name} has no {rail} port")
@@ -152,24 +166,29 @@ def read_subckt(spice_path, name):
 
 
 def _device(path, cell, line):
+    """One subcircuit instance: nets, then its model, then key=value parameters."""
     words = line.split()
-    if not words[0].upper().startswith("X") or len(words) < 6:
+    first = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    names = words[1:first]
+    if not words[0].upper().startswith("X") or len(names) < 2:
         raise NetlistError(f"{path}: {cell}: cannot read device line '{line}'")
-    model = words[5]
-    if model not in POLARITY:
-        raise NetlistError(f"{path}: {cell}: device {words[0]} has unknown model {model}")
     params = {}
-    for word in words[6:]:
+    for word in words[first:]:
         key, sep, value = word.partition("=")
-        if not sep or not value:
+        if not sep or not key or not value:
             raise NetlistError(f"{path}: {cell}: device {words[0]}: cannot read '{word}'")
         params[key.lower()] = value
+
+    *nets, model = names
+    if len(nets) != len(TERMINALS) or model not in POLARITY:
+        if len(nets) == len(TERMINALS) and model.startswith("sg13_"):
+            raise NetlistError(f"{path}: {cell}: device {words[0]} has unknown model {model}")
+        return Device(name=words[0], nets=dict(enumerate(nets)), model=model, params=params)
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{path}: {cell}: device {words[0]} has no {key}")
         spice_number(params[key])
-    return Device(name=words[0], nets=dict(zip(TERMINALS, words[1:5])),
-                  model=model, params=params)
+    return Device(name=words[0], nets=dict(zip(TERMINALS, nets)), model=model, params=params)
 
 
 # ---- kit LEF ---------------------------------------------------------
@@ -211,14 +230,71 @@ def load_cell(kit, name):
             raise NetlistError(f"{name}: port {port} has no LEF pin")
     cell.inputs  = [p for p in signals if pins[p][0] == "input"]
     cell.outputs = [p for p in signals if pins[p][0] == "output"]
-    if len(cell.inputs) + len(cell.outputs) != len(signals) or not cell.outputs:
-        raise NetlistError(f"{name}: every signal port must be an input or output pin in LEF")
+    others = [p for p in signals if p not in cell.inputs + cell.outputs]
+    if others:
+        raise UnsupportedCell(f"{name}: pin {others[0]} has direction "
+                              f"{pins[others[0]][0] or 'none'} in LEF, and the method supports "
+                              "input and output pins only")
+    if not signals:
+        raise UnsupportedCell(f"{name} has no signal pin (a decap), so it has one state and "
+                              "no input to characterise")
+    if not cell.inputs:
+        raise UnsupportedCell(f"{name} has no input (a tie cell), so it has one state and no "
+                              "input to characterise")
+    if not cell.outputs:
+        raise UnsupportedCell(f"{name} has no output pin")
 
     gates = {device.nets["g"] for device in cell.devices}
     for pin in cell.inputs:
         if pin not in gates:
             raise NetlistError(f"{name}: input {pin} drives no gate")
+    loop = feedback(cell)
+    if loop:
+        raise UnsupportedCell(f"{name} is sequential: net {loop} lies on a loop from gate to "
+                              "channel and back, so its inputs alone do not set its state")
     return cell
+
+
+def feedback(cell):
+    """A net of a loop from gate to channel-connected group and back, or None.
+
+    Nets joined by device channels form one group. A group drives the groups
+    whose channels its nets gate, and a loop in that graph holds state.
+    """
+    group = {}
+
+    def root(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    for device in cell.devices:
+        ends = [device.nets[t] for t in ("d", "s") if device.nets[t] not in RAILS]
+        if len(ends) == 2:
+            group[root(ends[0])] = root(ends[1])
+
+    edges = {}
+    for device in cell.devices:
+        gate = device.nets["g"]
+        for end in (device.nets["d"], device.nets["s"]):
+            if gate not in RAILS and end not in RAILS:
+                edges.setdefault(root(gate), set()).add(root(end))
+
+    done, active = set(), []
+
+    def visit(node):
+        active.append(node)
+        for following in sorted(edges.get(node, ())):
+            if following in active or (following not in done and visit(following)):
+                return True
+        active.pop()
+        done.add(node)
+        return False
+
+    for node in sorted(edges):
+        if node not in done and visit(node):
+            return active[-1]
+    return None
 
 
 # ---- switch-level logic ----------------------------------------------
@@ -273,6 +349,7 @@ def output_values(cell, state):
     outputs = {}
     for pin in cell.outputs:
         if values.get(pin) is None:
-            raise NetlistError(f"{cell.name}: output {pin} floats in state {state}")
+            raise UnsupportedCell(f"{cell.name}: output {pin} floats in state {state}, so it "
+                                  "is a three-state output, which the method does not model")
         outputs[pin] = values[pin]
     return outputs

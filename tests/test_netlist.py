@@ -121,3 +121,40 @@ def test_device_lines_round_trip(kit, cell):
 def test_subckt_round_trip(kit, cell):
     expected = [line.split() for line in kit_block(kit, NAND4)]
     assert [line.split() for line in cell(NAND4).subckt().splitlines()] == expected
+
+
+# ---- cells the method does not support -------------------------------
+
+UNSUPPORTED = [
+    ("sg13g2_dfrbp_1",   "is sequential"),
+    ("sg13g2_dlhq_1",    "is sequential"),
+    ("sg13g2_tielo",     "has no input (a tie cell)"),
+    ("sg13g2_decap_4",   "has no signal pin (a decap)"),
+    ("sg13g2_antennanp", "holds no transistor (XD1 is a dantenna, XD0 is a dpantenna)"),
+    ("sg13g2_fill_1",    "holds no device (a filler)"),
+    ("sg13g2_sighold",   "pin SH has direction inout"),
+]
+
+
+@pytest.mark.parametrize("name, reason", UNSUPPORTED, ids=[u[0] for u in UNSUPPORTED])
+def test_unsupported_cell_is_refused_with_its_reason(kit, name, reason):
+    with pytest.raises(netlist.UnsupportedCell, match=re.escape(reason)):
+        netlist.load_cell(kit, name)
+
+
+def test_three_state_output_names_its_state(cell):
+    buffer = cell("sg13g2_einvn_2")
+    with pytest.raises(netlist.UnsupportedCell, match="output Z floats in state 01, so it is "
+                                                      "a three-state output"):
+        [netlist.output_values(buffer, state) for state in buffer.states()]
+
+
+@pytest.mark.parametrize("name", ["sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_a22oi_1",
+                                  "sg13g2_nor4_2", "sg13g2_buf_1", "sg13g2_nand2_1"])
+def test_logic_cells_with_stages_have_no_loop(cell, name):
+    assert netlist.feedback(cell(name)) is None
+
+
+def test_loop_through_a_pass_device_is_found(cell):
+    latch = netlist.read_subckt(CASES / "pass_loop.spice", "sg13g2_inv_1")
+    assert netlist.feedback(latch) in {"Y", "net1"}

@@ -1,0 +1,185 @@
+# ======================================================================
+# test_commands.py  command line: errors, help, stamp and file modes
+# ======================================================================
+
+import hashlib
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+
+from newcornerleak import cache, cli, report
+from newcornerleak import deck as decks
+
+ROOT  = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CELLS = ["sg13g2_inv_8", "sg13g2_nand4_1"]
+
+
+@pytest.fixture
+def build_copy(tmp_path):
+    for folder in ("records", "lib"):
+        if not (BUILD / folder).is_dir():
+            pytest.fail(f"build/{folder} is missing; run make before the tests")
+        shutil.copytree(BUILD / folder, tmp_path / folder)
+    return tmp_path
+
+
+def run(build, *argv):
+    return cli.main(["--build", str(build), *argv])
+
+
+def first_value(path, text):
+    lines = path.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.strip().startswith("value :"))
+    lines[index] = f"      value : {text};"
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---- kit and written checks on a damaged library ---------------------
+
+def test_kit_names_a_value_that_is_no_number(build_copy, capsys):
+    first_value(build_copy / "lib" / "typ_1p20V_25C" / "sg13g2_nand4_1.lib", "abc")
+    assert run(build_copy, "kit", "--corner", "typ_1p20V_25C", "--cells", *CELLS) == 1
+    error = capsys.readouterr().err
+    assert "sg13g2_nand4_1.lib" in error and "'abc' is not a number" in error
+
+
+def test_kit_refuses_nan_where_it_printed_pass(build_copy, capsys):
+    first_value(build_copy / "lib" / "typ_1p20V_25C" / "sg13g2_nand4_1.lib", "nan")
+    assert run(build_copy, "kit", "--corner", "typ_1p20V_25C", "--cells", *CELLS) == 1
+    assert "PASS" not in capsys.readouterr().out
+
+
+def test_written_check_passes_on_the_built_libraries(build_copy, capsys):
+    assert run(build_copy, "written", "--corner", "standby_hot", "--cells", *CELLS) == 0
+    assert (build_copy / "reports" / "written_standby_hot.md").is_file()
+
+
+def test_written_check_fails_on_one_value(build_copy, capsys):
+    path = build_copy / "lib" / "newcornerleak_standby_hot.lib"
+    text = path.read_text()
+    index = text.index("value : ", text.index("cell (sg13g2_nand4_1)"))
+    end = text.index(";", index)
+    value = float(text[index + 8:end])
+    path.write_text(text[:index] + f"value : {value * 1.001:.7g}" + text[end:])
+    assert run(build_copy, "written", "--corner", "standby_hot", "--cells", *CELLS) == 1
+    error = capsys.readouterr().err
+    assert "newcornerleak_standby_hot.lib: sg13g2_nand4_1 state 0000 is written as" in error
+    assert not (build_copy / "reports" / "written_standby_hot.md").exists()
+
+
+@pytest.mark.parametrize("damage", ["truncate", "delete"])
+def test_liberty_step_names_a_damaged_records_file(build_copy, capsys, damage):
+    path = build_copy / "records" / "standby_hot" / "sg13g2_inv_8.json"
+    if damage == "truncate":
+        path.write_text(path.read_text()[:300])
+    else:
+        path.unlink()
+    assert run(build_copy, "liberty", "--cell", "sg13g2_inv_8", "--corner", "standby_hot") == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and "Traceback" not in error
+
+
+# ---- arguments -------------------------------------------------------
+
+def test_unknown_section_is_refused_before_a_run_folder(tmp_path, capsys):
+    assert run(tmp_path, "grid", "--cell", "sg13g2_inv_8", "--section", "mos_xx") == 1
+    assert "section 'mos_xx' is not one of the fitted sections" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("name, reason", [("sg13g2_dfrbp_1", "is sequential"),
+                                          ("sg13g2_tielo", "a tie cell"),
+                                          ("sg13g2_antennanp", "holds no transistor")])
+def test_unsupported_cell_is_refused_with_its_reason(tmp_path, capsys, name, reason):
+    assert run(tmp_path, "characterise", "--cell", name, "--corner", "standby_hot") == 1
+    assert reason in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_interrupt_ends_without_a_traceback(tmp_path, capsys, monkeypatch):
+    def interrupted(args):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "cmd_stamp", interrupted)
+    monkeypatch.setattr(cli, "COMMANDS", [("stamp", interrupted, "test", [])])
+    assert run(tmp_path, "stamp") == 130
+    assert capsys.readouterr().err == "newcornerleak stamp: interrupted\n"
+
+
+def test_help_describes_every_option(capsys):
+    for name, _, _, options in cli.COMMANDS:
+        with pytest.raises(SystemExit):
+            cli.main([name, "--help"])
+        text = capsys.readouterr().out
+        for flag, settings in options:
+            assert flag in text and settings["help"].split()[0] in text, (name, flag)
+
+
+# ---- stamp -----------------------------------------------------------
+
+def test_stamp_is_rewritten_only_when_it_changes(tmp_path, capsys):
+    path = tmp_path / "stamp"
+    assert run(tmp_path, "stamp", "--out", str(path)) == 0
+    first = path.stat().st_mtime_ns
+    os.utime(path, ns=(first - 10**9, first - 10**9))
+    assert run(tmp_path, "stamp", "--out", str(path)) == 0
+    assert path.stat().st_mtime_ns == first - 10**9
+    path.write_text(path.read_text().replace("fingerprint", "fingerprint 0"))
+    assert run(tmp_path, "stamp", "--out", str(path)) == 0
+    assert "rewritten" in capsys.readouterr().out
+
+
+def test_stamp_follows_the_ngspice_build(kit, tmp_path, monkeypatch):
+    before = decks.stamp_text(kit)
+    copy = tmp_path / "ngspice"
+    shutil.copyfile(decks.ngspice_path(), copy)
+    with open(copy, "ab") as stream:
+        stream.write(b"\0")
+    monkeypatch.setattr(decks, "ngspice_path", lambda: copy)
+    decks.kit_fingerprint.cache_clear()
+    try:
+        assert decks.stamp_text(kit) != before
+    finally:
+        decks.kit_fingerprint.cache_clear()
+
+
+# ---- cache file mode -------------------------------------------------
+
+def test_cache_files_follow_the_umask(tmp_path):
+    previous = os.umask(0o022)
+    try:
+        deck_hash = hashlib.sha256(b"mode test").hexdigest()
+        cache.store(tmp_path, deck_hash, "* mode test\n", {})
+        mode = stat.S_IMODE((tmp_path / f"{deck_hash}.json").stat().st_mode)
+    finally:
+        os.umask(previous)
+    assert mode == 0o644
+
+
+# ---- histograms ------------------------------------------------------
+
+@pytest.fixture
+def figure():
+    import matplotlib.pyplot as plt
+
+    drawn = report.histogram_figure(
+        [0.1, 0.1, 0.3, -0.2, 0.4], "error against the kit (%)",
+        "typ_1p20V_25C: written leakage against sg13g2_stdcell_typ_1p20V_25C.lib", bound=40)
+    drawn.canvas.draw()
+    yield drawn
+    plt.close(drawn)
+
+
+def test_histogram_counts_sit_on_whole_numbers(figure):
+    ticks = figure.axes[0].get_yticks()
+    assert len(ticks) >= 2 and all(float(t).is_integer() for t in ticks)
+
+
+def test_histogram_title_fits_the_figure(figure):
+    title  = figure.axes[0].title.get_window_extent()
+    canvas = figure.bbox
+    assert canvas.x0 <= title.x0 and title.x1 <= canvas.x1

@@ -1,0 +1,135 @@
+# ======================================================================
+# test_make.py  make rebuilds after a kit change or a lost build file
+# ======================================================================
+
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from newcornerleak import liberty, netlist
+
+pytestmark = pytest.mark.ngspice
+
+ROOT    = Path(__file__).resolve().parent.parent
+LIB     = "build/lib/standby_hot/sg13g2_nand4_1.lib"
+RECORDS = "build/records/standby_hot/sg13g2_nand4_1.json"
+
+# One parameter of the mos_tt section of the low-voltage NMOS.
+PARAMETER = ("sg13g2_lv_nmos_dphibo = 0.9915", "sg13g2_lv_nmos_dphibo = 0.9800")
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    """The project's files without build, with the project's environment linked in."""
+    folder = tmp_path_factory.mktemp("project")
+    names = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    for name in names.split():
+        if (ROOT / name).is_file():
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, folder / name)
+    os.symlink(ROOT / ".venv", folder / ".venv")
+    return folder
+
+
+def kit_copy(folder, kit, change=None):
+    """A PDK_ROOT whose kit shares every file but the ngspice models, which are copied."""
+    root = folder / kit.name
+    (root / "libs.tech" / "ngspice").mkdir(parents=True)
+    os.symlink(kit.root / "libs.ref", root / "libs.ref")
+    os.symlink(kit.osdi, root / "libs.tech" / "ngspice" / "osdi")
+    shutil.copyfile(kit.spiceinit, root / "libs.tech" / "ngspice" / ".spiceinit")
+    shutil.copytree(kit.models, root / "libs.tech" / "ngspice" / "models")
+    if change:
+        path = root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+        text = path.read_text()
+        at = text.index(change[0], text.index(".LIB mos_tt\n"))
+        path.write_text(text[:at] + change[1] + text[at + len(change[0]):])
+    return folder
+
+
+def make(project, pdk_root, *targets):
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), JOBS="2")
+    done = subprocess.run(["make", *targets], cwd=project, env=environment,
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def remade(output):
+    """The steps that make ran, the stamp aside."""
+    return [line.split()[3] for line in output.splitlines()
+            if line.startswith(".venv/bin/python -m newcornerleak ") and " stamp " not in line]
+
+
+def state_value(project, kit, state="0000"):
+    cell = netlist.load_cell(kit, "sg13g2_nand4_1")
+    values, _ = liberty.read_states(project / LIB, cell)
+    return values[state]
+
+
+# ---- kit change ------------------------------------------------------
+
+def test_changed_kit_rebuilds_and_unchanged_kit_does_not(project, kit, tmp_path):
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0, output
+    before = state_value(project, kit)
+
+    same = kit_copy(tmp_path / "same", kit)
+    code, output = make(project, same, LIB)
+    assert code == 0 and not remade(output), output
+
+    changed = kit_copy(tmp_path / "changed", kit, PARAMETER)
+    code, output = make(project, changed, LIB)
+    assert code == 0 and remade(output) == ["characterise", "liberty"], output
+    after = state_value(project, kit)
+    assert after != before
+    assert abs(after - before) / before > 1e-3
+
+    code, output = make(project, changed, LIB)
+    assert code == 0 and not remade(output), output
+
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0, output
+    assert state_value(project, kit) == before
+
+
+# ---- lost and damaged build files ------------------------------------
+
+def test_deleted_records_are_made_again(project, kit):
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0, output
+    (project / RECORDS).unlink()
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0 and "characterise" in output, output
+    assert json.loads((project / RECORDS).read_text())["cell"] == "sg13g2_nand4_1"
+
+
+def test_truncated_records_are_named(project, kit):
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0, output
+    path = project / RECORDS
+    path.write_text(path.read_text()[:2000])
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code != 0 and f"{RECORDS}: records of sg13g2_nand4_1 at standby_hot does not parse" \
+        in output, output
+    path.unlink()
+    assert make(project, kit.pdk_root, LIB)[0] == 0
+
+
+def test_changed_cache_file_remakes_and_fails_its_records(project, kit):
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code == 0, output
+    depends = (project / RECORDS).with_suffix(".d").read_text().split()
+    cache_file = project / depends[1]
+    data = json.loads(cache_file.read_text())
+    key = next(iter(data["records"]))
+    data["records"][key]["power"] *= 1000.0
+    cache_file.write_text(json.dumps(data))
+    code, output = make(project, kit.pdk_root, LIB)
+    assert code != 0 and "fails its checks" in output and cache_file.name in output, output
+    cache_file.unlink()
+    assert make(project, kit.pdk_root, LIB)[0] == 0

@@ -3,18 +3,31 @@
 newcornerleak re-characterises the state-dependent leakage of IHP sg13g2_stdcell cells at
 corners that the kit does not ship, for blocks that sleep at low supply. Every value comes from
 the project's own ngspice runs on the kit's netlists and models. The package writes one Liberty
-library per corner that OpenSTA and Yosys read.
+library per corner that OpenSTA and Yosys read. The libraries hold leakage only: each cell has
+its area, pins, function, one `leakage_power` group per input state and `cell_leakage_power`,
+and no capacitance and no timing table.
 
 ## 1 Commands
 
-The project is driven by make, and exactly two commands are used, as the following table shows.
+The project is driven by make. A user needs the two commands of the following table.
 
 | command | effect |
 |---|---|
 | `make` | installs the package into `.venv`, characterises every built cell at every built corner, fits the leakage model and writes build/lib/ and build/reports/ |
 | `make check` | runs `make`, the tests, the project's own checks and `signoff run signoff/newcornerleak.toml` whole |
 
-The test command of the project is `make check`.
+The test command of the project is `make check`. The targets `make libs` (the merged libraries)
+and `make validate` (the fitted model at unseen points) are steps of `make`, which the fault
+entries of the signoff configuration run alone.
+
+The cells, corners and model sections that are built are chosen by the variables `CELLS`,
+`CORNERS`, `KIT_CORNERS` and `SECTIONS` at the top of the Makefile. The corners themselves and
+the fit grid are defined in corners.toml.
+
+Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
+OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of
+them changes, so a new kit or simulator rebuilds the libraries, while the cache in build/cache
+still saves every run whose deck is unchanged.
 
 ## 2 Tools
 
@@ -27,8 +40,9 @@ The tools listed in the following table must be on PATH. They are not installed 
 | OpenSTA (`sta`) and Yosys | read by signoff's Liberty check |
 | Python 3.11 or newer, GNU make, stdbuf | the package and its job control |
 
-The kit must be installed at `$PDK_ROOT/ihp-sg13g2`. The package sets `PDK=ihp-sg13g2` itself,
-because the machine's default PDK is another kit.
+The kit must be installed at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT must be set (on this machine
+`/opt/pdk`). The package sets `PDK=ihp-sg13g2` itself, because the machine's default PDK is
+another kit.
 
 ## 3 Sign-off
 
@@ -54,6 +68,6 @@ The repository is laid out as follows.
 | decks/ | SPICE deck templates (Jinja2) |
 | corners.toml | corner table and fit grid |
 | signoff/ | signoff configuration and the pending list |
-| tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (planted bugs) |
-| doc/ | the design review table and run summaries |
+| tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |
+| doc/ | the data sheet, the design review table and run summaries |
 | .ci/run | the CI script |

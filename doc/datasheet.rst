@@ -13,8 +13,8 @@ signoff/pending with its reason.
 2 Measured accuracy
 ===================
 
-The figures in the following table were made by ``.ci/run`` on a clean clone of commit deb80dd
-on 2026-12-19, with an empty HOME, on this machine. The bounds are the design's.
+The figures in the following table were made by ``.ci/run`` on a clean clone of commit 9c201f4
+on 2026-12-19, with an empty HOME, on this machine (277 s). The bounds are the design's.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +38,13 @@ on 2026-12-19, with an empty HOME, on this machine. The bounds are the design's.
    * - the same state, gate part against input power
      - 101.74 pW against 101.74 pW
      - 2 %
+   * - every written library against its records (8 files)
+     - all agree
+     - 1e-4 relative
+
+In the mos_tt grid of the same run (2,376 points of both cells), 2,370 points converged
+directly, 5 by gmin stepping and 1 by source stepping, and one point needed Sparse 1.3. Of the
+2,034 batch references, 3 needed Sparse 1.3 and 2 needed abstol 1e-15 A.
 
 3 Operating point method
 ========================

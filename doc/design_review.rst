@@ -28,7 +28,7 @@ The findings are listed in the following table, most severe first.
    * - R1
      - high
      - sg13g2_nor4_2 at 0.90 V, -40 C, mos_tt, states 0101 and 1101: the direct operating point
-       and both gmin steppings fail, and a transient fallback gave nA where pA is right.
+       and both gmin steppings fail, and ngspice's transient op gave nA where pA is right.
      - A record is accepted only by its residuals: KCL at every net from the device terminal
        currents, device powers against source power, and the output rail. The transient op is
        never a result, and it is cut to 10 ps so that a failing op returns at once.
@@ -306,5 +306,7 @@ The findings are listed in the following table, most severe first.
 3 Runs
 ======
 
-The figures of row S1 come from the records that ``make`` wrote at commit 32b3c07 on this
-machine (build/records/typ_1p20V_25C/sg13g2_nand4_1.json).
+The figures of row S1 come from the records that ``.ci/run`` wrote on a clean clone of commit
+9c201f4 on this machine (build/records/typ_1p20V_25C/sg13g2_nand4_1.json), the run that the data
+sheet names. The figures of rows B6 and B7 come from the tests named in those rows, run at the
+same commit.

@@ -22,4 +22,4 @@ def lines(kit):
     """Three lines that name what made a product."""
     return [f"commit {commit()}",
             f"kit {kit.name}, fingerprint {decks.kit_fingerprint(kit)[:16]}",
-            f"simulator {decks.ngspice_version()}"]
+            f"simulator {decks.ngspice_version().split()[0]}"]

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from . import netlist, provenance
+from . import records as files
 
 HEADER_CORNER = "typ_1p20V_25C"
 HEADER_FILE   = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -41,6 +42,22 @@ def parse(text, where):
         return parse_liberty(text)
     except LibertyParserError as error:
         raise LibertyError(f"{where}: does not parse ({parse_error(error)})") from None
+
+
+def read(path):
+    """The text of a Liberty file and its parse; an error names the file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: file is missing") from None
+    except IsADirectoryError:
+        raise LibertyError(f"{path}: is a folder, not a Liberty file") from None
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: is not a text file") from None
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot be read ({error.strerror})") from None
+    return text, parse(text, path)
 
 
 def parse_error(error):
@@ -414,26 +431,15 @@ def write(path, kit, cell, corner, records, header=None):
                   "    }"]
     lines += ["  }", "}", ""]
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
-    return path
+    files.write_text(path, "\n".join(lines))
+    return Path(path)
 
 
 # ---- reading back ----------------------------------------------------
 
 def read_states(path, cell):
     """The leakage values of a written file by state, in watts."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: file is missing") from None
-    except (UnicodeDecodeError, OSError) as error:
-        raise LibertyError(f"{path}: cannot be read as text ({error})") from None
-    library = parse(text, path)
+    _, library = read(path)
     scale = power_scale(library["leakage_power_unit"])
     group = library.get_group("cell", cell.name)
     if group is None:

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from . import liberty, netlist, provenance
+from . import records as files
 
 CONDITION_TOLERANCE = 1e-6
 
@@ -18,17 +19,7 @@ class MergeError(Exception):
 
 def _read(path):
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise MergeError(f"{path}: file is missing") from None
-    except IsADirectoryError:
-        raise MergeError(f"{path}: is a folder, not a Liberty file") from None
-    except UnicodeDecodeError:
-        raise MergeError(f"{path}: is not a text file") from None
-    except OSError as error:
-        raise MergeError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        return text, liberty.parse(text, path)
+        return liberty.read(path)
     except liberty.LibertyError as error:
         raise MergeError(str(error)) from None
 
@@ -167,8 +158,5 @@ def merge(paths, corner, out, kit):
         liberty.parse(text, f"the merged library {name}")
     except liberty.LibertyError as error:
         raise MergeError(str(error)) from None
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(f".{out.name}.tmp")
-    temporary.write_text(text)
-    temporary.replace(out)
+    files.write_text(out, text)
     return out

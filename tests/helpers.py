@@ -2,8 +2,8 @@
 # helpers.py  shared helpers of the tests
 # ======================================================================
 
+from newcornerleak import batch, simulator
 from newcornerleak import deck as decks
-from newcornerleak import simulator
 
 
 def probe_values(cell, record):
@@ -21,3 +21,26 @@ def probe_values(cell, record):
         for quantity in decks.QUANTITIES:
             raw[f"@{decks.device_path(device)}[{quantity}]"] = sign * currents[quantity]
     return raw
+
+
+def batch_output(cell, records, announced, notes=None, printed=None):
+    """ngspice -b output as the batch deck prints it, from records keyed by state.
+
+    notes adds lines to a state's block, and printed replaces the text of
+    some of its values.
+    """
+    notes, printed = notes or {}, printed or {}
+    lines = ["Note: No compatibility mode selected!", "",
+             f"Circuit: * newcornerleak batch {cell.name}", ""]
+    for state in cell.states():
+        values = {probe: f"{value:.16e}"
+                  for probe, value in probe_values(cell, records[state]).items()}
+        values.update(printed.get(state, {}))
+        lines += [f"{batch.MARK} state {state}",
+                  f"Doing analysis at TEMP = {announced} and TNOM = 27.000000", "",
+                  "Using KLU as Direct Linear Solver", "",
+                  "No. of Data Rows : 1"]
+        lines += list(notes.get(state, ()))
+        lines += [f"{probe.lower()} = {values[probe]}" for probe in decks.probes(cell)]
+        lines.append(f"{batch.MARK} end {state}")
+    return lines + [f"{batch.MARK} done"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import probe_values
+from helpers import batch_output
 from newcornerleak import batch, netlist, simulator
 from newcornerleak import deck as decks
 
@@ -33,29 +33,9 @@ def reference_run(kit, inverter, tmp_path_factory):
 
 # ---- helpers ---------------------------------------------------------
 
-def state_block(cell, state, record, notes=(), announced="25.000000"):
-    values = probe_values(cell, record)
-    lines  = [f"{batch.MARK} state {state}",
-              f"Doing analysis at TEMP = {announced} and TNOM = 27.000000",
-              "",
-              "Using KLU as Direct Linear Solver",
-              "",
-              "No. of Data Rows : 1"]
-    lines += list(notes)
-    lines += [f"{probe.lower()} = {values[probe]:.16e}" for probe in decks.probes(cell)]
-    lines.append(f"{batch.MARK} end {state}")
-    return lines
-
-
 def output_lines(cell, records, notes=None, announced="25.000000"):
-    notes = notes or {}
-    lines = ["Note: No compatibility mode selected!", "",
-             f"Circuit: * newcornerleak batch {cell.name} mos_tt 25 c 1.2 v", ""]
-    for state in cell.states():
-        record = records[simulator.record_key(state, 25, 1.2)]
-        lines += state_block(cell, state, record, notes.get(state, ()), announced)
-    lines.append(f"{batch.MARK} done")
-    return lines
+    """Output of a batch run at 25 C, 1.2 V from records keyed as the cache keys them."""
+    return batch_output(cell, {r["state"]: r for r in records.values()}, announced, notes)
 
 
 # ---- reference runs --------------------------------------------------

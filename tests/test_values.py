@@ -9,9 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from helpers import probe_values
+from helpers import batch_output, probe_values
 from newcornerleak import batch, kit, liberty, model, simulator
-from newcornerleak import deck as decks
 
 ROOT  = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -112,21 +111,8 @@ def test_analysis_temperature_not_finite(text):
 
 # ---- batch output ----------------------------------------------------
 
-def batch_lines(cell, records, temp, vdd, printed):
-    lines = [f"Circuit: * newcornerleak batch {cell.name}"]
-    for state in cell.states():
-        values = probe_values(cell, records[state])
-        values.update(printed.get(state, {}))
-        lines += [f"{batch.MARK} state {state}",
-                  f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000",
-                  "Using KLU as Direct Linear Solver", "No. of Data Rows : 1"]
-        lines += [f"{probe.lower()} = {values[probe]}" for probe in decks.probes(cell)]
-        lines.append(f"{batch.MARK} end {state}")
-    return lines + [f"{batch.MARK} done"]
-
-
 def test_batch_output_parses_as_printed(inverter, inverter_hot):
-    lines = batch_lines(inverter, inverter_hot, 85, 0.9, {})
+    lines = batch_output(inverter, inverter_hot, "85.000000")
     found, failures = batch.parse(inverter, lines, inverter.states(), 85, 0.9, "klu")
     assert failures == {}
     key = simulator.record_key("1", 85, 0.9)
@@ -135,7 +121,7 @@ def test_batch_output_parses_as_printed(inverter, inverter_hot):
 
 @pytest.mark.parametrize("text", ["nan", "-inf", "abc"])
 def test_batch_value_not_a_finite_number_fails_its_state(inverter, inverter_hot, text):
-    lines = batch_lines(inverter, inverter_hot, 85, 0.9, {"1": {"i(VDD)": text}})
+    lines = batch_output(inverter, inverter_hot, "85.000000", printed={"1": {"i(VDD)": text}})
     found, failures = batch.parse(inverter, lines, inverter.states(), 85, 0.9, "klu")
     assert list(found) == [simulator.record_key("0", 85, 0.9)]
     assert list(failures) == [simulator.record_key("1", 85, 0.9)]

@@ -9,15 +9,18 @@ JOBS     ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS) --no-print-directory
 
 # The package runs from this tree, so a patched copy runs its own code.
-NCL      := $(VENV)/bin/python -m newcornerleak
+NCL      := $(VENV)/bin/python -m newcornerleak --build $(BUILD)
 PYTEST   := $(VENV)/bin/python -m pytest
 
 # ---- what is built ---------------------------------------------------
 
-CELLS       := sg13g2_inv_8 sg13g2_nand4_1
-CORNERS     := typ_1p20V_25C standby_hot
-KIT_CORNERS := typ_1p20V_25C
-SECTIONS    := mos_tt
+CELLS       := sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 \
+               sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1
+CORNERS     := standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C \
+               typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
+KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C \
+               fast_1p65V_m40C
+SECTIONS    := mos_tt mos_ff
 
 # ---- products --------------------------------------------------------
 
@@ -31,11 +34,12 @@ GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/grid/$(s)/$(c)
 BATCHES  := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/batch/$(s)/$(c).json))
 DEPENDS  := $(RECORDS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.json=.d)
 
-.PHONY: all libs models reports kit validate test signoff check clean FORCE
+.PHONY: all libs written models reports kit validate synth sta test signoff check bench clean \
+        FORCE
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: libs $(WRITTEN) reports
+all: libs $(WRITTEN) reports synth sta
 
 # ---- environment -----------------------------------------------------
 
@@ -71,6 +75,8 @@ $(MERGED): $(BUILD)/lib/newcornerleak_%.lib: $$(foreach c,$$(CELLS),$$(BUILD)/li
            $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) merge --corner $* --out $@ $(filter %.lib,$^)
 
+written: $(WRITTEN)
+
 $(WRITTEN): $(BUILD)/reports/written_%.md: $(BUILD)/lib/newcornerleak_%.lib \
             $$(foreach c,$$(CELLS),$$(BUILD)/lib/$$*/$$(c).lib $$(BUILD)/records/$$*/$$(c).json) \
             $(SOURCES) $(STAMP) $(VENV)/installed
@@ -100,6 +106,46 @@ reports: $(RECORDS) models
 	$(NCL) report --corners $(CORNERS) --cells $(CELLS)
 	$(MAKE) kit validate
 
+# ---- Yosys mapping and OpenSTA ---------------------------------------
+
+DESIGN     := tests/cases/sensor_ctrl.v
+DESIGN_TOP := sensor_ctrl
+SLEEP      := tests/cases/sensor_ctrl_sleep.txt
+STANDBY    := standby_hot
+MAPPED     := $(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(DESIGN_TOP).v)
+STA_COMMON := sta/common.tcl
+STA        := sta -no_init -no_splash -exit
+TOOLS      := $(shell command -v yosys yosys-abc sta)
+
+synth: $(MAPPED)
+
+$(MAPPED): $(BUILD)/synth/%/$(DESIGN_TOP).v: $(BUILD)/lib/newcornerleak_%.lib $(DESIGN) \
+           synth/map.tcl $(TOOLS)
+	@mkdir -p $(@D)
+	NCL_LIB=$< NCL_DESIGN=$(DESIGN) NCL_TOP=$(DESIGN_TOP) NCL_NETLIST=$@ \
+	NCL_STAT=$(@D)/$(DESIGN_TOP).stat yosys -q -l $(@D)/yosys.log -c synth/map.tcl
+
+sta: $(BUILD)/sta/read_libs.txt $(BUILD)/sta/sleep_$(STANDBY).md
+
+$(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
+	@mkdir -p $(@D)
+	NCL_LIBS="$(LIBS) $(MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
+
+$(BUILD)/sta/sleep_$(STANDBY).txt: $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
+           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEP) sta/standby_power.tcl \
+           $(STA_COMMON) $(TOOLS)
+	@mkdir -p $(@D)
+	NCL_LIB=$(BUILD)/lib/newcornerleak_$(STANDBY).lib NCL_NETLIST=$< NCL_TOP=$(DESIGN_TOP) \
+	NCL_SLEEP=$(SLEEP) NCL_OUT=$@ $(STA) sta/standby_power.tcl
+
+$(BUILD)/sta/sleep_$(STANDBY).md: $(BUILD)/sta/sleep_$(STANDBY).txt \
+           $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
+           $(SLEEP) $(SOURCES) $(VENV)/installed
+	$(VENV)/bin/python -m newcornerleak.standby --lib $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
+	    --netlist $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v --sleep $(SLEEP) --sta $< --out $@
+
+# ---- tests and sign-off ----------------------------------------------
+
 test: $(VENV)/installed
 	$(PYTEST) -q
 
@@ -109,6 +155,15 @@ signoff: libs $(WRITTEN)
 check: all
 	$(MAKE) test
 	$(MAKE) signoff
+
+# ---- benchmark -------------------------------------------------------
+
+# Not a step of all or check: it times runs, so it is run on its own.
+BENCH_CELL   := sg13g2_nand4_1
+BENCH_CORNER := standby_cold
+
+bench: $(VENV)/installed
+	$(NCL) bench --cell $(BENCH_CELL) --corner $(BENCH_CORNER)
 
 clean:
 	rm -rf $(BUILD)

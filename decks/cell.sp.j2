@@ -13,4 +13,10 @@ VIN_{{ pin }}  {{ pin }}  0  0
 {{ cell.subckt() }}
 
 X1 {{ cell.ports | join(" ") }} {{ cell.name }}
+
+* ---- probes, saved so that one op leaves every one in its plot ---------
+.save {{ sources | join(" ") }}
+{% for group in devices -%}
+.save {{ group | join(" ") }}
+{% endfor -%}
 .end

@@ -7,7 +7,8 @@ import functools
 import sys
 from pathlib import Path
 
-from . import batch, cache, corners, kit, liberty, merge, model, netlist, pdk, provenance
+from . import batch, bench, cache, corners, kit, liberty, merge, model, netlist, pdk
+from . import provenance
 from . import deck as decks
 from . import records as files
 from . import report, simulator
@@ -270,12 +271,20 @@ def cmd_report(args):
         print(f"report {report.corner_report(args.build, the_kit, corner, cells)}")
 
 
+# ---- benchmark -------------------------------------------------------
+
+def cmd_bench(args):
+    """Time per state of the shared library against one ngspice -b process per state."""
+    table, the_kit = _setup(args)
+    return bench.run(the_kit, table, args.cell, args.corner, args.rounds, args.build)
+
+
 # ---- entry -----------------------------------------------------------
 
 ERRORS = (StepError, files.RecordsError, corners.CornerError, pdk.KitError,
           netlist.NetlistError, decks.DeckError, simulator.SimulationError, cache.CacheError,
           liberty.LibertyError, merge.MergeError, kit.KitCompareError, model.ModelError,
-          batch.BatchError)
+          batch.BatchError, bench.BenchError)
 
 COMMANDS = [
     ("stamp", cmd_stamp, "write the stamp of the kit and ngspice, only when they changed",
@@ -307,6 +316,12 @@ COMMANDS = [
       ("--cells", {"nargs": "+", "required": True, "help": "cells to check"}),
       ("--corners", {"nargs": "+", "required": True,
                      "help": "built corners; those of the section are compared"})]),
+    ("bench", cmd_bench, "time the shared library against one ngspice -b process per state",
+     [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_nand4_1"}),
+      ("--corner", {"required": True, "help": "corner name of the corner table"}),
+      ("--rounds", {"type": int, "default": bench.ROUNDS,
+                    "help": f"rounds of every state with the shared library "
+                            f"(default: {bench.ROUNDS})"})]),
     ("report", cmd_report, "write the state tables of each corner",
      [("--corners", {"nargs": "+", "required": True, "help": "corner names"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the tables"})]),

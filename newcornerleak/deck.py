@@ -42,13 +42,18 @@ def device_path(device):
     return f"n.x1.{device.name.lower()}.nsg13_lv_{device.polarity}mos"
 
 
+def probe_groups(cell):
+    """Source currents and node voltages, then the quantities of each device."""
+    nodes  = ["i(VDD)", "i(VSS)"] + [f"i(VIN_{pin})" for pin in cell.inputs]
+    nodes += [f"v({net})" for net in cell.ports]
+    nodes += [f"v(x1.{net})" for net in cell.internal_nets]
+    devices = [[f"@{device_path(device)}[{q}]" for q in QUANTITIES] for device in cell.devices]
+    return nodes, devices
+
+
 def probes(cell):
-    names  = ["i(VDD)", "i(VSS)"] + [f"i(VIN_{pin})" for pin in cell.inputs]
-    names += [f"v({net})" for net in cell.ports]
-    names += [f"v(x1.{net})" for net in cell.internal_nets]
-    for device in cell.devices:
-        names += [f"@{device_path(device)}[{q}]" for q in QUANTITIES]
-    return names
+    nodes, devices = probe_groups(cell)
+    return nodes + [name for group in devices for name in group]
 
 
 class DeckError(Exception):
@@ -150,10 +155,12 @@ def _level(value):
 
 
 def cell_deck(kit, cell, section, temp, vdd, label):
+    nodes, devices = probe_groups(cell)
     texts = {solver: _template("cell.sp.j2").render(cell=cell, section=section,
                                                     temp=_level(temp), vdd=_level(vdd),
                                                     solver=solver, options=OPTIONS,
-                                                    label=label)
+                                                    label=label, sources=nodes,
+                                                    devices=devices)
              for solver in SOLVERS}
     return Deck(texts=texts, hash=deck_hash(texts.values(), kit))
 

@@ -327,20 +327,30 @@ def when(cell, state):
     return "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(cell.inputs, state))
 
 
+def _literals(tree, text):
+    """The literals of a product term; any other operator is no single state."""
+    if tree[0] == "and":
+        return _literals(tree[1], text) + _literals(tree[2], text)
+    if tree[0] == "pin":
+        return [(tree[1], 1)]
+    if tree[0] == "not" and tree[1][0] == "pin":
+        return [(tree[1][1], 0)]
+    raise LibertyError(f"when '{text}' is not a product of pin literals")
+
+
 def state_of_when(text, inputs, drop=()):
     """The input state a when string names; literals of dropped pins are ignored."""
+    text   = unquote(text)
     values = {}
-    for literal in unquote(text).split("&"):
-        literal = literal.strip()
-        negated = literal.startswith("!")
-        pin = literal.lstrip("!").strip()
+    for pin, value in _literals(parse_function(text), text):
         if pin in drop:
             continue
         if pin not in inputs or pin in values:
-            raise LibertyError(f"when '{unquote(text)}': cannot read literal '{literal}'")
-        values[pin] = 0 if negated else 1
+            raise LibertyError(f"when '{text}': cannot read literal "
+                               f"'{'' if value else '!'}{pin}'")
+        values[pin] = value
     if set(values) != set(inputs):
-        raise LibertyError(f"when '{unquote(text)}' does not name every input of {inputs}")
+        raise LibertyError(f"when '{text}' does not name every input of {inputs}")
     return "".join(str(values[pin]) for pin in inputs)
 
 

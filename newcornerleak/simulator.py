@@ -385,6 +385,10 @@ class Ngspice:
         self.init_lines = self.take_lines()
         self.version = self._version()
 
+        # ngspice sets its OpenMP threads from num_threads at every circuit
+        # setup, which OMP_NUM_THREADS does not change.
+        self.command("set num_threads=1")
+
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         for prefix in ("stdout ", "stderr "):
@@ -433,10 +437,14 @@ class Ngspice:
         return printed
 
     def vector(self, name):
+        """One value of the op plot; a vector of any other length is no op result."""
         info = self.library.ngGet_Vec_Info(name.encode())
-        if not info or info.contents.v_length < 1 or not info.contents.v_realdata:
+        if not info or not info.contents.v_realdata:
             raise SimulationError(f"ngspice has no vector {name}")
-        return info.contents.v_realdata[info.contents.v_length - 1]
+        if info.contents.v_length != 1:
+            raise SimulationError(f"ngspice vector {name} holds {info.contents.v_length} "
+                                  "values, not the one of an op")
+        return info.contents.v_realdata[0]
 
     def _version(self):
         for line in self.command("version -s"):
@@ -480,7 +488,6 @@ class Session:
         self.deck     = deck
         self.initial  = (temp, vdd)
         self.probes   = decks.probes(cell)
-        self.names    = [f"p{index}" for index in range(len(self.probes))]
         self.restores = 0
         self.stepped  = False
         self._load(decks.SOLVERS[0])
@@ -552,10 +559,7 @@ class Session:
             if not within(temp, point.temp, 0.0, 1e-9):
                 raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:.9g} C, not "
                                       f"{point.temp:.9g} C; the deck and the corner disagree")
-            raw = {}
-            for probe, name in zip(self.probes, self.names):
-                self.ng.command(f"let {name} = {probe}")
-                raw[probe] = self.ng.vector(name)
+            raw = {probe: self.ng.vector(probe) for probe in self.probes}
         finally:
             self._release()
 

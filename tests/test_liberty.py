@@ -114,6 +114,23 @@ def test_when_missing_input():
         liberty.state_of_when("A&B&C", ["A", "B", "C", "D"])
 
 
+@pytest.mark.parametrize("text, state", [("A*!B", "10"), ("(!A * B)", "01"), ("A B'", "10"),
+                                         ("!A&!B&Y", "00")])
+def test_when_in_every_and_spelling(text, state):
+    assert liberty.state_of_when(text, ["A", "B"], drop=("Y",)) == state
+
+
+@pytest.mark.parametrize("text", ["A|B", "A^B", "!(A&B)", "A&(B|!B)", "A&1&B"])
+def test_when_that_is_no_product_of_literals(text):
+    with pytest.raises(liberty.LibertyError, match="not a product"):
+        liberty.state_of_when(text, ["A", "B"])
+
+
+def test_when_garbled():
+    with pytest.raises(liberty.LibertyError):
+        liberty.state_of_when("A&&B", ["A", "B"])
+
+
 def test_when_repeated_input():
     with pytest.raises(liberty.LibertyError, match="cannot read"):
         liberty.state_of_when("A&B&C&D&A", ["A", "B", "C", "D"])

@@ -61,8 +61,9 @@ def make(project, pdk_root, *targets):
 
 def remade(output):
     """The steps that make ran, the stamp aside."""
-    return [line.split()[3] for line in output.splitlines()
-            if line.startswith(".venv/bin/python -m newcornerleak ") and " stamp " not in line]
+    command = ".venv/bin/python -m newcornerleak --build build "
+    return [line[len(command):].split()[0] for line in output.splitlines()
+            if line.startswith(command) and " stamp " not in line]
 
 
 def state_value(project, kit, state="0000"):

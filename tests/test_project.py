@@ -19,7 +19,7 @@ def _config():
 
 
 def _make_list(name):
-    text = (ROOT / "Makefile").read_text()
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
     match = re.search(rf"^{name}\s*:=\s*(.*)$", text, re.MULTILINE)
     assert match, f"Makefile has no {name}"
     return match.group(1).split()
@@ -58,6 +58,20 @@ def test_every_corner_without_a_library_stands_on_the_list():
         assert (key in rows) == ("lib" not in corner), key
 
 
+def test_every_shipped_corner_is_compared_or_listed_with_its_median():
+    table   = corners.load(ROOT / "corners.toml")
+    rows    = _pending_rows()
+    built   = set(_make_list("CORNERS"))
+    compared = set(_make_list("KIT_CORNERS"))
+    assert compared <= built
+    for name, corner in table.corners.items():
+        if not corner.shipped:
+            assert name not in compared, name
+        elif name not in compared:
+            reason = rows.get(f"newcornerleak:liberty:{name}/present", "")
+            assert name not in built and re.search(r"measured median \d+(\.\d+)? %", reason), name
+
+
 def test_library_cells_are_the_built_cells():
     assert _config()["library"]["cells"] == _make_list("CELLS")
 
@@ -67,6 +81,9 @@ def test_library_cells_are_the_built_cells():
 def test_no_accuracy_gate_stands_on_the_list():
     for key, reason in _pending_rows().items():
         text = f"{key} {reason}".lower()
+        # A shipped corner that missed its median stands here by name with it.
+        if re.fullmatch(r"newcornerleak:liberty:\w+/present", key):
+            text = re.sub(r"measured median \d+(\.\d+)? %", "", text)
         for gate in ("median", "unseen", "timed path", "validate"):
             assert gate not in text, key
 

@@ -159,33 +159,57 @@ def _device(cell, name):
     return next(d for d in cell.devices if d.name == name)
 
 
+def _reversed(device, record):
+    """PSP swaps drain and source of an NMOS whose drain lies below its source, or of a PMOS
+    whose drain lies above it, and then reports its avalanche current at our source."""
+    volts = record["voltages"]
+    below = volts[device.nets["d"]] < volts[device.nets["s"]]
+    return below if device.polarity == "n" else volts[device.nets["d"]] > volts[device.nets["s"]]
+
+
 def _junction_by_hand(device, record):
     """Drain and source junctions, GIDL, GISL and avalanche current, each times its drop."""
     volts    = record["voltages"]
     currents = record["devices"][device.name]
     vd, vs, vb = (volts[device.nets[t]] for t in ("d", "s", "b"))
+    avalanche  = vs if _reversed(device, record) else vd
     return (currents["ijd"] * (vb - vd) + currents["ijs"] * (vb - vs)
-            + (currents["igidl"] + currents["iavl"]) * (vd - vb)
+            + currents["igidl"] * (vd - vb) + currents["iavl"] * (avalanche - vb)
             + currents["igisl"] * (vs - vb))
 
 
-def _terminals_by_parts(i):
+def _terminals_by_parts(i, reversed_):
     """PSP terminal currents from their parts, as the record stores them."""
-    return {"ide": i["ids"] - i["igd"] - i["ijd"] + i["igidl"] + i["iavl"],
+    drain, source = (0.0, i["iavl"]) if reversed_ else (i["iavl"], 0.0)
+    return {"ide": i["ids"] - i["igd"] - i["ijd"] + i["igidl"] + drain,
             "ige": i["igs"] + i["igd"] + i["igb"],
-            "ise": -i["ids"] - i["igs"] - i["ijs"] + i["igisl"],
+            "ise": -i["ids"] - i["igs"] - i["ijs"] + i["igisl"] + source,
             "ibe": i["ijd"] + i["ijs"] - i["igidl"] - i["igisl"] - i["iavl"] - i["igb"]}
 
 
-def test_terminal_currents_are_the_sum_of_their_parts():
+def test_terminal_currents_are_the_sum_of_their_parts(kit):
     for path in built():
+        cell = netlist.load_cell(kit, path.stem)
         for record in _records(path).values():
             for name, currents in record["devices"].items():
+                device  = _device(cell, name)
                 largest = max(abs(value) for value in currents.values())
-                for terminal, value in _terminals_by_parts(currents).items():
+                parts   = _terminals_by_parts(currents, _reversed(device, record))
+                for terminal, value in parts.items():
                     where = f"{path.parent.name} {path.stem} {record['state']} {name} {terminal}"
                     assert currents[terminal] == pytest.approx(value, rel=0,
                                                                abs=1e-12 * largest), where
+
+
+def test_avalanche_current_of_a_reversed_pmos_enters_at_its_source(kit):
+    path   = BUILD / "records" / "fast_1p65V_m40C" / "sg13g2_nor4_2.json"
+    record = _records(path)["1011"]
+    device = _device(netlist.load_cell(kit, "sg13g2_nor4_2"), "XP2")
+    assert _reversed(device, record)
+    currents = record["devices"]["XP2"]
+    assert abs(currents["iavl"]) > 1e-9 * abs(currents["ide"])
+    wrong = _terminals_by_parts(currents, False)["ide"]
+    assert currents["ide"] != pytest.approx(wrong, rel=0, abs=1e-12 * abs(currents["ige"]))
 
 
 # XN0 in 0111 is the OFF top NMOS with its drain at VDD (about 40 fW of drain

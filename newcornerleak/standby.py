@@ -1,0 +1,487 @@
+# ======================================================================
+# standby.py  standby leakage of a mapped netlist by hand
+# ======================================================================
+
+import argparse
+import math
+import re
+import shlex
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import liberty, provenance
+from . import records as files
+
+AGREEMENT = 1e-3
+
+NAME     = r"[A-Za-z_][A-Za-z0-9_$]*"
+BIT      = rf"({NAME})(?:\s*\[\s*(\d+)\s*\])?"
+CONSTANT = r"1'[bh]([01])"
+
+
+class StandbyError(Exception):
+    pass
+
+
+# ---- sleep vector ----------------------------------------------------
+
+def read_sleep(path):
+    """Levels of the primary input bits, one 'port level' line a bit."""
+    path = Path(path)
+    levels = {}
+    for number, line in enumerate(_text(path, "sleep vector").splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = re.fullmatch(r"(\S+)\s+([01])", line)
+        if not match:
+            raise StandbyError(f"{path} line {number}: '{line}' is not a port and a level "
+                               "0 or 1")
+        port, level = match.groups()
+        if port in levels:
+            raise StandbyError(f"{path} line {number}: {port} is given twice")
+        levels[port] = int(level)
+    if not levels:
+        raise StandbyError(f"{path}: names no input")
+    return levels
+
+
+# ---- mapped netlist --------------------------------------------------
+
+@dataclass
+class Instance:
+    cell: str
+    name: str
+    pins: dict
+    line: int
+
+
+@dataclass
+class Netlist:
+    path:      Path
+    module:    str
+    inputs:    list = field(default_factory=list)
+    outputs:   list = field(default_factory=list)
+    widths:    dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
+    assigns:   dict = field(default_factory=dict)
+
+
+@dataclass
+class Statement:
+    line: int
+    text: str
+    raw:  str
+
+
+def _text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise StandbyError(f"{path}: {what} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StandbyError(f"{path}: {what} cannot be read ({error})") from None
+
+
+def _statement(text, start, end):
+    """The text from start to end, from its first character, and the line of that."""
+    chunk = text[start:end]
+    first = start + len(chunk) - len(chunk.lstrip())
+    return Statement(text.count("\n", 0, first) + 1, " ".join(chunk.split()), text[first:end])
+
+
+def _statements(path, text):
+    """Statements ending in ';', and the text after the last."""
+    # Comments become blank lines of the same count, so line numbers hold.
+    text = re.sub(r"/\*.*?\*/|//[^\n]*",
+                  lambda match: "\n" * match.group(0).count("\n"), text, flags=re.DOTALL)
+    if "/*" in text:
+        raise StandbyError(f"{path}: a comment is not closed")
+    found, start = [], 0
+    for match in re.finditer(";", text):
+        found.append(_statement(text, start, match.start()))
+        start = match.end()
+    return found, _statement(text, start, len(text))
+
+
+def _bits(name, width):
+    if width is None:
+        return [name]
+    high, low = width
+    return [f"{name}[{i}]" for i in range(max(high, low), min(high, low) - 1, -1)]
+
+
+def _reference(netlist, text, where):
+    """The bit a connection names, or a constant level as an int."""
+    constant = re.fullmatch(CONSTANT, text)
+    if constant:
+        return int(constant.group(1))
+    match = re.fullmatch(BIT, text)
+    if not match:
+        raise StandbyError(f"{where}: cannot read net '{text}'")
+    name, index = match.groups()
+    if name not in netlist.widths:
+        raise StandbyError(f"{where}: net {name} is not declared")
+    width = netlist.widths[name]
+    if index is None:
+        if width is not None:
+            raise StandbyError(f"{where}: '{text}' names a whole bus, not one bit")
+        return name
+    bit = f"{name}[{int(index)}]"
+    if width is None or bit not in _bits(name, width):
+        raise StandbyError(f"{where}: {bit} is not a bit of {name}")
+    return bit
+
+
+def _declare(netlist, kind, width, name, where):
+    width = None if width is None else (int(width[0]), int(width[1]))
+    if name in netlist.widths and netlist.widths[name] != width:
+        raise StandbyError(f"{where}: {name} is declared again with another width")
+    netlist.widths[name] = width
+    if kind in ("input", "output") and _bits(name, width)[0] in netlist.inputs + netlist.outputs:
+        raise StandbyError(f"{where}: port {name} is declared twice")
+    if kind == "input":
+        netlist.inputs += _bits(name, width)
+    elif kind == "output":
+        netlist.outputs += _bits(name, width)
+
+
+def _instance(netlist, statement, match):
+    """An instance, each connection read on the line it stands on."""
+    cell, name, _ = match.groups()
+    raw    = statement.raw
+    offset = raw.index("(") + 1
+    pins   = {}
+    for part in raw[offset:raw.rindex(")")].split(","):
+        line  = statement.line + raw[:offset + len(part) - len(part.lstrip())].count("\n")
+        where = f"{netlist.path} line {line}"
+        offset += len(part) + 1
+        connection = re.fullmatch(rf"\s*\.\s*({NAME})\s*\(\s*(.*?)\s*\)\s*", part)
+        if not connection:
+            raise StandbyError(f"{where}: cannot read connection '{part.strip()}' of {name}")
+        pin, net = connection.groups()
+        if pin in pins:
+            raise StandbyError(f"{where}: pin {pin} of {name} is connected twice")
+        pins[pin] = _reference(netlist, net, where) if net else None
+    if any(i.name == name for i in netlist.instances):
+        raise StandbyError(f"{netlist.path} line {statement.line}: instance {name} is named "
+                           "twice")
+    netlist.instances.append(Instance(cell, name, pins, statement.line))
+
+
+def read_netlist(path):
+    """One module of library cell instances, as write_verilog -noattr gives it."""
+    path = Path(path)
+    statements, rest = _statements(path, _text(path, "netlist"))
+    if not statements:
+        raise StandbyError(f"{path}: holds no statement")
+
+    header = statements[0]
+    match  = re.fullmatch(rf"module ({NAME}) ?\(.*\)", header.text)
+    if not match:
+        raise StandbyError(f"{path} line {header.line}: '{header.text[:60]}' is not a module "
+                           "header")
+    netlist = Netlist(path, match.group(1))
+    if rest.text != "endmodule":
+        raise StandbyError(f"{path} line {rest.line}: expected 'endmodule' after the last "
+                           f"statement, found '{rest.text[:60]}'")
+
+    range_ = r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?"
+    for statement in statements[1:]:
+        where, text = f"{path} line {statement.line}", statement.text
+        declaration = re.fullmatch(rf"(input|output|inout|wire) {range_}({NAME})", text)
+        assign      = re.fullmatch(r"assign (\S+?) ?= ?(\S+)", text)
+        instance    = re.fullmatch(rf"({NAME}) ({NAME}) ?\((.*)\)", text)
+        if declaration:
+            kind, high, low, name = declaration.groups()
+            if kind == "inout":
+                raise StandbyError(f"{where}: inout {name} is not read")
+            _declare(netlist, kind, None if high is None else (high, low), name, where)
+        elif assign:
+            target = _reference(netlist, assign.group(1), where)
+            if isinstance(target, int):
+                raise StandbyError(f"{where}: a constant cannot be assigned to")
+            if target in netlist.assigns:
+                raise StandbyError(f"{where}: {target} is assigned twice")
+            netlist.assigns[target] = (_reference(netlist, assign.group(2), where),
+                                       statement.line)
+        elif instance and instance.group(1) not in ("module", "endmodule"):
+            _instance(netlist, statement, instance)
+        else:
+            raise StandbyError(f"{where}: cannot read '{text[:60]}'")
+
+    if not netlist.instances:
+        raise StandbyError(f"{path}: module {netlist.module} has no instance")
+    return netlist
+
+
+# ---- library ---------------------------------------------------------
+
+@dataclass
+class LibraryCell:
+    name:      str
+    inputs:    tuple
+    functions: dict
+    leakage:   dict
+
+
+def read_library(path):
+    """Input pins, output functions and leakage by state (W) of every cell."""
+    try:
+        _, library = liberty.read(path)
+        scale = liberty.power_scale(library["leakage_power_unit"])
+        cells = {}
+        for group in library.get_groups("cell"):
+            name = liberty.unquote(group.args[0])
+            inputs, functions = [], {}
+            for pin in group.get_groups("pin"):
+                pin_name  = liberty.unquote(pin.args[0])
+                direction = liberty.unquote(pin["direction"])
+                if direction == "input":
+                    inputs.append(pin_name)
+                elif direction == "output" and pin["function"] is not None:
+                    functions[pin_name] = liberty.parse_function(pin["function"])
+                elif direction != "output":
+                    raise StandbyError(f"{path}: pin {name}/{pin_name} has direction "
+                                       f"{direction}")
+            leakage, _ = liberty.leakage_states(path, group, inputs, scale)
+            cells[name] = LibraryCell(name, tuple(inputs), functions, leakage)
+    except liberty.LibertyError as error:
+        raise StandbyError(str(error)) from None
+    if not cells:
+        raise StandbyError(f"{path}: holds no cell")
+    return cells
+
+
+# ---- hand sum --------------------------------------------------------
+
+@dataclass
+class Row:
+    instance: str
+    cell:     str
+    state:    str
+    watts:    float
+
+
+def _drivers(netlist, cells, levels):
+    drivers = {bit: ("input", None) for bit in netlist.inputs}
+    missing = [bit for bit in netlist.inputs if bit not in levels]
+    if missing:
+        raise StandbyError(f"the sleep vector gives no level to inputs {missing}")
+    extra = sorted(set(levels) - set(netlist.inputs))
+    if extra:
+        raise StandbyError(f"the sleep vector names {extra}, which are not inputs of "
+                           f"{netlist.module}")
+
+    def drive(bit, driver, where):
+        if bit in drivers:
+            raise StandbyError(f"{where}: net {bit} has a second driver")
+        drivers[bit] = driver
+
+    for target, (source, line) in netlist.assigns.items():
+        drive(target, ("assign", source), f"{netlist.path} line {line}")
+    for instance in netlist.instances:
+        where = f"{netlist.path} line {instance.line}"
+        if instance.cell not in cells:
+            raise StandbyError(f"{where}: cell {instance.cell} of {instance.name} is not in "
+                               "the library")
+        cell = cells[instance.cell]
+        known = set(cell.inputs) | set(cell.functions)
+        for pin, net in instance.pins.items():
+            if pin not in known:
+                raise StandbyError(f"{where}: {instance.cell} has no pin {pin} with a "
+                                   "direction and function")
+            if pin in cell.functions and net is not None:
+                if isinstance(net, int):
+                    raise StandbyError(f"{where}: output {pin} of {instance.name} is tied "
+                                       "to a constant")
+                drive(net, ("instance", instance, pin), where)
+        for pin in cell.inputs:
+            if instance.pins.get(pin) is None:
+                raise StandbyError(f"{where}: input {pin} of {instance.name} is not connected")
+    return drivers
+
+
+def settle(netlist, cells, levels):
+    """The input levels of every instance in the sleep state."""
+    drivers = _drivers(netlist, cells, levels)
+    values  = {bit: levels[bit] for bit in netlist.inputs}
+    inputs  = {}
+    busy    = set()
+
+    def inputs_of(instance):
+        if instance.name not in inputs:
+            where = f"{netlist.path} line {instance.line}"
+            inputs[instance.name] = {pin: level(instance.pins[pin], where)
+                                     for pin in cells[instance.cell].inputs}
+        return inputs[instance.name]
+
+    def level(net, where):
+        if isinstance(net, int):
+            return net
+        if net in values:
+            return values[net]
+        if net not in drivers:
+            raise StandbyError(f"{where}: net {net} has no driver")
+        if net in busy:
+            raise StandbyError(f"{where}: net {net} lies on a combinational loop")
+        busy.add(net)
+        kind, *driver = drivers[net]
+        if kind == "assign":
+            values[net] = level(driver[0], where)
+        else:
+            instance, pin = driver
+            values[net] = liberty.evaluate(cells[instance.cell].functions[pin],
+                                           inputs_of(instance))
+        busy.discard(net)
+        return values[net]
+
+    for instance in netlist.instances:
+        inputs_of(instance)
+    for bit in netlist.outputs:
+        level(bit, f"{netlist.path}: output {bit}")
+    return inputs
+
+
+def hand_sum(netlist, cells, levels):
+    """Each instance's leakage in the state it sits in, and their sum, in watts."""
+    inputs = settle(netlist, cells, levels)
+    rows = []
+    for instance in netlist.instances:
+        cell  = cells[instance.cell]
+        state = "".join(str(inputs[instance.name][pin]) for pin in cell.inputs)
+        if state not in cell.leakage:
+            raise StandbyError(f"{netlist.path} line {instance.line}: {instance.name} sits in "
+                               f"state {liberty.when(cell, state)} of {cell.name}, which has "
+                               "no leakage_power value")
+        rows.append(Row(instance.name, cell.name, liberty.when(cell, state),
+                        cell.leakage[state]))
+    return rows, math.fsum(row.watts for row in rows)
+
+
+# ---- OpenSTA's figures -----------------------------------------------
+
+def _watts(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StandbyError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise StandbyError(f"{where}: {value} W is not a finite number")
+    return value
+
+
+def read_sta(path):
+    """Leakage by instance and in total, as standby_power.tcl writes them."""
+    path = Path(path)
+    instances, total = {}, None
+    for number, line in enumerate(_text(path, "OpenSTA output").splitlines(), 1):
+        where  = f"{path} line {number}"
+        fields = line.split()
+        if not fields or line.startswith("#"):
+            continue
+        if fields[0] == "instance" and len(fields) == 4:
+            _, name, cell, value = fields
+            if name in instances:
+                raise StandbyError(f"{where}: instance {name} is listed twice")
+            instances[name] = (cell, _watts(value, where))
+        elif fields[0] == "leakage_total" and len(fields) == 2:
+            if total is not None:
+                raise StandbyError(f"{where}: a second leakage_total")
+            total = _watts(fields[1], where)
+        else:
+            raise StandbyError(f"{where}: cannot read '{line.strip()[:60]}'")
+    if total is None:
+        raise StandbyError(f"{path}: has no leakage_total line")
+    if not instances:
+        raise StandbyError(f"{path}: lists no instance")
+    return instances, total
+
+
+# ---- comparison ------------------------------------------------------
+
+def compare(rows, total, sta_instances, sta_total, agreement=AGREEMENT):
+    """Problems of OpenSTA's figures against the hand sum, each within agreement."""
+    problems = []
+    for row in rows:
+        if row.instance not in sta_instances:
+            problems.append(f"{row.instance}: OpenSTA does not list it")
+            continue
+        cell, watts = sta_instances[row.instance]
+        if cell != row.cell:
+            problems.append(f"{row.instance}: OpenSTA has cell {cell}, the netlist {row.cell}")
+        elif not abs(watts - row.watts) <= agreement * abs(row.watts):
+            problems.append(f"{row.instance}: OpenSTA gives {watts:.6e} W, the hand sum "
+                            f"{row.watts:.6e} W in state {row.state} of {row.cell}")
+    extra = sorted(set(sta_instances) - {row.instance for row in rows})
+    if extra:
+        problems.append(f"OpenSTA lists instances {extra}, which the netlist lacks")
+    if not abs(sta_total - total) <= agreement * abs(total):
+        problems.append(f"total: OpenSTA gives {sta_total:.6e} W, the hand sum {total:.6e} W")
+    return problems
+
+
+# ---- report ----------------------------------------------------------
+
+def write_report(path, argv, sources, rows, total, sta_instances, sta_total, agreement):
+    command = "python -m newcornerleak.standby " + " ".join(shlex.quote(a) for a in argv)
+    lines = ["# Standby leakage of a mapped design", "",
+             f"Made by `{command}` at commit {provenance.commit()}.", "",
+             f"The leakage of netlist {sources['netlist']} in the sleep state of "
+             f"{sources['sleep']} was summed by hand from library {sources['lib']} and "
+             f"compared with OpenSTA's figures in {sources['sta']}, each within "
+             f"{agreement:g} relative. The instances are listed in the following table.", "",
+             "| instance | cell | state | hand sum (pW) | OpenSTA (pW) |",
+             "|---|---|---|---:|---:|"]
+    for row in rows:
+        lines.append(f"| {row.instance} | {row.cell} | {row.state} | {row.watts * 1e12:.4f} "
+                     f"| {sta_instances[row.instance][1] * 1e12:.4f} |")
+    lines.append(f"| total | | | {total * 1e12:.4f} | {sta_total * 1e12:.4f} |")
+    files.write_text(path, "\n".join(lines) + "\n")
+
+
+# ---- command ---------------------------------------------------------
+
+def check(lib, netlist, sleep, sta, agreement=AGREEMENT):
+    """The hand sum and OpenSTA's figures, and the problems found between them."""
+    rows, total = hand_sum(read_netlist(netlist), read_library(lib), read_sleep(sleep))
+    sta_instances, sta_total = read_sta(sta)
+    return rows, total, sta_instances, sta_total, compare(rows, total, sta_instances,
+                                                          sta_total, agreement)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m newcornerleak.standby",
+        description="Sum the leakage of a mapped netlist in its sleep state by hand and "
+                    "compare it with OpenSTA's report_power.")
+    parser.add_argument("--lib", required=True, help="merged library of one corner")
+    parser.add_argument("--netlist", required=True, help="netlist of write_verilog -noattr")
+    parser.add_argument("--sleep", required=True, help="sleep vector, 'port level' a line")
+    parser.add_argument("--sta", required=True, help="output of sta/standby_power.tcl")
+    parser.add_argument("--out", required=True, help="Markdown report to write")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    try:
+        rows, total, sta_instances, sta_total, problems = check(args.lib, args.netlist,
+                                                                args.sleep, args.sta)
+    except StandbyError as error:
+        print(f"standby: {error}", file=sys.stderr)
+        return 1
+    if problems:
+        print(f"FAIL standby: {len(problems)} figures disagree beyond {AGREEMENT:g}:\n  "
+              + "\n  ".join(problems), file=sys.stderr)
+        return 1
+    sources = {"lib": args.lib, "netlist": args.netlist, "sleep": args.sleep, "sta": args.sta}
+    write_report(out, sys.argv[1:] if argv is None else argv, sources, rows, total,
+                 sta_instances, sta_total, AGREEMENT)
+    print(f"PASS standby: hand sum {total:.6e} W, OpenSTA {sta_total:.6e} W over "
+          f"{len(rows)} instances, within {AGREEMENT:g}, report {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+// ======================================================================
+// sensor_ctrl_foreign.v  wake-up decode with a cell the library lacks
+// ======================================================================
+//
+// A test input written for the mapping check. It instantiates the kit's
+// sg13g2_nand3_1, which no library of newcornerleak holds, so mapping
+// must fail rather than leave the instance as an empty blackbox.
+
+module sensor_ctrl_foreign (
+    input  wire       global_en,
+    input  wire [1:0] flag,
+    output wire       wake_n
+);
+
+    sg13g2_nand3_1 wake_gate (
+        .A(global_en),
+        .B(flag[0]),
+        .C(flag[1]),
+        .Y(wake_n)
+    );
+
+endmodule

@@ -5,16 +5,61 @@ newcornerleak data sheet
 1 Contents of this release
 ==========================
 
-This release characterises sg13g2_inv_8 and sg13g2_nand4_1 at standby_hot (mos_tt, 0.90 V,
-85 C) and typ_1p20V_25C (mos_tt, 1.20 V, 25 C), and fits their leakage over temperature and
-supply for the mos_tt section. Every other cell, corner, study and check of the design stands on
-signoff/pending with its reason.
+This release characterises the eight cells of the following table at all ten corners of
+corners.toml, and fits their leakage over temperature and supply for the mos_tt and mos_ff
+sections. The cells have 68 input states in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 35
+
+   * - cell
+     - inputs
+     - states
+     - output and its function, derived from the netlist
+   * - sg13g2_inv_8
+     - A
+     - 2
+     - Y = !A
+   * - sg13g2_nand4_1
+     - A B C D
+     - 16
+     - Y = !D | !C | !B | !A
+   * - sg13g2_nor4_2
+     - A B C D
+     - 16
+     - Y = (!A&!B&!C&!D)
+   * - sg13g2_a22oi_1
+     - A1 A2 B1 B2
+     - 16
+     - Y = (!A2&!B2) | (!A2&!B1) | (!A1&!B2) | (!A1&!B1)
+   * - sg13g2_mux2_1
+     - A0 A1 S
+     - 8
+     - X = (A1&S) | (A0&!S)
+   * - sg13g2_xor2_1
+     - A B
+     - 4
+     - X = (!A&B) | (A&!B)
+   * - sg13g2_nand2_1
+     - A B
+     - 4
+     - Y = !B | !A
+   * - sg13g2_buf_1
+     - A
+     - 2
+     - X = A
+
+The written libraries are build/lib/newcornerleak_CORNER.lib, one for each corner, and one file
+for each cell and corner under build/lib/CORNER/. The studies of the records and the ranking
+stand on signoff/pending with their reasons.
 
 2 Measured accuracy
 ===================
 
-The figures in the following table were made by ``.ci/run`` on a clean clone of commit 9c201f4
-on 2026-12-19, with an empty HOME, on this machine (277 s). The bounds are the design's.
+The figures in the following table were made by ``.ci/run`` on a clean clone of commit
+f61fcc5 on 2026-12-20, with an empty HOME, held to two cores of this machine by ``taskset``
+(1634 s in all). The bounds are the design's.
 
 .. list-table::
    :header-rows: 1
@@ -23,28 +68,104 @@ on 2026-12-19, with an empty HOME, on this machine (277 s). The bounds are the d
    * - check
      - measured
      - bound
-   * - kit median at typ_1p20V_25C (18 states)
-     - 4.96 %
+   * - kit median at typ_1p20V_25C (68 states)
+     - 4.49 %
      - 40 %
-   * - fitted model at unseen points, worst of 2034 (mos_tt)
-     - -0.185 % (-0.037 pA), sg13g2_inv_8 state 1 at -32.5 C, 0.80 V
+   * - kit median at typ_1p50V_25C (68 states)
+     - 2.23 %
+     - 40 %
+   * - kit median at slow_1p08V_125C (68 states)
+     - 0.99 %
+     - 40 %
+   * - kit median at slow_1p35V_125C (68 states)
+     - 0.98 %
+     - 40 %
+   * - kit median at fast_1p32V_m40C (68 states)
+     - 2.20 %
+     - 40 %
+   * - kit median at fast_1p65V_m40C (68 states)
+     - 0.98 %
+     - 40 %
+   * - fitted model at unseen points, worst of 7684 (mos_tt)
+     - -0.422 % (-0.037 pA), sg13g2_nor4_2 state 1011 at -32.5 C, 0.80 V
      - 5 % or 1 pA
-   * - corner records against the model, worst of 36
-     - +0.008 %, sg13g2_inv_8 state 0 at typ_1p20V_25C
+   * - fitted model at unseen points, worst of 7548 (mos_ff)
+     - +0.302 % (+0.231 pA), sg13g2_nor4_2 state 1011 at -32.5 C, 0.90 V
      - 5 % or 1 pA
+   * - corner records against the model, worst of 340 (mos_tt)
+     - -0.058 % (-0.090 pA), sg13g2_nor4_2 state 1011 at typ_1p20V_25C
+     - 5 % or 1 pA
+   * - corner records against the model, worst of 204 (mos_ff)
+     - -0.001 % (-0.003 pA), sg13g2_xor2_1 state 11 at fast_1p32V_m40C
+     - 5 % or 1 pA
+   * - every written library against its records (80 per-cell and 10 merged files)
+     - all agree
+     - 1e-4 relative
+   * - standby leakage of the mapped test design at standby_hot, OpenSTA against the hand sum
+       of the library values of the states its 40 cells sit in
+     - 52.66016 nW against 52.66015 nW
+     - 1e-3 relative
    * - sg13g2_nand4_1 state 1111 at typ_1p20V_25C, channel part against VDD power
      - 215.56 pW against 216.38 pW
      - 2 %
    * - the same state, gate part against input power
      - 101.74 pW against 101.74 pW
      - 2 %
-   * - every written library against its records (8 files)
-     - all agree
-     - 1e-4 relative
 
-In the mos_tt grid of the same run (2,376 points of both cells), 2,370 points converged
-directly, 5 by gmin stepping and 1 by source stepping, and one point needed Sparse 1.3. Of the
-2,034 batch references, 3 needed Sparse 1.3 and 2 needed abstol 1e-15 A.
+In the same run, 17,768 of the 17,952 grid points converged directly, 161 by gmin stepping and
+22 by source stepping, and 3 of them needed Sparse 1.3. Of the 15,232 batch references, 15,079
+converged directly and 153 by gmin stepping. 23 of them needed Sparse 1.3 and 8 needed abstol
+1e-15 A. Of the 680 corner records, 9 converged by gmin stepping and 2 by source stepping, and
+2 needed a fresh load (one with Sparse 1.3, one with abstol 1e-15 A).
+
+The mos_ss section has no fit, because no standby corner uses it. Its two shipped corners are
+compared with the kit only.
+
+2.1 Standby leakage of a mapped design
+--------------------------------------
+
+The design tests/cases/sensor_ctrl.v (wake-up decode, threshold compare, channel select, parity
+and sample multiplexer) is mapped by synth/map.tcl with Yosys and ABC onto every merged library.
+Every corner gives the same netlist of 40 cells, because the libraries hold no timing and the
+areas are the kit's. sta/standby_power.tcl reads it with the standby_hot library, sets the sleep
+vector of tests/cases/sensor_ctrl_sleep.txt with set_case_analysis, and prints the leakage of
+report_power. OpenSTA takes the value of the ``when`` group that each cell's inputs select, and
+cell_leakage_power only where no state is set. Note that OpenSTA stores Liberty values in single
+precision, so its total differs from the hand sum by about 2e-7. sg13g2_nor4_2 and sg13g2_buf_1
+are not used by the mapped design, so their values are not compared there.
+
+2.2 Speed of the shared library
+-------------------------------
+
+``make bench`` solves every state of sg13g2_nand4_1 at standby_cold five times in one
+libngspice session and once in one ``ngspice -b`` process per state, one thread each, and
+compares the leakage of the two. The following table gives a run of ``make bench`` at commit
+f61fcc5 on this machine, held to one core by ``taskset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - measured
+   * - shared library, load of libngspice, the kit models and the deck
+     - 290 ms
+   * - shared library, per state
+     - 6.75 ms
+   * - ``ngspice -b``, per state and process
+     - 274 ms
+   * - ratio of times per state
+     - 40.6
+   * - worst relative difference of leakage
+     - 3.4e-15
+   * - peak resident memory of the bench process
+     - 49.2 MiB
+
+The ratio misses the design's 50, so the row ``plan:bench:shared_library_speed`` stands on
+signoff/pending. The op alone takes about 5 ms of each state. The largest characterisation
+processes are the fit grids of the 16-state cells. Run under ``/usr/bin/time`` with an empty
+cache at commit f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 peaked at 80,016 kB
+and 80,260 kB of resident memory.
 
 3 Operating point method
 ========================
@@ -65,8 +186,7 @@ it. Each limit is a count.
      - way
      - record field ``start``
    * - 1
-     - op from the previous solution of the session, with ngspice's own gmin and source
-       stepping
+     - op after the previous point of the session, with ngspice's own gmin and source stepping
      - previous solution
    * - 2
      - up to six solved states of the same corner, nearest first: solve one, then walk the
@@ -132,6 +252,29 @@ that none does.
        once.
      - ``tests/test_simulator.py``: ``test_transient_op_is_rejected``. The length of the cut op
        has no test.
+   * - An op does not start from the solution of the op before it. A second op of an
+       unchanged state of sg13g2_nand4_1 at standby_cold took 32 Newton iterations, within the
+       range of an op after another state (9 to 37), so the record field ``start`` names the
+       point solved before, not an initial guess.
+     - No test. The iteration counts were read with ``rusage totiter`` at commit f61fcc5.
+   * - ngspice sets its OpenMP threads from its ``num_threads`` variable (2 unless set) at
+       every circuit setup, whatever OMP_NUM_THREADS says. The simulator and every batch deck
+       set it to 1, so each run uses one core.
+     - ``tests/test_bench.py``: ``test_batch_deck_holds_ngspice_to_one_thread``, and the
+       thread count that ``make bench`` checks while libngspice solves.
+   * - ``print`` gives 7 significant digits unless ``numdgt`` is set in the control section
+       (``.option numdgt`` sets only the raw file). In state 000 of sg13g2_mux2_1 at -32.5 C,
+       0.80 V the PMOS XP2 sees a Vds of about 5 nV, so at 7 digits the drain and source swap
+       of PSP was read wrong and the net residual check rejected the state. Batch decks print
+       15 digits. The shared library reads the saved vectors of the op plot in double
+       precision.
+     - ``tests/test_batch.py``: ``test_mux2_state_with_nanovolt_drop_is_accepted`` and
+       ``test_mux2_state_printed_with_seven_digits_is_rejected``
+   * - PSP reports the avalanche current (iavl) at its own drain, which is the cell's source
+       when the device is reversed. At fast_1p65V_m40C the reversed PMOS XP2 of sg13g2_nor4_2
+       carries 4.0e-21 A of it in state 1011.
+     - ``tests/test_written.py``:
+       ``test_avalanche_current_of_a_reversed_pmos_enters_at_its_source``
    * - ngspice announces the temperature of every op, and the simulator stops when it differs
        from the corner's.
      - ``tests/test_simulator.py``: ``test_deck_temperature_disagreeing_with_point``, and the

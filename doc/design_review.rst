@@ -6,10 +6,11 @@ newcornerleak design review findings
 =======
 
 This table holds the findings of the review of the architecture (R1 to R12), of the second
-review of the plan (S1), of the runs of the first cells with bad data (B1 to B9) and of the runs
-of the first cells as a new user (U1 to U8), each with its failing case, its severity, the fix made or the reason for none, and the test or run that
-covers it. A row whose cover comes with a later part of the project names that part, and the
-part stands on signoff/pending until it is built.
+review of the plan (S1), of the runs of the first cells with bad data (B1 to B9), of the runs of
+the first cells as a new user (U1 to U8) and of the first runs of all cells at all corners (C1
+to C6). Each row gives its failing case, its severity, the fix made or the reason for none, and
+the test or run that covers it. A row whose cover comes with a later part of the project names
+that part, and the part stands on signoff/pending until it is built.
 
 2 Findings
 ==========
@@ -87,9 +88,9 @@ The findings are listed in the following table, most severe first.
        together.
      - Each per-cell library is named after its corner and cell, and ``merge`` ignores the
        library name.
-     - signoff's Liberty check reads the merged libraries. The OpenSTA script that reads every
-       per-cell and merged file in one run comes with the all-cells part (pending row
-       ``plan:check:opensta_read``).
+     - ``make sta``: sta/read_libs.tcl reads every per-cell and merged file in one run and
+       fails on any line that OpenSTA prints. ``tests/test_sta.py``: two files with one library
+       name fail.
    * - R9
      - low
      - A kit release that changes only sg13g2_moslv_parm.lib would reuse old cache records.
@@ -104,10 +105,10 @@ The findings are listed in the following table, most severe first.
        corner is built and passes.
      - ``tests/test_project.py``: the configuration lists every corner with its supply,
        temperature and process, a corner carries ``lib`` exactly when the Makefile builds it,
-       and every corner without a library stands on the pending list. Only "built" is tested.
-       typ_1p20V_25C is the one shipped corner built so far, and a miss of its median fails CI.
-       Leaving out a built corner that misses comes with the all-cells part, which builds the
-       other shipped corners.
+       every corner without a library stands on the pending list, and a shipped corner left
+       out of the kit comparison is left out of the built corners and stands there with its
+       measured median. All six shipped corners pass their median, so no corner is left out,
+       and a miss of any of them fails CI.
    * - R11
      - low
      - The resolution floor of the split was finer than the 10 fW that the record checks hold,
@@ -302,6 +303,50 @@ The findings are listed in the following table, most severe first.
      - The title is wrapped and the count axis takes whole numbers only.
      - ``tests/test_commands.py``: ``test_histogram_counts_sit_on_whole_numbers`` and
        ``test_histogram_title_fits_the_figure``.
+
+   * - C1
+     - high
+     - Every batch reference of sg13g2_mux2_1 was rejected. In state 000 at -32.5 C, 0.80 V the
+       PMOS XP2 sees a Vds of about 5 nV, and ``print`` gave 7 digits, so the drain and source
+       swap of PSP was read wrong and net6 failed its residual by 2.69 pA.
+     - Batch decks set ``numdgt`` to 15 in their control section.
+     - ``tests/test_batch.py``: the state is accepted at 15 digits and rejected at 7.
+   * - C2
+     - medium
+     - ngspice ran two OpenMP threads in every run, because it sets its thread count from
+       ``num_threads`` at each circuit setup, whatever OMP_NUM_THREADS says. The first full
+       build took 134 min of CPU on 8 cores.
+     - The simulator and every batch deck set ``num_threads`` to 1.
+     - ``tests/test_bench.py``, and the thread count that ``make bench`` checks.
+   * - C3
+     - medium
+     - Reading the 120 probes of a state with one ``let`` each took longer than its op.
+     - The cell deck saves every probe, and the simulator reads the saved vectors of the op
+       plot, each of which must hold exactly one value.
+     - ``tests/test_simulator.py``: ``test_every_probe_is_saved_in_the_op_plot`` and
+       ``test_vector_of_a_sweep_is_no_op_result``. ``make bench`` (section 2.2 of the data
+       sheet).
+   * - C4
+     - low
+     - The kit's sg13g2_nand2_1 writes one leakage ``when`` as "A*!B", which the kit comparison
+       could not read.
+     - A ``when`` is read as a product of pin literals in any of Liberty's spellings of AND.
+     - ``tests/test_liberty.py``: ``test_when_in_every_and_spelling`` and
+       ``test_when_that_is_no_product_of_literals``.
+   * - C5
+     - low
+     - A test summed PSP's avalanche current into the drain of every device. A reversed PMOS of
+       sg13g2_nor4_2 at fast_1p65V_m40C carries it at the cell's source.
+     - The test puts it at the source of a reversed device. The product sums terminal currents
+       only, so it was not affected.
+     - ``tests/test_written.py``:
+       ``test_avalanche_current_of_a_reversed_pmos_enters_at_its_source``.
+   * - C6
+     - low
+     - Yosys 0.69 keeps its conversion of a Liberty file under TMPDIR, keyed by the path, and
+       reused it for a library rewritten at the same path within the same second.
+     - synth/map.tcl gives every run its own TMPDIR.
+     - ``tests/test_synth.py``: ``test_library_rewritten_in_place_is_read_again``.
 
 3 Runs
 ======

@@ -145,3 +145,30 @@ def test_parse_temperature_equal_passes(reference_run, inverter):
     lines = output_lines(inverter, records, announced="25.000000")
     found, failures = batch.parse(inverter, lines, inverter.states(), 25, 1.2, "klu")
     assert failures == {} and sorted(found) == sorted(records)
+
+
+# ---- nanovolt drops --------------------------------------------------
+
+# In state 000 of sg13g2_mux2_1 at -32.5 C, 0.80 V, the PMOS XP2 sees a Vds of
+# about 5 nV, so the drain and source swap of PSP is read right only when
+# print gives more than seven digits.
+@pytest.mark.ngspice
+def test_mux2_state_with_nanovolt_drop_is_accepted(kit, tmp_path):
+    cell  = netlist.load_cell(kit, "sg13g2_mux2_1")
+    deck  = decks.batch_deck(kit, cell, "mos_tt", -32.5, 0.8, states=["000", "001"])
+    lines = batch.run_deck(kit, deck.text, tmp_path)
+    records, failures = batch.parse(cell, lines, ["000", "001"], -32.5, 0.8, decks.SOLVERS[0])
+    assert failures == {} and len(records) == 2
+    volts = next(iter(records.values()))["voltages"]
+    assert 0.0 < abs(volts["net6"] - volts["net4"]) < 1e-7
+
+
+@pytest.mark.ngspice
+def test_mux2_state_printed_with_seven_digits_is_rejected(kit, tmp_path):
+    cell  = netlist.load_cell(kit, "sg13g2_mux2_1")
+    deck  = decks.batch_deck(kit, cell, "mos_tt", -32.5, 0.8, states=["000"])
+    assert "set numdgt=15" in deck.text
+    lines = batch.run_deck(kit, deck.text.replace("set numdgt=15", "set numdgt=7"), tmp_path)
+    records, failures = batch.parse(cell, lines, ["000"], -32.5, 0.8, decks.SOLVERS[0])
+    assert records == {} and "currents at net" in failures[simulator.record_key("000", -32.5,
+                                                                                0.8)]

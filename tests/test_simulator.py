@@ -479,3 +479,31 @@ def test_reset_whose_transient_op_fails_leaves_no_shunt(engine, kit, monkeypatch
     assert any("Error: Transient op failed, timestep too small" in lines for lines in resets)
     assert session.restores == 1
     assert abs(simulator.net_residuals(cell, later)["A"][0]) < 0.5e-15
+
+
+# ---- probes of the op plot -------------------------------------------
+
+@pytest.mark.ngspice
+def test_every_probe_is_saved_in_the_op_plot(engine, kit):
+    cell = netlist.load_cell(kit, "sg13g2_nand2_1")
+    deck = decks.cell_deck(kit, cell, "mos_tt", 25, 1.2, "test")
+    simulator.Session(engine, cell, deck, 25, 1.2)
+    done, _ = engine.run_op()
+    try:
+        values = [engine.vector(probe) for probe in decks.probes(cell)]
+    finally:
+        engine.command("destroy all")
+    assert done and all(simulator.finite(value) for value in values)
+
+
+@pytest.mark.ngspice
+def test_vector_of_a_sweep_is_no_op_result(engine, kit):
+    cell = netlist.load_cell(kit, "sg13g2_nand2_1")
+    deck = decks.cell_deck(kit, cell, "mos_tt", 25, 1.2, "test")
+    simulator.Session(engine, cell, deck, 25, 1.2)
+    engine.command("dc vdd 1.0 1.2 0.1")
+    try:
+        with pytest.raises(simulator.SimulationError, match="holds 3 values"):
+            engine.vector("i(VDD)")
+    finally:
+        engine.command("destroy all")

@@ -16,9 +16,14 @@ The project is driven by make. A user needs the two commands of the following ta
 | `make` | installs the package into `.venv`, characterises every built cell at every built corner, fits the leakage model and writes build/lib/ and build/reports/ |
 | `make check` | runs `make`, the tests, the project's own checks and `signoff run signoff/newcornerleak.toml` whole |
 
-The test command of the project is `make check`. The targets `make libs` (the merged libraries)
-and `make validate` (the fitted model at unseen points) are steps of `make`, which the fault
-entries of the signoff configuration run alone.
+The test command of the project is `make check`. The targets `make libs` (the merged
+libraries), `make written` (every written library against its records) and `make validate` (the
+fitted model at unseen points) are steps of `make`, which the fault entries of the signoff
+configuration run alone. `make synth` maps the design tests/cases/sensor_ctrl.v onto every merged
+library with Yosys, and `make sta` reads every written library in one OpenSTA run and compares
+the standby leakage that OpenSTA reports for the mapped design with the library's own values.
+`make bench` times the shared library against one `ngspice -b` process per state. It is not a
+step of `make`, because it measures time.
 
 The cells, corners and model sections that are built are chosen by the variables `CELLS`,
 `CORNERS`, `KIT_CORNERS` and `SECTIONS` at the top of the Makefile. The corners themselves and
@@ -37,7 +42,7 @@ The tools listed in the following table must be on PATH. They are not installed 
 |---|---|
 | ngspice 45 with libngspice | every simulation, through the shared library and in batch mode |
 | signoff | the project's sign-off |
-| OpenSTA (`sta`) and Yosys | read by signoff's Liberty check |
+| OpenSTA (`sta`), Yosys, yosys-abc | the mapping and OpenSTA checks, signoff's Liberty check |
 | Python 3.11 or newer, GNU make, stdbuf | the package and its job control |
 
 The kit must be installed at `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT must be set (on this machine
@@ -68,6 +73,7 @@ The repository is laid out as follows.
 | decks/ | SPICE deck templates (Jinja2) |
 | corners.toml | corner table and fit grid |
 | signoff/ | signoff configuration and the pending list |
+| synth/, sta/ | the Yosys mapping script and the OpenSTA Tcl |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | the data sheet, the design review table and run summaries |
 | .ci/run | the CI script |

@@ -27,19 +27,22 @@ SECTIONS    := mos_tt mos_ff
 SOURCES  := $(wildcard newcornerleak/*.py) $(wildcard decks/*.j2) corners.toml
 STAMP    := $(BUILD)/stamp
 RECORDS  := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/records/$(k)/$(c).json))
+FLOORS   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/floor/$(k)/$(c).json))
 LIBS     := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/lib/$(k)/$(c).lib))
 MERGED   := $(foreach k,$(CORNERS),$(BUILD)/lib/newcornerleak_$(k).lib)
 WRITTEN  := $(foreach k,$(CORNERS),$(BUILD)/reports/written_$(k).md)
+SPLITS   := $(foreach k,$(CORNERS),$(BUILD)/reports/split_$(k).md)
+EXTREMES := $(BUILD)/reports/extremes.md
 GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/grid/$(s)/$(c).json))
 BATCHES  := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/batch/$(s)/$(c).json))
-DEPENDS  := $(RECORDS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.json=.d)
+DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.json=.d)
 
-.PHONY: all libs written models reports kit validate synth sta test signoff check bench clean \
-        FORCE
+.PHONY: all libs written split floors models reports kit validate synth sta test signoff \
+        check bench clean FORCE
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: libs $(WRITTEN) reports synth sta
+all: libs $(WRITTEN) split reports synth sta
 
 # ---- environment -----------------------------------------------------
 
@@ -57,8 +60,8 @@ $(STAMP): FORCE $(VENV)/installed
 
 FORCE:
 
-# Each records, grid and batch file also depends on the cache files that it
-# was read from, as listed in its .d file.
+# Each records, floor, grid and batch file also depends on the cache files
+# that it was read from, as listed in its .d file.
 -include $(DEPENDS)
 
 # ---- records, per-cell libraries and merge ---------------------------
@@ -81,6 +84,24 @@ $(WRITTEN): $(BUILD)/reports/written_%.md: $(BUILD)/lib/newcornerleak_%.lib \
             $$(foreach c,$$(CELLS),$$(BUILD)/lib/$$*/$$(c).lib $$(BUILD)/records/$$*/$$(c).json) \
             $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) written --corner $* --cells $(CELLS)
+
+# ---- leakage split ---------------------------------------------------
+
+split: $(SPLITS) $(EXTREMES)
+
+$(SPLITS): $(BUILD)/reports/split_%.md: $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json) \
+           $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) split --corner $* --cells $(CELLS)
+
+$(EXTREMES): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) extremes --corners $(CORNERS) --cells $(CELLS) --out $@
+
+# The re-solve at abstol ten times smaller is not a step of all: some states
+# find no solution there, and signoff/pending gives the figures.
+floors: $(FLOORS)
+
+$(FLOORS): $(BUILD)/floor/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) floor --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 # ---- fit grid and reference runs -------------------------------------
 

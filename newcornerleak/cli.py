@@ -7,8 +7,8 @@ import functools
 import sys
 from pathlib import Path
 
-from . import batch, bench, cache, corners, kit, liberty, merge, model, netlist, pdk
-from . import provenance
+from . import batch, bench, cache, corners, floor, kit, liberty, merge, model, netlist, pdk
+from . import provenance, split, stacks
 from . import deck as decks
 from . import records as files
 from . import report, simulator
@@ -90,6 +90,32 @@ def cmd_characterise(args):
                                         for p in points}})
     files.write_depends(path, [cache.path_for(cached, deck.hash)])
     print(f"{cell.name} at {corner.name}: {len(points)} states, {path}")
+
+
+def cmd_floor(args):
+    """Every state of one cell at one corner solved again with abstol ten times smaller."""
+    table, the_kit = _setup(args)
+    corner = table.corner(args.corner)
+    cell   = netlist.load_cell(the_kit, args.cell)
+    path   = files.floor_path(args.build, corner.name, cell.name)
+    path.unlink(missing_ok=True)
+
+    records = files.load_records(args.build, corner, cell)
+    run     = Path(args.build) / "run" / f"{cell.name}.{corner.name}.floor"
+    cached  = Path(args.build) / "cache"
+    found, hashes, failures = floor.resolve(the_kit, cell, corner, records, run, cached)
+    if failures:
+        _fail_states(f"{cell.name} at {corner.name} with abstol ten times smaller", failures)
+    floors = floor.cell_floors(cell, records, found)
+
+    files.write_json(path, {"cell": cell.name, "corner": corner.name, "deck_hashes": hashes,
+                            "records": {state: found[state] for state in cell.states()}})
+    files.write_depends(path, [cache.path_for(cached, h) for h in hashes.values()])
+    below = sum(abs(part["value"]) < part["floor"]
+                for row in floors.values() for part in row.values())
+    print(f"{cell.name} at {corner.name}: {len(found)} states solved again at abstol "
+          f"{', '.join(sorted(hashes))} A, {below} of {len(floor.PARTS) * len(found)} parts "
+          f"below their floor, {path}")
 
 
 def cmd_liberty(args):
@@ -279,17 +305,61 @@ def cmd_bench(args):
     return bench.run(the_kit, table, args.cell, args.corner, args.rounds, args.build)
 
 
+# ---- leakage split ---------------------------------------------------
+
+def _split_inputs(args, corner):
+    cells = []
+    for name in args.cells:
+        cell    = netlist.load_cell(args.kit, name)
+        records = files.load_records(args.build, corner, cell)
+        floors  = {state: {part: split.acceptance_floor(records[state]["power"])
+                           for part in ("channel", "gate", "other")}
+                   for state in cell.states()}
+        cells.append((cell, records, floors))
+    return cells
+
+
+def cmd_split(args):
+    """Split report of one corner, read back and compared with its records."""
+    table, args.kit = _setup(args)
+    corner = table.corner(args.corner)
+    cells  = [(cell, records, floors, stacks.table(cell, records))
+              for cell, records, floors in _split_inputs(args, corner)]
+    path = Path(args.build) / "reports" / f"split_{corner.name}.md"
+    report.split_report(path, args.kit, corner, cells)
+    problems = report.check_split(path, [(cell, records) for cell, records, _, _ in cells])
+    if problems:
+        path.unlink(missing_ok=True)
+        raise StepError(f"the split report disagrees with its records in {len(problems)} "
+                        "places:\n  " + "\n  ".join(problems))
+    print(f"PASS split report {corner.name}: {len(cells)} cells agree with their records, "
+          f"report {path}")
+
+
+def cmd_extremes(args):
+    """Least and greatest states of every cell at every corner."""
+    table, args.kit = _setup(args)
+    corners = [(corner, _split_inputs(args, corner))
+               for corner in (table.corner(name) for name in args.corners)]
+    path = report.extremes_summary(Path(args.out), args.kit, corners)
+    print(f"least and greatest states of {len(args.cells)} cells at {len(corners)} corners, "
+          f"{path}")
+
+
 # ---- entry -----------------------------------------------------------
 
 ERRORS = (StepError, files.RecordsError, corners.CornerError, pdk.KitError,
           netlist.NetlistError, decks.DeckError, simulator.SimulationError, cache.CacheError,
           liberty.LibertyError, merge.MergeError, kit.KitCompareError, model.ModelError,
-          batch.BatchError, bench.BenchError)
+          batch.BatchError, bench.BenchError, split.SplitError, stacks.StackError)
 
 COMMANDS = [
     ("stamp", cmd_stamp, "write the stamp of the kit and ngspice, only when they changed",
      [("--out", {"required": True, "help": "stamp file, such as build/stamp"})]),
     ("characterise", cmd_characterise, "solve every input state of one cell at one corner",
+     [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_nand4_1"}),
+      ("--corner", {"required": True, "help": "corner name of the corner table"})]),
+    ("floor", cmd_floor, "solve every state of one cell at one corner again, abstol / 10",
      [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_nand4_1"}),
       ("--corner", {"required": True, "help": "corner name of the corner table"})]),
     ("liberty", cmd_liberty, "write the library of one cell at one corner from its records",
@@ -322,6 +392,14 @@ COMMANDS = [
       ("--rounds", {"type": int, "default": bench.ROUNDS,
                     "help": f"rounds of every state with the shared library "
                             f"(default: {bench.ROUNDS})"})]),
+    ("split", cmd_split, "write the leakage split of one corner and read it back",
+     [("--corner", {"required": True, "help": "corner name of the corner table"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells of the report"})]),
+    ("extremes", cmd_extremes, "list the least and greatest leakage states of every cell",
+     [("--corners", {"nargs": "+", "required": True, "help": "corner names"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells of the summary"}),
+      ("--out", {"required": True, "help": "summary to write, such as "
+                                           "build/reports/extremes.md"})]),
     ("report", cmd_report, "write the state tables of each corner",
      [("--corners", {"nargs": "+", "required": True, "help": "corner names"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the tables"})]),

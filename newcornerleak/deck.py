@@ -5,6 +5,7 @@
 import ctypes.util
 import functools
 import hashlib
+import math
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -16,7 +17,13 @@ DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
 
 # Default abstol (1e-12 A) is as large as a stacked state's leakage at -40 C.
 ABSTOL  = "1e-16"
-OPTIONS = f"gmin=1e-15 abstol={ABSTOL} reltol=1e-6 itl1=500"
+
+
+def solver_options(abstol):
+    return f"gmin=1e-15 abstol={abstol} reltol=1e-6 itl1=500"
+
+
+OPTIONS = solver_options(ABSTOL)
 
 # At a few points no op meets abstol=1e-16 with either solver, because the
 # solution is limited by rounding. Those points are solved at 1e-15 A, ten
@@ -64,6 +71,7 @@ class DeckError(Exception):
 class Deck:
     texts:  dict
     hash:   str
+    abstol: str = ABSTOL
 
     @property
     def text(self):
@@ -154,15 +162,28 @@ def _level(value):
     return f"{value:.6g}"
 
 
-def cell_deck(kit, cell, section, temp, vdd, label):
+def abstol_text(abstol):
+    """abstol as a deck writes it; a value that is not a positive number is refused."""
+    try:
+        value = float(abstol)
+    except (TypeError, ValueError):
+        raise DeckError(f"abstol {abstol!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise DeckError(f"abstol {abstol!r} is not a finite positive number")
+    return f"{value:g}"
+
+
+def cell_deck(kit, cell, section, temp, vdd, label, abstol=ABSTOL):
     nodes, devices = probe_groups(cell)
-    texts = {solver: _template("cell.sp.j2").render(cell=cell, section=section,
-                                                    temp=_level(temp), vdd=_level(vdd),
-                                                    solver=solver, options=OPTIONS,
-                                                    label=label, sources=nodes,
-                                                    devices=devices)
-             for solver in SOLVERS}
-    return Deck(texts=texts, hash=deck_hash(texts.values(), kit))
+    abstol = abstol_text(abstol)
+    texts  = {solver: _template("cell.sp.j2").render(cell=cell, section=section,
+                                                     temp=_level(temp), vdd=_level(vdd),
+                                                     solver=solver,
+                                                     options=solver_options(abstol),
+                                                     label=label, sources=nodes,
+                                                     devices=devices)
+              for solver in SOLVERS}
+    return Deck(texts=texts, hash=deck_hash(texts.values(), kit), abstol=abstol)
 
 
 def batch_deck(kit, cell, section, temp, vdd, states=None, solver=SOLVERS[0], approach=None,
@@ -194,4 +215,5 @@ def batch_deck(kit, cell, section, temp, vdd, states=None, solver=SOLVERS[0], ap
                                                                    f"abstol={abstol}"),
                                            kit_spice=kit.spice, states=rows,
                                            probes=probes(cell), optran=OPTRAN)
-    return Deck(texts={solver: text}, hash=deck_hash([text], kit, extra_files=[kit.spice]))
+    return Deck(texts={solver: text}, hash=deck_hash([text], kit, extra_files=[kit.spice]),
+                abstol=abstol_text(abstol))

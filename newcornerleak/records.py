@@ -29,6 +29,10 @@ def merged_path(build, corner):
     return Path(build) / "lib" / f"newcornerleak_{corner}.lib"
 
 
+def floor_path(build, corner, cell):
+    return Path(build) / "floor" / corner / f"{cell}.json"
+
+
 def grid_path(build, section, cell):
     return Path(build) / "grid" / section / f"{cell}.json"
 
@@ -80,12 +84,16 @@ def write_depends(product, cache_files):
 
 def load_records(build, corner, cell):
     """The records of a cell at a corner, each passing its checks again."""
-    path = records_path(build, corner.name, cell.name)
-    data = read_json(path, f"records of {cell.name} at {corner.name}")
+    return load_checked(records_path(build, corner.name, cell.name), corner, cell, "records")
+
+
+def load_checked(path, corner, cell, what):
+    """Records of every state of a cell at a corner from one file, each checked again."""
+    data = read_json(path, f"{what} of {cell.name} at {corner.name}")
     records = data.get("records") if isinstance(data, dict) else None
     if not isinstance(records, dict) or (data.get("cell"), data.get("corner")) != \
             (cell.name, corner.name):
-        raise RecordsError(f"{path}: not the records file of {cell.name} at {corner.name}")
+        raise RecordsError(f"{path}: not the {what} file of {cell.name} at {corner.name}")
     if sorted(records) != cell.states():
         raise RecordsError(f"{path}: holds states {sorted(records)}, not the "
                            f"{len(cell.states())} states of {cell.name}")

@@ -3,11 +3,12 @@
 # ======================================================================
 
 import shlex
+import statistics
 import sys
 import textwrap
 from pathlib import Path
 
-from . import kit, model, provenance, split
+from . import kit, model, provenance, simulator, split
 
 
 # ---- provenance ------------------------------------------------------
@@ -151,4 +152,225 @@ def written_report(path, the_kit, corner, rows, agreement):
               "| cell | library | states | result |", "|---|---|---|---|"]
     lines += [f"| {cell} | {library} | {states} | {result} |"
               for cell, library, states, result in rows]
+    return _write(path, lines)
+
+
+# ---- leakage split ---------------------------------------------------
+
+PARTS = (("channel", "channel"), ("gate", "gate"), ("other", "junction and other"))
+
+# The split report prints totals to eight digits and is read back within this.
+READ_BACK = 1e-5
+
+
+def total_text(watts):
+    return f"{watts * 1e12:.8g}"
+
+
+def split_report(path, the_kit, corner, cells):
+    """Split of every state into parts, stack nodes, gate currents and thesis categories.
+
+    cells holds, for each cell, its records, the floor of each part of each
+    state, and the category of each stack in each state.
+    """
+    lines = preamble(f"Leakage split at {corner.name}", the_kit)
+    lines += [f"Every input state of each cell was solved with libngspice at {corner.vdd:g} V "
+              f"and {corner.temp:g} C ({corner.models}). The power of each device (its terminal "
+              "currents times the terminal voltages) is split into the channel part (Ids times "
+              "Vds), the gate part (Igs, Igd and Igb times the gate's drop to each) and the "
+              "junction and other part, which is the rest. The parts of all devices add up to "
+              "the total. A part smaller than its floor is printed as below resolution with the "
+              "floor. The floor printed here is the acceptance bound of the records (10 fW, or "
+              "1e-3 of the total). The re-solve with abstol ten times smaller that may raise "
+              "it is not a step of make, and signoff/pending gives the reason.", ""]
+    for cell, records, floors, categories in cells:
+        powers = {state: records[state]["power"] for state in cell.states()}
+        least, greatest = split.extremes(powers)
+        parted = {state: split.parts(cell, records[state]) for state in cell.states()}
+
+        lines += [f"## {cell.name}", "",
+                  f"The least and greatest leakage states of {cell.name} are listed in the "
+                  "following table.", "",
+                  "| extreme | state | total (pW) |", "|---|---|---|"]
+        lines += [f"| least | {state} | {total_text(powers[state])} |" for state in least]
+        lines += [f"| greatest | {state} | {total_text(powers[state])} |"
+                  for state in greatest]
+
+        lines += ["", f"The split of every state of {cell.name} is listed in the following "
+                  "table, in pW.", "",
+                  "| state | outputs | total (pW) | "
+                  + " | ".join(title for _, title in PARTS) + " |",
+                  "|---|---|---|" + "---|" * len(PARTS)]
+        for state in cell.states():
+            outputs = " ".join(f"{k}={v}" for k, v in records[state]["outputs"].items())
+            shown = [split.shown(parted[state][name], floors[state][name])
+                     for name, _ in PARTS]
+            lines.append(f"| {state} | {outputs} | {total_text(powers[state])} | "
+                         + " | ".join(shown) + " |")
+
+        nets = list(cell.internal_nets)
+        lines += ["", f"The voltages of the internal nodes (V) and the gate-terminal current of "
+                  f"each device (pA) of {cell.name} are listed in the following table.", "",
+                  "| state | " + " | ".join(f"V({n})" for n in nets)
+                  + (" | " if nets else "")
+                  + " | ".join(f"Ig {d.name}" for d in cell.devices) + " |",
+                  "|---|" + "---|" * (len(nets) + len(cell.devices))]
+        for state in cell.states():
+            record = records[state]
+            volts  = [_finite(record["voltages"].get(n), f"V({n})", state) for n in nets]
+            gates  = [_finite(record["devices"][d.name].get("ige"), f"{d.name} ige", state)
+                      for d in cell.devices]
+            lines.append(f"| {state} | " + " | ".join([f"{v:.4f}" for v in volts]
+                                                      + [f"{i * 1e12:.4g}" for i in gates])
+                         + " |")
+
+        stacks = sorted({name for row in categories.values() for name in row})
+        lines += ["", f"The thesis category of each stack of {cell.name} (the leakage thesis, "
+                  "section 4.1.2) is listed in the following table.", "",
+                  "| state | " + " | ".join(stacks) + " |", "|---|" + "---|" * len(stacks)]
+        for state in cell.states():
+            lines.append(f"| {state} | "
+                         + " | ".join(categories[state][name] for name in stacks) + " |")
+        lines.append("")
+    return _write(path, lines)
+
+
+def _finite(value, name, state):
+    if value is None or not simulator.finite(value):
+        raise split.SplitError(f"state {state}: {name} is {value!r}, not a finite number")
+    return value
+
+
+# ---- split report read back ------------------------------------------
+
+def check_split(path, cells):
+    """Problems of a written split report against the records it was made from."""
+    path = Path(path)
+    if not path.is_file():
+        return [f"{path}: the split report is missing"]
+    sections, name, table = {}, None, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = [f.strip() for f in line.strip().strip("|").split("|")]
+        if line.startswith("## "):
+            name, table = line[3:].strip(), None
+            sections[name] = {"least": [], "greatest": [], "states": {}, "twice": []}
+        elif not line.startswith("|"):
+            table = None
+        elif name is None or set(line) <= set("|-"):
+            continue
+        elif table is None:
+            table = fields[:2]
+        elif table == ["extreme", "state"] and fields[0] in ("least", "greatest"):
+            sections[name][fields[0]].append((fields[1], fields[2], number))
+        elif table == ["state", "outputs"]:
+            if fields[0] in sections[name]["states"]:
+                sections[name]["twice"].append(fields[0])
+            sections[name]["states"][fields[0]] = (fields[2], number)
+
+    problems = []
+    for cell, records in cells:
+        found = sections.get(cell.name)
+        if found is None:
+            problems.append(f"{path}: no section for {cell.name}")
+            continue
+        powers = {state: records[state]["power"] for state in cell.states()}
+        extra  = sorted(set(found["states"]) - set(powers)) + found["twice"]
+        if extra:
+            problems.append(f"{path}: {cell.name} has rows of unknown or repeated states "
+                            f"{extra}")
+        for state in cell.states():
+            if state not in found["states"]:
+                problems.append(f"{path}: {cell.name} state {state} has no row")
+                continue
+            text, number = found["states"][state]
+            problems += _agrees(path, number, cell.name, state, text, powers[state])
+        least, greatest = split.extremes(powers)
+        for kind, expected in (("least", least), ("greatest", greatest)):
+            named = [state for state, _, _ in found[kind]]
+            if named != expected:
+                problems.append(f"{path}: {cell.name} {kind} state is {named} in the report, "
+                                f"{expected} by the records ("
+                                + ", ".join(f"{s} {total_text(powers[s])} pW"
+                                            for s in sorted(set(named + expected))
+                                            if s in powers) + ")")
+            for state, text, number in found[kind]:
+                if state in powers:
+                    problems += _agrees(path, number, cell.name, state, text, powers[state])
+    return problems
+
+
+def _agrees(path, number, cell, state, text, power):
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        return [f"{path} line {number}: {cell} state {state} total '{text}' is no number"]
+    if not simulator.finite(value) or abs(value - power) > READ_BACK * abs(power):
+        return [f"{path} line {number}: {cell} state {state} is {text} pW in the report, "
+                f"{total_text(power)} pW in its record"]
+    return []
+
+
+# ---- least and greatest states summary -------------------------------
+
+def _dominant(parted):
+    return max(("channel", "gate", "other"), key=lambda name: parted[name])
+
+
+def extremes_summary(path, the_kit, corners):
+    """Least and greatest states of every cell at every corner, and the split at standby.
+
+    corners holds, for each corner, a list of (cell, records, floors).
+    """
+    lines = preamble("Least and greatest leakage states", the_kit)
+    lines += ["This summary was written from the records of every cell at every corner, as "
+              "read from the build folder named in the command. Each floor is the acceptance "
+              "bound of the records (10 fW, or 1e-3 of the total). The least and greatest "
+              "states of each cell are chosen by newcornerleak.split.extremes and listed in the "
+              "following table, totals in pW.",
+              "", "| corner | cell | least | total | greatest | total | ratio |",
+              "|---|---|---|---|---|---|---|"]
+    standby = []
+    for corner, cells in corners:
+        for cell, records, floors in cells:
+            powers = {state: records[state]["power"] for state in cell.states()}
+            least, greatest = split.extremes(powers)
+            low, high = powers[least[0]], powers[greatest[0]]
+            lines.append(f"| {corner.name} | {cell.name} | {' '.join(least)} | {pw(low)} | "
+                         f"{' '.join(greatest)} | {pw(high)} | {high / low:.3g} |")
+            if corner.name.startswith("standby_"):
+                standby.append((corner, cell, records, floors, least + greatest))
+
+    lines += ["", "The split of the least and greatest states at the standby corners is listed "
+              "in the following table, in pW.", "",
+              "| corner | cell | state | total | "
+              + " | ".join(title for _, title in PARTS) + " |",
+              "|---|---|---|---|" + "---|" * len(PARTS)]
+    for corner, cell, records, floors, states in standby:
+        for state in states:
+            parted = split.parts(cell, records[state])
+            shown  = [split.shown(parted[name], floors[state][name]) for name, _ in PARTS]
+            lines.append(f"| {corner.name} | {cell.name} | {state} | "
+                         f"{pw(records[state]['power'])} | " + " | ".join(shown) + " |")
+
+    lines += ["", "The part that is largest in each state, counted over every state of every "
+              "cell, and the gate power of the PMOS devices as a share of each state's total are "
+              "listed in the following table for the standby corners.", "",
+              "| corner | states | channel largest | gate largest | junction and other largest "
+              "| PMOS gate share, median | PMOS gate share, largest |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, cells in corners:
+        if not corner.name.startswith("standby_"):
+            continue
+        counts, shares = {"channel": 0, "gate": 0, "other": 0}, []
+        for cell, records, _ in cells:
+            for state in cell.states():
+                record = records[state]
+                counts[_dominant(split.parts(cell, record))] += 1
+                shares.append((split.pmos_gate(cell, record) / record["power"], cell.name,
+                               state))
+        median = statistics.median(share for share, _, _ in shares)
+        top    = max(shares)
+        lines.append(f"| {corner.name} | {len(shares)} | {counts['channel']} | {counts['gate']} "
+                     f"| {counts['other']} | {100 * median:.1f} % | {100 * top[0]:.1f} % "
+                     f"({top[1]} {top[2]}) |")
     return _write(path, lines)

@@ -436,6 +436,28 @@ class Ngspice:
         self.loaded = True
         return printed
 
+    def option(self, name):
+        """A circuit option as the last analysis used it.
+
+        The listing holds lines such as 'Truncation error correction:', so it
+        is not run through command(), which refuses any line naming an error.
+        """
+        status = self.library.ngSpice_Command(b"option")
+        lines  = self.take_lines()
+        if status != 0 or self.exited is not None:
+            raise SimulationError("ngspice command 'option' failed: " + " | ".join(lines[-4:]))
+        found = [m.group(1) for line in lines
+                 for m in [re.fullmatch(rf"{re.escape(name)}\s+\(\w+\)\s*=\s*(\S+)", line)] if m]
+        if len(found) != 1:
+            raise SimulationError(f"ngspice listed option {name} {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SimulationError(f"ngspice listed option {name} as '{found[0]}'") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"ngspice listed option {name} as {value}")
+        return value
+
     def vector(self, name):
         """One value of the op plot; a vector of any other length is no op result."""
         info = self.library.ngGet_Vec_Info(name.encode())
@@ -482,21 +504,26 @@ class Point:
 class Session:
     """One cell deck; states, temperatures and supplies set by alter."""
 
-    def __init__(self, ngspice, cell, deck, temp, vdd):
-        self.ng       = ngspice
-        self.cell     = cell
-        self.deck     = deck
-        self.initial  = (temp, vdd)
-        self.probes   = decks.probes(cell)
-        self.restores = 0
-        self.stepped  = False
+    def __init__(self, ngspice, cell, deck, temp, vdd, last_rung=True):
+        self.ng        = ngspice
+        self.cell      = cell
+        self.deck      = deck
+        self.initial   = (temp, vdd)
+        self.probes    = decks.probes(cell)
+        self.restores  = 0
+        self.stepped   = False
+        self.last_rung = last_rung
         self._load(decks.SOLVERS[0])
 
     def _load(self, solver):
         self.ng.load(self.deck.texts[solver])
         self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
         self.solver = solver
-        self.abstol = float(decks.ABSTOL)
+        self.abstol = float(self.deck.abstol)
+
+        # ngspice's abstol is read back after the first op of each load or
+        # change, because listing the options costs as much as a third of an op.
+        self.abstol_read = False
         self.temp, self.vdd = self.initial
 
     # ---- settings ----------------------------------------------------
@@ -559,14 +586,19 @@ class Session:
             if not within(temp, point.temp, 0.0, 1e-9):
                 raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:.9g} C, not "
                                       f"{point.temp:.9g} C; the deck and the corner disagree")
-            raw = {probe: self.ng.vector(probe) for probe in self.probes}
+            raw    = {probe: self.ng.vector(probe) for probe in self.probes}
+            abstol = self.abstol if self.abstol_read else self.ng.option("abstol")
         finally:
             self._release()
+        if not within(abstol, self.abstol, 1e-9, 0.0):
+            raise SimulationError(f"{self.cell.name}: ngspice solved at abstol {abstol:g} A, "
+                                  f"not the {self.abstol:g} A that the session set")
+        self.abstol_read = True
 
         record = build_record(self.cell, point.state, point.temp, point.vdd, raw, converged)
         record["start"]  = start
         record["solver"] = self.solver
-        record["abstol"] = self.abstol
+        record["abstol"] = abstol
         return accept(self.cell, record)
 
     def _step(self):
@@ -638,10 +670,15 @@ class Session:
         finally:
             self._load(decks.SOLVERS[0])
 
+        # A session that re-solves at a finer abstol must not loosen it, so it
+        # has no last rung.
+        if not self.last_rung:
+            return None
         for solver in decks.SOLVERS:
             self._load(solver)
             self.ng.command(f"option abstol={decks.LAST_ABSTOL}")
-            self.abstol = float(decks.LAST_ABSTOL)
+            self.abstol      = float(decks.LAST_ABSTOL)
+            self.abstol_read = False
             try:
                 return self._fresh(point)
             except RejectedState:

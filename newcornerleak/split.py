@@ -5,11 +5,33 @@
 from . import simulator
 
 
+class SplitError(Exception):
+    pass
+
+
+PART_CURRENTS = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb")
+
+
+def _values(record, device):
+    """Node voltages and currents that a device's parts need, each present and finite."""
+    state = record.get("state", "?")
+    volts = record.get("voltages", {})
+    nets  = {t: device.nets[t] for t in ("d", "g", "s", "b")}
+    currents = record.get("devices", {}).get(device.name)
+    if currents is None:
+        raise SplitError(f"state {state}: the record holds no currents of {device.name}")
+    for name, value in [(f"V({n})", volts.get(n)) for n in nets.values()] + \
+                       [(f"{device.name} {q}", currents.get(q)) for q in PART_CURRENTS]:
+        if value is None:
+            raise SplitError(f"state {state}: the record holds no {name}")
+        if not simulator.finite(value):
+            raise SplitError(f"state {state}: {name} is {value!r}, not a finite number")
+    return [volts[nets[t]] for t in ("d", "g", "s", "b")], currents
+
+
 def device_parts(device, record):
     """Power parts of one device in watts, from its record currents."""
-    volts    = record["voltages"]
-    currents = record["devices"][device.name]
-    vd, vg, vs, vb = (volts[device.nets[t]] for t in ("d", "g", "s", "b"))
+    (vd, vg, vs, vb), currents = _values(record, device)
 
     total   = simulator.terminal_power(device, record)
     channel = currents["ids"] * (vd - vs)
@@ -28,6 +50,11 @@ def parts(cell, record):
     return summed
 
 
+def pmos_gate(cell, record):
+    """Gate part of the PMOS devices, which the leakage thesis takes as negligible."""
+    return sum(device_parts(d, record)["gate"] for d in cell.devices if d.polarity == "p")
+
+
 def source_powers(cell, record):
     """Power delivered by the VDD source and by the input sources."""
     levels, sources = record["levels"], record["sources"]
@@ -38,6 +65,11 @@ def source_powers(cell, record):
 
 # ---- resolution floor ------------------------------------------------
 
+def acceptance_floor(total):
+    """The acceptance bound of a record's power checks, in watts."""
+    return max(simulator.POWER_FLOOR, simulator.REL_BOUND * abs(total))
+
+
 def resolution_floor(total, change):
     """Smallest part that is reported as a number, in watts.
 
@@ -45,7 +77,7 @@ def resolution_floor(total, change):
     never finer than the change of the part when the state is solved again
     with abstol ten times smaller.
     """
-    return max(simulator.POWER_FLOOR, simulator.REL_BOUND * abs(total), abs(change))
+    return max(acceptance_floor(total), abs(change))
 
 
 def shown(value, floor):
@@ -53,3 +85,18 @@ def shown(value, floor):
     if abs(value) < floor:
         return f"below resolution ({floor * 1e12:.3g} pW)"
     return f"{value * 1e12:.4g}"
+
+
+# ---- least and greatest states ---------------------------------------
+
+def extremes(powers):
+    """States of least and greatest leakage; states of equal power are returned together."""
+    if not powers:
+        raise SplitError("no state to choose from")
+    for state, power in powers.items():
+        if not simulator.finite(power) or power <= 0.0:
+            raise SplitError(f"state {state} has leakage {power!r}, not a finite positive "
+                             "number")
+    least, greatest = min(powers.values()), max(powers.values())
+    return ([s for s in sorted(powers) if powers[s] == least],
+            [s for s in sorted(powers) if powers[s] == greatest])

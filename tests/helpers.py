@@ -2,6 +2,9 @@
 # helpers.py  shared helpers of the tests
 # ======================================================================
 
+import re
+from pathlib import Path
+
 from newcornerleak import batch, simulator
 from newcornerleak import deck as decks
 
@@ -44,3 +47,13 @@ def batch_output(cell, records, announced, notes=None, printed=None):
         lines += [f"{probe.lower()} = {values[probe]}" for probe in decks.probes(cell)]
         lines.append(f"{batch.MARK} end {state}")
     return lines + [f"{batch.MARK} done"]
+
+
+# ---- Makefile lists --------------------------------------------------
+
+def make_list(name):
+    """A list variable of the Makefile, its continuation lines joined."""
+    text  = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    match = re.search(rf"^{name}\s*:=\s*(.*)$", text.replace("\\\n", " "), re.MULTILINE)
+    assert match, f"Makefile has no {name}"
+    return match.group(1).split()

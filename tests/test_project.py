@@ -6,6 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from helpers import make_list
 from newcornerleak import corners
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -16,13 +17,6 @@ PROCESS  = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
 
 def _config():
     return tomllib.loads(CONFIG.read_text())
-
-
-def _make_list(name):
-    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    match = re.search(rf"^{name}\s*:=\s*(.*)$", text, re.MULTILINE)
-    assert match, f"Makefile has no {name}"
-    return match.group(1).split()
 
 
 def _pending_rows():
@@ -48,7 +42,7 @@ def test_configuration_lists_every_corner_of_the_table():
 
 def test_only_built_corners_carry_a_library():
     with_lib = {c["name"] for c in _config()["corner"] if "lib" in c}
-    assert with_lib == set(_make_list("CORNERS"))
+    assert with_lib == set(make_list("CORNERS"))
 
 
 def test_every_corner_without_a_library_stands_on_the_list():
@@ -61,8 +55,8 @@ def test_every_corner_without_a_library_stands_on_the_list():
 def test_every_shipped_corner_is_compared_or_listed_with_its_median():
     table   = corners.load(ROOT / "corners.toml")
     rows    = _pending_rows()
-    built   = set(_make_list("CORNERS"))
-    compared = set(_make_list("KIT_CORNERS"))
+    built   = set(make_list("CORNERS"))
+    compared = set(make_list("KIT_CORNERS"))
     assert compared <= built
     for name, corner in table.corners.items():
         if not corner.shipped:
@@ -73,7 +67,7 @@ def test_every_shipped_corner_is_compared_or_listed_with_its_median():
 
 
 def test_library_cells_are_the_built_cells():
-    assert _config()["library"]["cells"] == _make_list("CELLS")
+    assert _config()["library"]["cells"] == make_list("CELLS")
 
 
 # ---- pending list ----------------------------------------------------

@@ -33,6 +33,7 @@ MERGED   := $(foreach k,$(CORNERS),$(BUILD)/lib/newcornerleak_$(k).lib)
 WRITTEN  := $(foreach k,$(CORNERS),$(BUILD)/reports/written_$(k).md)
 SPLITS   := $(foreach k,$(CORNERS),$(BUILD)/reports/split_$(k).md)
 EXTREMES := $(BUILD)/reports/extremes.md
+RANKING  := $(BUILD)/reports/ranking.md
 GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/grid/$(s)/$(c).json))
 BATCHES  := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/batch/$(s)/$(c).json))
 DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.json=.d)
@@ -42,7 +43,7 @@ DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: libs $(WRITTEN) split reports synth sta
+all: libs $(WRITTEN) split $(RANKING) reports synth sta
 
 # ---- environment -----------------------------------------------------
 
@@ -95,6 +96,13 @@ $(SPLITS): $(BUILD)/reports/split_%.md: $$(foreach c,$$(CELLS),$$(BUILD)/records
 
 $(EXTREMES): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) extremes --corners $(CORNERS) --cells $(CELLS) --out $@
+
+# ---- state ranking ---------------------------------------------------
+
+# A cell whose predicted minimum misses the simulated one is a result, which
+# the command prints, not a failure.
+$(RANKING): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) ranking --corners $(CORNERS) --cells $(CELLS) --out $@
 
 # The re-solve at abstol ten times smaller is not a step of all: some states
 # find no solution there, and signoff/pending gives the figures.

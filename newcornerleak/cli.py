@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import batch, bench, cache, corners, floor, kit, liberty, merge, model, netlist, pdk
-from . import provenance, split, stacks
+from . import provenance, ranking, split, stacks
 from . import deck as decks
 from . import records as files
 from . import report, simulator
@@ -346,12 +346,32 @@ def cmd_extremes(args):
           f"{path}")
 
 
+# ---- state ranking ---------------------------------------------------
+
+def cmd_ranking(args):
+    """Predicted state order of every cell against its records at every corner."""
+    table, the_kit = _setup(args)
+    cells   = [netlist.load_cell(the_kit, name) for name in args.cells]
+    corners = []
+    for name in args.corners:
+        corner  = table.corner(name)
+        results = [ranking.rank_cell(cell, files.load_records(args.build, corner, cell))
+                   for cell in cells]
+        corners.append((corner, [r for r, _ in results], [a for _, a in results]))
+    path = ranking.write_report(Path(args.out), the_kit, corners)
+    misses, summary = ranking.summary(corners)
+    for line in misses:
+        print(line)
+    print(f"{summary}, report {path}")
+
+
 # ---- entry -----------------------------------------------------------
 
 ERRORS = (StepError, files.RecordsError, corners.CornerError, pdk.KitError,
           netlist.NetlistError, decks.DeckError, simulator.SimulationError, cache.CacheError,
           liberty.LibertyError, merge.MergeError, kit.KitCompareError, model.ModelError,
-          batch.BatchError, bench.BenchError, split.SplitError, stacks.StackError)
+          batch.BatchError, bench.BenchError, split.SplitError, stacks.StackError,
+          ranking.RankingError)
 
 COMMANDS = [
     ("stamp", cmd_stamp, "write the stamp of the kit and ngspice, only when they changed",
@@ -400,6 +420,11 @@ COMMANDS = [
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the summary"}),
       ("--out", {"required": True, "help": "summary to write, such as "
                                            "build/reports/extremes.md"})]),
+    ("ranking", cmd_ranking, "rank the states of every cell from its netlist against records",
+     [("--corners", {"nargs": "+", "required": True, "help": "corner names"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells to rank"}),
+      ("--out", {"required": True, "help": "report to write, such as "
+                                           "build/reports/ranking.md"})]),
     ("report", cmd_report, "write the state tables of each corner",
      [("--corners", {"nargs": "+", "required": True, "help": "corner names"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the tables"})]),

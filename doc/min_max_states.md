@@ -1,6 +1,6 @@
 # Least and greatest leakage states
 
-Made by `newcornerleak --build build extremes --corners standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C --cells sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1 --out build/reports/extremes.md` at commit 135743469b42 with uncommitted changes, from kit ihp-sg13g2, fingerprint b348efe859cd545e with simulator ngspice-45.
+Made by `newcornerleak --build build extremes --corners standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C --cells sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1 --out build/reports/extremes.md` at commit 52b7b63f3c0a, from kit ihp-sg13g2, fingerprint b348efe859cd545e with simulator ngspice-45.
 
 This summary was written from the records of every cell at every corner, as read from the build folder named in the command. Each floor is the acceptance bound of the records (10 fW, or 1e-3 of the total). The least and greatest states of each cell are chosen by newcornerleak.split.extremes and listed in the following table, totals in pW.
 

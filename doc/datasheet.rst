@@ -7,7 +7,8 @@ newcornerleak data sheet
 
 This release characterises the eight cells of the following table at all ten corners of
 corners.toml, and fits their leakage over temperature and supply for the mos_tt and mos_ff
-sections. The cells have 68 input states in all.
+sections. It reports the split of every state and ranks the states from the netlist alone. The
+cells have 68 input states in all.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +52,9 @@ sections. The cells have 68 input states in all.
      - X = A
 
 The written libraries are build/lib/newcornerleak_CORNER.lib, one for each corner, and one file
-for each cell and corner under build/lib/CORNER/. The studies of the records and the ranking
-stand on signoff/pending with their reasons.
+for each cell and corner under build/lib/CORNER/. The re-solve behind the resolution floor, the
+speed of the shared library and the studies of a later release stand on signoff/pending with
+their reasons.
 
 2 Measured accuracy
 ===================
@@ -166,6 +168,235 @@ signoff/pending. The op alone takes about 5 ms of each state. The largest charac
 processes are the fit grids of the 16-state cells. Run under ``/usr/bin/time`` with an empty
 cache at commit f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 peaked at 80,016 kB
 and 80,260 kB of resident memory.
+
+2.3 Leakage split at the standby corners
+---------------------------------------
+
+``make split`` writes the split of every state into its channel, gate and junction parts, the
+voltages of the stack nodes, the gate-terminal current of every device and the thesis category
+of every stack (the leakage thesis, section 4.1.2) to build/reports/split_CORNER.md, one file for
+each corner. It reads each file back and compares every total and the least and greatest states
+with the records. doc/min_max_states.md lists the least and greatest states of every cell at
+every corner, and the split of those states at the standby corners. It was made by
+``newcornerleak extremes`` from the records of the run named below.
+
+The following table counts, over the 68 states of the eight cells, the states in which each part
+is the largest, and gives the gate power of the PMOS devices as a share of the state's total. The
+figures come from ``.ci/run`` on a clean clone of commit 52b7b63 on this machine (1861 s on
+two cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 18 30
+
+   * - corner
+     - channel largest
+     - gate largest
+     - PMOS gate share, median
+     - PMOS gate share, largest
+   * - standby_typ
+     - 39
+     - 29
+     - 28.7 %
+     - 94.6 %, sg13g2_nand4_1 state 0000
+   * - standby_hot
+     - 64
+     - 4
+     - 4.1 %
+     - 62.1 %, sg13g2_nand4_1 state 0000
+   * - standby_cold
+     - 0
+     - 68
+     - 64.6 %
+     - 99.2 %, sg13g2_nand4_1 state 1000
+   * - standby_worst
+     - 68
+     - 0
+     - 1.1 %
+     - 30.6 %, sg13g2_nand4_1 state 0000
+
+At standby_cold (-40 C, 0.90 V) the gate part is the largest part of every state, and at
+standby_worst (mos_ff, 125 C, 0.99 V) the channel part is the largest of every state. The
+junction and other part is never the largest. The leakage thesis takes the gate current of PMOS
+devices as negligible. This kit does not bear that out at low temperature. In state 1000 of
+sg13g2_nand4_1 at standby_cold, the three ON PMOS devices hold their gates at 0 V with their
+channels at VDD, and their gate power is 99.2 % of the cell's 11.9 pW.
+
+The floor printed in the split reports is the acceptance bound of the records (10 fW, or 1e-3
+of the total). The re-solve of every state with abstol ten times smaller (``make floors``) is not
+a step of ``make``. It was run with ``newcornerleak floor`` on all 680 corner states of the code
+of commit 52b7b63. 628 states were solved again, and no part moved by more than 4.2e-6 of its
+state's total, so no floor rose above the acceptance bound. 12 states of sg13g2_nor4_2,
+sg13g2_mux2_1 and sg13g2_a22oi_1 found no solution at abstol ten times smaller, and 3 pairs of
+cell and corner ran for over 20 min without ending. signoff/pending lists the re-solve for that
+reason.
+
+2.4 Netlist-only state ranking
+------------------------------
+
+``newcornerleak ranking`` predicts the order of the states of each cell from its netlist alone
+and compares it with the records. The base score is the summed width of the devices that see
+the full supply on a VDD-to-VSS path with exactly one OFF device (the backtrack paper, section
+4). The position term counts the ON devices between each such device and the output of its
+stage, and the gate term compares, in this order, the width of ON devices whose channel sits at
+the rail opposite their gate, the width of OFF top devices whose stage output sits at the level
+opposite their gate, and less the width of ON devices with OFF devices above and below them (the
+leakage thesis, sections 4.1.1, 4.1.2 and 4.3). PMOS devices enter every term as NMOS devices
+do. States are ordered by these three terms in turn, so no weight is fitted to the records. A
+miss is a cell whose predicted minimum is not exactly its simulated minimum.
+
+The following table gives the predicted and simulated minimum and Spearman's rank correlation
+(rho, with average ranks for ties) of every cell at standby_typ and standby_hot. The figures
+come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked by
+``newcornerleak ranking`` at commit 3667a65, the code of which is unchanged since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 10 13 13 10 8
+
+   * - cell
+     - standby_typ predicted
+     - simulated
+     - rho
+     - standby_hot predicted
+     - simulated
+     - rho
+     - misses of 10 corners
+   * - sg13g2_inv_8
+     - 0
+     - 0
+     - +1.000
+     - 0
+     - 0
+     - +1.000
+     - 1
+   * - sg13g2_nand4_1
+     - 1010
+     - 1100
+     - +0.786
+     - 1010
+     - 1000
+     - +0.567
+     - 10
+   * - sg13g2_nor4_2
+     - 1010
+     - 1110
+     - +0.876
+     - 1010
+     - 1111
+     - +0.708
+     - 10
+   * - sg13g2_a22oi_1
+     - 1111
+     - 0000
+     - +0.970
+     - 1111
+     - 0000
+     - +0.943
+     - 10
+   * - sg13g2_mux2_1
+     - 110
+     - 000
+     - +0.810
+     - 110
+     - 000
+     - +0.810
+     - 10
+   * - sg13g2_xor2_1
+     - 00
+     - 10
+     - -0.800
+     - 00
+     - 00
+     - +0.400
+     - 7
+   * - sg13g2_nand2_1
+     - 00
+     - 00
+     - +1.000
+     - 00
+     - 00
+     - +1.000
+     - 5
+   * - sg13g2_buf_1
+     - 1
+     - 1
+     - +1.000
+     - 1
+     - 1
+     - +1.000
+     - 1
+
+The ranking misses in 54 of the 80 pairs of cell and corner, and the base score alone misses in
+the same 54. The refinements move rho but never change whether a predicted minimum is right.
+The following table compares the two by corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - hits, refined
+     - hits, base score alone
+     - median rho, refined
+     - median rho, base score alone
+   * - standby_typ
+     - 3
+     - 3
+     - +0.923
+     - +0.864
+   * - standby_hot
+     - 4
+     - 4
+     - +0.876
+     - +0.867
+   * - standby_cold
+     - 0
+     - 0
+     - -0.347
+     - -0.573
+   * - standby_worst
+     - 3
+     - 3
+     - +0.832
+     - +0.824
+   * - typ_1p20V_25C
+     - 2
+     - 2
+     - +0.794
+     - +0.547
+   * - typ_1p50V_25C
+     - 2
+     - 2
+     - +0.619
+     - +0.443
+   * - slow_1p08V_125C
+     - 4
+     - 4
+     - +0.721
+     - +0.824
+   * - slow_1p35V_125C
+     - 4
+     - 4
+     - +0.792
+     - +0.824
+   * - fast_1p32V_m40C
+     - 2
+     - 2
+     - +0.530
+     - +0.303
+   * - fast_1p65V_m40C
+     - 2
+     - 2
+     - +0.572
+     - +0.420
+
+The replaced part makes 1010 the predicted minimum of sg13g2_nand4_1 and sg13g2_nor4_2 at every
+corner, and it is never the simulated one. At standby_cold the gate power of ON PMOS devices
+dominates (section 2.3), while the base score ranks by subthreshold paths first, so every cell
+misses there and the median rho is negative. Widths of both polarities count alike, which makes
+sg13g2_a22oi_1 predict 1111 below 0000. The list of misses of every corner is printed by
+``make`` and written to build/reports/ranking.md.
 
 3 Operating point method
 ========================

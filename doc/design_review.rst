@@ -53,19 +53,19 @@ The findings are listed in the following table, most severe first.
      - medium
      - The position term counted ON devices towards the rail for PMOS, which reverses the order
        of the one-input-high states of sg13g2_nor4_2.
-     - Not built yet. The ranking counts the ON devices between the OFF device and the output of
-       its stage, for both polarities.
-     - Comes with the ranking (pending row ``plan:study:ranking``): a ranking test on the states
-       0001, 0010, 0100 and 1000.
+     - The position term of ``newcornerleak.ranking`` counts the ON devices between the OFF
+       device and the output of its stage, for both polarities.
+     - ``tests/test_ranking.py``:
+       ``test_nor4_one_input_high_ranks_the_off_device_nearest_the_output_highest``.
    * - R5
      - medium
      - Eleven states of sg13g2_nor4_2 at standby_cold had equal scores, so the reported minimum
        depended on list order.
-     - Not built yet. The gate term adds the width of ON devices whose channel sits at the rail
-       opposite their gate, ties are reported as ties, and Spearman's correlation uses average
-       ranks.
-     - Comes with the ranking (pending row ``plan:study:ranking``): a test of the tie rule and of
-       the correlation with ties.
+     - The gate term adds the width of ON devices whose channel sits at the rail opposite their
+       gate, ties are reported as ties, and Spearman's correlation uses average ranks.
+     - ``tests/test_ranking.py``: ``test_nor4_base_score_ties_eleven_states``,
+       ``test_average_ranks_of_ties``, ``test_spearman_with_ties_by_hand`` and
+       ``test_tie_holding_the_simulated_minimum_is_a_miss``.
    * - R6
      - low
      - The hot-corner fault was credited to the unseen-point check, which never sees a corner
@@ -116,9 +116,12 @@ The findings are listed in the following table, most severe first.
      - ``split.resolution_floor`` is the larger of the acceptance bound (10 fW, or 1e-3 of the
        state's total) and the change of the part on a re-solve, and a part below it is printed
        as "below resolution" with the floor.
-     - ``tests/test_written.py``: the floor at the acceptance bound, a larger re-solve change,
-       and parts just below and just above the floor. The re-solve with abstol ten times smaller
-       comes with the split report (pending row ``plan:study:resolution_floor``).
+     - ``tests/test_written.py`` and ``tests/test_floor.py``: the floor at the acceptance bound,
+       a larger re-solve change, and parts just below and just above the floor. The re-solve
+       with abstol ten times smaller is ``make floors``, which is not a step of ``make``, because
+       12 of the 680 corner states find no solution there (pending row
+       ``plan:study:resolution_floor``). The split reports print the acceptance bound as the
+       floor.
    * - R12
      - low
      - State, op and point counts did not match the cells and the grid.

@@ -24,7 +24,9 @@ library with Yosys, and `make sta` reads every written library in one OpenSTA ru
 the standby leakage that OpenSTA reports for the mapped design with the library's own values.
 `make split` writes the leakage split of every state at every corner (build/reports/split_CORNER.md,
 read back against the records) and the least and greatest states of every cell
-(build/reports/extremes.md, of which doc/min_max_states.md is a committed copy). `make bench`
+(build/reports/extremes.md, of which doc/min_max_states.md is a committed copy). `make` also
+ranks the states of every cell from its netlist alone (build/reports/ranking.md) and prints each
+cell whose predicted minimum misses the simulated one. `make bench`
 times the shared library against one `ngspice -b` process per state, and `make floors` solves
 every corner state again with abstol ten times smaller. Neither is a step of `make`: the first
 measures time, and the second finds no solution for some states (signoff/pending).

@@ -522,7 +522,7 @@ class Session:
         self.abstol = float(self.deck.abstol)
 
         # ngspice's abstol is read back after the first op of each load or
-        # change, because listing the options costs as much as a third of an op.
+        # change only, because listing the options adds to the time of an op.
         self.abstol_read = False
         self.temp, self.vdd = self.initial
 

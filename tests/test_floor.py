@@ -322,15 +322,21 @@ def run_floor(build, cell_name, corner_name):
                      "--corner", corner_name])
 
 
-def test_command_writes_re_solves_and_their_cache_files(tmp_path, monkeypatch, capsys,
-                                                        buffer, table):
+@pytest.fixture
+def buffer_floor(tmp_path, monkeypatch):
+    """The floor file of sg13g2_buf_1 at standby_cold, written from unchanged re-solves."""
     build = build_with(tmp_path, BUF1, COLD)
     solve = fake_solve()
     solve.records = case(BUF1, COLD)["records"]
     monkeypatch.setattr(floor, "solve", solve)
     assert run_floor(build, BUF1, COLD) == 0
     path = files.floor_path(build, COLD, BUF1)
-    data = json.loads(path.read_text())
+    return build, path, json.loads(path.read_text())
+
+
+def test_command_writes_re_solves_and_their_cache_files(tmp_path, capsys, buffer, table,
+                                                        buffer_floor):
+    build, path, data = buffer_floor
     assert set(data) == {"cell", "corner", "deck_hashes", "records"}
     assert list(data["deck_hashes"]) == ["1e-17"]
     assert floor.load_floor(build, table.corner(COLD), buffer) == data["records"]
@@ -373,15 +379,8 @@ def test_nan_in_a_re_solve_fails_the_command(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("damage, message", [("cell", "not the floor records file"),
                                              ("state", "holds states"),
                                              ("power", "fails its checks")])
-def test_damaged_floor_file_is_refused(tmp_path, monkeypatch, buffer, table, damage,
-                                       message):
-    build = build_with(tmp_path, BUF1, COLD)
-    solve = fake_solve()
-    solve.records = case(BUF1, COLD)["records"]
-    monkeypatch.setattr(floor, "solve", solve)
-    assert run_floor(build, BUF1, COLD) == 0
-    path = files.floor_path(build, COLD, BUF1)
-    data = json.loads(path.read_text())
+def test_damaged_floor_file_is_refused(buffer, table, damage, message, buffer_floor):
+    build, path, data = buffer_floor
     if damage == "cell":
         data["cell"] = INV8
     elif damage == "state":

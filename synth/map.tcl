@@ -39,36 +39,151 @@ file delete -force $scratch
 file mkdir $scratch
 set ::env(TMPDIR) [file normalize $scratch]
 
+# Yosys keeps one yosys-abc process and waits for its prompt after each
+# script line. Without a terminal type that readline knows (TERM unset or
+# dumb), readline scrolls a line longer than 80 columns sideways and the
+# prompt never arrives, so the run waits forever once the scratch path is
+# about 40 characters long. Every child gets a known terminal type.
+set ::env(TERM) xterm
+
+# ---- cells of the design, by type ------------------------------------
+
+# Each cell of a selection as {type name source module output}, read from
+# Yosys's dump, with names unescaped. The output is the net on Q, if any.
+proc cells_of {selection} {
+    set path $::scratch/cells.dump
+    tee -q -o $path dump {*}$selection
+    set text [slurp $path]
+
+    set found  {}
+    set source ""
+    set module ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*attribute \\src "([^"]*)"} $line -> where]} {
+            set source $where
+        } elseif {[regexp {^module (\S+)} $line -> name]} {
+            set module [string trimleft $name \\]
+            set source ""
+        } elseif {[regexp {^\s*cell (\S+) (\S+)} $line -> type name]} {
+            lappend found [list [string trimleft $type \\] [string trimleft $name \\] \
+                               $source $module ""]
+            set source ""
+        } elseif {[regexp {^\s*connect \\Q (.+)$} $line -> net] && [llength $found] > 0} {
+            regsub -all { \[} [string trimleft [string trim $net] \\] {[} net
+            lset found end 4 $net
+        } elseif {[regexp {^\s*(wire|end|memory|process)\M} $line]} {
+            set source ""
+        }
+    }
+    return $found
+}
+
+# Names of every module read so far, library blackboxes included.
+proc modules {} {
+    set path $::scratch/objects.txt
+    select -write $path {=*}
+    set names {}
+    foreach line [split [slurp $path] "\n"] {
+        if {[regexp {^([^/]+)/} $line -> name]} {
+            dict set names [string trimleft $name \\] 1
+        }
+    }
+    return [dict keys $names]
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    return $text
+}
+
+# Names each cell for a message: its Q net or name, type and source line.
+proc named {cells} {
+    set names {}
+    foreach cell [lrange $cells 0 7] {
+        lassign $cell type name source module output
+        set what  [expr {$output eq "" ? $name : $output}]
+        set where [expr {$source eq "" ? "" : " from $source"}]
+        lappend names "$what ($type$where)"
+    }
+    if {[llength $cells] > 8} {
+        lappend names "and [expr {[llength $cells] - 8}] more"
+    }
+    return [join $names ", "]
+}
+
 # ---- mapping ---------------------------------------------------------
 
-# The library cells are read as blackboxes first, so that hierarchy -check
-# below knows them and fails on any other cell type. A crash of yosys-abc
-# is an error of the abc pass, which ends the run with status 1.
-read_liberty -lib $lib
-read_verilog $design
-synth -flatten -top $top
-abc -liberty $lib
-opt_clean -purge
+proc map_design {} {
+    global lib design top netlist listing
 
-# ---- every cell a library cell ---------------------------------------
+    # The library cells are read as blackboxes first, so that hierarchy
+    # -check below knows them and fails on any other cell type. A crash of
+    # yosys-abc is an error of the abc pass, which ends the run with status 1.
+    read_liberty -lib $lib
+    read_verilog $design
 
-hierarchy -check -top $top
-check -assert
-select -assert-none {t:$*}
-select -assert-min 1 $top/t:*
+    # Yosys ends at once on an instance of an unknown cell, before this
+    # script can remove its scratch folder, so such instances are named here.
+    set known   [modules]
+    set foreign {}
+    foreach cell [cells_of {*}] {
+        lassign $cell type name source module
+        if {![string match {$*} $type] && [lsearch -exact $known $type] < 0} {
+            lappend foreign "instance $name of $module is a $type"
+        }
+    }
+    if {[llength $foreign] > 0} {
+        error "map.tcl: [join $foreign {, }], which neither the library $lib nor\
+               the design $design defines"
+    }
+    synth -flatten -top $top
 
-# ---- outputs ---------------------------------------------------------
+    # The libraries hold combinational cells only, which leakage alone
+    # characterises, so a flip-flop or latch has nothing to map onto.
+    set sequential [cells_of {t:$_*DFF* t:$_*DLATCH* t:$_SR_* t:$_FF_}]
+    if {[llength $sequential] > 0} {
+        error "map.tcl: design $top of $design holds [llength $sequential] flip-flops or\
+               latches ([named $sequential]), but the library $lib holds no sequential cell"
+    }
 
-tee -q -o $listing.stat stat -liberty $lib
-set channel [open $listing.stat r]
-set printed [read $channel]
-close $channel
-set channel [open $listing.part w]
-puts $channel "# $top on $lib, cell listing by map.tcl with Yosys stat\n$printed"
-close $channel
-file delete $listing.stat
+    abc -liberty $lib
+    opt_clean -purge
 
-write_verilog -noattr $netlist.part
-file rename -force $listing.part $listing
-file rename -force $netlist.part $netlist
-file delete -force $scratch
+    # ---- every cell a library cell -----------------------------------
+
+    hierarchy -check -top $top
+    check -assert
+    set left [cells_of {t:$*}]
+    if {[llength $left] > 0} {
+        error "map.tcl: [llength $left] cells of $top were left unmapped, because the\
+               library $lib lacks a cell for them: [named $left]"
+    }
+    if {[llength [cells_of "$top/t:*"]] == 0} {
+        error "map.tcl: design $top of $design maps to no library cell; it holds only wires"
+    }
+
+    # ---- outputs -----------------------------------------------------
+
+    tee -q -o $listing.stat stat -liberty $lib
+    set channel [open $listing.stat r]
+    set printed [read $channel]
+    close $channel
+    set channel [open $listing.part w]
+    puts $channel "# $top on $lib, cell listing by map.tcl with Yosys stat\n$printed"
+    close $channel
+    file delete $listing.stat
+
+    write_verilog -noattr $netlist.part
+    file rename -force $listing.part $listing
+    file rename -force $netlist.part $netlist
+}
+
+# The scratch folder and any part-written output go on every exit.
+set failed [catch map_design message options]
+file delete -force $scratch $netlist.part $listing.part $listing.stat
+if {$failed} {
+    return -options $options $message
+}

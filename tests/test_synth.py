@@ -25,11 +25,17 @@ TIMEOUT = 600
 
 # ---- running the tools -----------------------------------------------
 
-def run_tool(command, variables):
-    """One run of Yosys or OpenSTA with variables added to its environment."""
+def run_tool(command, variables, term="xterm"):
+    """One run of Yosys or OpenSTA with variables added to its environment.
+
+    term is the TERM the tool starts with, None for none at all.
+    """
     if shutil.which(command[0]) is None:
         pytest.fail(f"{command[0]} is not on PATH")
     env = dict(os.environ, **{name: str(value) for name, value in variables.items()})
+    env.pop("TERM", None)
+    if term is not None:
+        env["TERM"] = term
     try:
         return subprocess.run(command, env=env, cwd=ROOT, capture_output=True, text=True,
                               timeout=TIMEOUT)
@@ -37,12 +43,17 @@ def run_tool(command, variables):
         pytest.fail(f"{' '.join(command)} did not end within {TIMEOUT} s")
 
 
-def map_design(lib, out, design=DESIGN, top=TOP):
+def map_design(lib, out, design=DESIGN, top=TOP, term="xterm"):
     netlist, listing = out / f"{top}.v", out / f"{top}.stat"
     done = run_tool(["yosys", "-q", "-c", str(ROOT / "synth" / "map.tcl")],
                     {"NCL_LIB": lib, "NCL_DESIGN": design, "NCL_TOP": top,
-                     "NCL_NETLIST": netlist, "NCL_STAT": listing})
+                     "NCL_NETLIST": netlist, "NCL_STAT": listing}, term)
     return done, netlist, listing
+
+
+def leftovers(out):
+    """Files and folders that a failed run left beside its netlist."""
+    return sorted(path.name for path in out.iterdir()) if out.is_dir() else []
 
 
 def built(path):
@@ -84,6 +95,21 @@ def test_design_maps_onto_every_merged_library(tmp_path):
     assert problems == []
 
 
+# ---- no terminal -----------------------------------------------------
+
+# yosys-abc waits for a prompt that readline does not flush without a known
+# terminal type once the scratch path passes about 40 characters, and a run
+# that hangs there is only ended by the tool's time-out.
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_design_maps_without_a_terminal(tmp_path, term):
+    out = tmp_path / "a_folder_whose_path_is_long_enough_to_wrap"
+    assert len(str(out / f"{TOP}.tmp")) > 80
+    done, netlist, listing = map_design(built(STANDBY), out, term=term)
+    assert done.returncode == 0, done.stderr
+    assert "sg13g2_" in netlist.read_text() and "Chip area" in listing.read_text()
+    assert leftovers(out) == sorted([netlist.name, listing.name])
+
+
 # ---- a library rewritten in place ------------------------------------
 
 def test_library_rewritten_in_place_is_read_again(tmp_path):
@@ -120,11 +146,30 @@ def test_library_without_a_needed_cell_fails(tmp_path, cell):
 
 
 def test_instance_of_a_cell_the_library_lacks_fails(tmp_path):
-    done, netlist, _ = map_design(built(STANDBY), tmp_path, CASES / "sensor_ctrl_foreign.v",
-                                  "sensor_ctrl_foreign")
+    done, netlist, _ = map_design(built(STANDBY), tmp_path / "out",
+                                  CASES / "sensor_ctrl_foreign.v", "sensor_ctrl_foreign")
     assert done.returncode != 0
-    assert "sg13g2_nand3_1" in done.stderr and "is not part of the design" in done.stderr
-    assert not netlist.exists()
+    assert "instance wake_gate of sensor_ctrl_foreign is a sg13g2_nand3_1" in done.stderr
+    assert STANDBY.name in done.stderr and "sensor_ctrl_foreign.v" in done.stderr
+    assert leftovers(tmp_path / "out") == []
+
+
+def test_design_with_flip_flops_is_refused(tmp_path):
+    done, netlist, _ = map_design(built(STANDBY), tmp_path / "out", CASES / "two_flops.v",
+                                  "two_flops")
+    assert done.returncode != 0
+    assert "holds 2 flip-flops or latches" in done.stderr
+    assert "armed ($_DFF_P_ from " in done.stderr and "tripped ($_DFF_P_ from " in done.stderr
+    assert "two_flops.v:" in done.stderr and "holds no sequential cell" in done.stderr
+    assert leftovers(tmp_path / "out") == []
+
+
+def test_design_of_wires_alone_is_refused(tmp_path):
+    done, netlist, _ = map_design(built(STANDBY), tmp_path / "out", CASES / "wires_only.v",
+                                  "wires_only")
+    assert done.returncode != 0
+    assert "design wires_only of" in done.stderr and "holds only wires" in done.stderr
+    assert leftovers(tmp_path / "out") == []
 
 
 def test_missing_library_fails(tmp_path):

@@ -14,13 +14,18 @@ PYTEST   := $(VENV)/bin/python -m pytest
 
 # ---- what is built ---------------------------------------------------
 
-CELLS       := sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 \
-               sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1
-CORNERS     := standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C \
-               typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
-KIT_CORNERS := typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C \
-               fast_1p65V_m40C
-SECTIONS    := mos_tt mos_ff
+# The cells, corners and model sections are named once, in corners.toml, and
+# read from there into a list file that make includes and remakes first.
+LISTS := $(BUILD)/lists.mk
+include $(LISTS)
+
+$(LISTS): corners.toml newcornerleak/corners.py newcornerleak/lists.py
+	$(PYTHON) -m newcornerleak.lists make --out $@
+
+# The signoff configuration includes the same lists, which are committed.
+# tests/test_project.py fails while the committed file differs from a fresh one.
+lists: $(LISTS)
+	$(PYTHON) -m newcornerleak.lists signoff --out signoff/built.toml
 
 # ---- products --------------------------------------------------------
 
@@ -34,12 +39,12 @@ WRITTEN  := $(foreach k,$(CORNERS),$(BUILD)/reports/written_$(k).md)
 SPLITS   := $(foreach k,$(CORNERS),$(BUILD)/reports/split_$(k).md)
 EXTREMES := $(BUILD)/reports/extremes.md
 RANKING  := $(BUILD)/reports/ranking.md
-GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/grid/$(s)/$(c).json))
-BATCHES  := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/batch/$(s)/$(c).json))
+GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(FITTED),$(BUILD)/grid/$(s)/$(c).json))
+BATCHES  := $(foreach s,$(SECTIONS),$(foreach c,$(FITTED),$(BUILD)/batch/$(s)/$(c).json))
 DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.json=.d)
 
-.PHONY: all libs written split floors models reports kit validate synth sta test signoff \
-        check bench clean FORCE
+.PHONY: all lists libs written split floors models reports kit validate synth sta test \
+        signoff check bench clean FORCE
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -129,7 +134,7 @@ kit: $(LIBS)
 
 validate: $(GRIDS) $(BATCHES) $(RECORDS)
 	@for section in $(SECTIONS); do \
-	    $(NCL) validate --section $$section --cells $(CELLS) --corners $(CORNERS) || exit 1; done
+	    $(NCL) validate --section $$section --cells $(FITTED) --corners $(CORNERS) || exit 1; done
 
 reports: $(RECORDS) models
 	$(NCL) report --corners $(CORNERS) --cells $(CELLS)
@@ -137,39 +142,60 @@ reports: $(RECORDS) models
 
 # ---- Yosys mapping and OpenSTA ---------------------------------------
 
+# The design, its sleep vector and the corner of the standby figure may be
+# given on the command line. Their products are named after the design's top
+# module and the corner, and each depends on a settings file that holds the
+# paths and contents of the files chosen, so a change of either reruns it.
 DESIGN     := tests/cases/sensor_ctrl.v
 DESIGN_TOP := sensor_ctrl
 SLEEP      := tests/cases/sensor_ctrl_sleep.txt
 STANDBY    := standby_hot
 MAPPED     := $(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(DESIGN_TOP).v)
+CHOSEN     := $(BUILD)/synth/$(DESIGN_TOP).design
+SLEEPING   := $(BUILD)/sta/$(DESIGN_TOP)_$(STANDBY)
 STA_COMMON := sta/common.tcl
 STA        := sta -no_init -no_splash -exit
 TOOLS      := $(shell command -v yosys yosys-abc sta)
 
+# Rewrites a settings file from the files and words given, only when they
+# changed. sha256sum fails on a missing file, which ends the recipe.
+define settings
+	@mkdir -p $(@D)
+	@sha256sum $(1) > $@.part
+	@printf '%s\n' $(2) >> $@.part
+	@if cmp -s $@.part $@; then rm $@.part; else mv $@.part $@; fi
+endef
+
+$(CHOSEN): FORCE
+	$(call settings,$(DESIGN),top=$(DESIGN_TOP))
+
+$(SLEEPING).settings: FORCE
+	$(call settings,$(DESIGN) $(SLEEP),top=$(DESIGN_TOP) corner=$(STANDBY))
+
 synth: $(MAPPED)
 
-$(MAPPED): $(BUILD)/synth/%/$(DESIGN_TOP).v: $(BUILD)/lib/newcornerleak_%.lib $(DESIGN) \
+$(MAPPED): $(BUILD)/synth/%/$(DESIGN_TOP).v: $(BUILD)/lib/newcornerleak_%.lib $(CHOSEN) \
            synth/map.tcl $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIB=$< NCL_DESIGN=$(DESIGN) NCL_TOP=$(DESIGN_TOP) NCL_NETLIST=$@ \
 	NCL_STAT=$(@D)/$(DESIGN_TOP).stat yosys -q -l $(@D)/yosys.log -c synth/map.tcl
 
-sta: $(BUILD)/sta/read_libs.txt $(BUILD)/sta/sleep_$(STANDBY).md
+sta: $(BUILD)/sta/read_libs.txt $(SLEEPING).md
 
 $(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIBS="$(LIBS) $(MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
 
-$(BUILD)/sta/sleep_$(STANDBY).txt: $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
-           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEP) sta/standby_power.tcl \
+$(SLEEPING).txt: $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
+           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEPING).settings sta/standby_power.tcl \
            $(STA_COMMON) $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIB=$(BUILD)/lib/newcornerleak_$(STANDBY).lib NCL_NETLIST=$< NCL_TOP=$(DESIGN_TOP) \
 	NCL_SLEEP=$(SLEEP) NCL_OUT=$@ $(STA) sta/standby_power.tcl
 
-$(BUILD)/sta/sleep_$(STANDBY).md: $(BUILD)/sta/sleep_$(STANDBY).txt \
-           $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
-           $(SLEEP) $(SOURCES) $(VENV)/installed
+$(SLEEPING).md: $(SLEEPING).txt $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
+           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEPING).settings $(SOURCES) \
+           $(VENV)/installed
 	$(VENV)/bin/python -m newcornerleak.standby --lib $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
 	    --netlist $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v --sleep $(SLEEP) --sta $< --out $@
 

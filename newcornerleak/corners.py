@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +15,7 @@ TEMP_RANGE   = (-40.0, 125.0)
 SUPPLY_RANGE = (0.0, 2.0)
 CORNER_KEYS   = {"use", "models", "vdd", "temp", "shipped"}
 GRID_KEYS     = {"temps", "supplies", "sections"}
+BUILD_KEYS    = {"cells", "fitted", "corners"}
 
 
 class CornerError(Exception):
@@ -38,10 +40,19 @@ class Grid:
 
 
 @dataclass(frozen=True)
+class Built:
+    cells:    tuple
+    fitted:   tuple
+    corners:  tuple
+    shipped:  tuple
+
+
+@dataclass(frozen=True)
 class Table:
     kit:      str
     corners:  dict
     grid:     Grid
+    built:    Built | None = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -60,7 +71,7 @@ def load(path="corners.toml"):
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
 
-    unknown = set(data) - {"kit", "corner", "grid"}
+    unknown = set(data) - {"kit", "corner", "grid", "build"}
     if unknown:
         raise CornerError(f"{path}: unknown keys {sorted(unknown)}")
     kit = data.get("kit")
@@ -70,7 +81,9 @@ def load(path="corners.toml"):
         raise CornerError(f"{path}: no [corner.NAME] table")
 
     corners = {name: _corner(path, name, entry) for name, entry in data["corner"].items()}
-    return Table(kit=kit, corners=corners, grid=_grid(path, data.get("grid")))
+    grid    = _grid(path, data.get("grid"))
+    built   = _built(path, data["build"], corners) if "build" in data else None
+    return Table(kit=kit, corners=corners, grid=grid, built=built)
 
 
 def _number(path, where, entry, key):
@@ -130,3 +143,42 @@ def _grid(path, grid):
     if not sections or any(s not in SECTIONS for s in sections):
         raise CornerError(f"{path}: grid sections must be drawn from {SECTIONS}")
     return Grid(temps=temps, supplies=supplies, sections=sections)
+
+
+# ---- what is built ---------------------------------------------------
+
+def _names(path, build, key):
+    values = build.get(key)
+    if not isinstance(values, list) or not values \
+            or not all(isinstance(v, str) and re.fullmatch(r"\w+", v) for v in values):
+        raise CornerError(f"{path}: build '{key}' must be a list of names")
+    repeated = sorted({v for v in values if values.count(v) > 1})
+    if repeated:
+        raise CornerError(f"{path}: build '{key}' names {repeated} twice")
+    return tuple(values)
+
+
+def _built(path, build, corners):
+    if not isinstance(build, dict):
+        raise CornerError(f"{path}: build is not a table")
+    unknown = set(build) - BUILD_KEYS
+    if unknown:
+        raise CornerError(f"{path}: build: unknown keys {sorted(unknown)}")
+    cells   = _names(path, build, "cells")
+    fitted  = _names(path, build, "fitted")
+    chosen  = _names(path, build, "corners")
+    strange = [cell for cell in fitted if cell not in cells]
+    if strange:
+        raise CornerError(f"{path}: build 'fitted' names {strange}, which are not built cells")
+    strange = [name for name in chosen if name not in corners]
+    if strange:
+        raise CornerError(f"{path}: build 'corners' names {strange}, which the table lacks")
+    shipped = tuple(name for name in chosen if corners[name].shipped)
+    return Built(cells=cells, fitted=fitted, corners=chosen, shipped=shipped)
+
+
+def built(table):
+    """What is built, which a table read for make must give."""
+    if table.built is None:
+        raise CornerError("the corner table has no [build] table of cells and corners")
+    return table.built

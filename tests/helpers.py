@@ -2,10 +2,9 @@
 # helpers.py  shared helpers of the tests
 # ======================================================================
 
-import re
 from pathlib import Path
 
-from newcornerleak import batch, simulator
+from newcornerleak import batch, corners, simulator
 from newcornerleak import deck as decks
 
 
@@ -49,11 +48,9 @@ def batch_output(cell, records, announced, notes=None, printed=None):
     return lines + [f"{batch.MARK} done"]
 
 
-# ---- Makefile lists --------------------------------------------------
+# ---- what is built ---------------------------------------------------
 
-def make_list(name):
-    """A list variable of the Makefile, its continuation lines joined."""
-    text  = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
-    match = re.search(rf"^{name}\s*:=\s*(.*)$", text.replace("\\\n", " "), re.MULTILINE)
-    assert match, f"Makefile has no {name}"
-    return match.group(1).split()
+def built(root=None):
+    """The built cells and corners of a project's corner table."""
+    root = Path(root) if root else Path(__file__).resolve().parent.parent
+    return corners.built(corners.load(root / "corners.toml"))

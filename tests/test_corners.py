@@ -52,13 +52,14 @@ def load_text(tmp_path, text):
 
 # ---- corner table ----------------------------------------------------
 
-def test_table_names_ten_corners(table):
-    assert set(table.corners) == set(EXPECTED)
+# The table may hold more corners than the design's ten.
+def test_table_holds_the_ten_corners_of_the_design(table):
+    assert set(EXPECTED) <= set(table.corners)
 
 
 def test_corner_sections_supplies_and_temperatures(table):
     found = {name: (c.models, c.vdd, c.temp) for name, c in table.corners.items()}
-    assert found == EXPECTED
+    assert {name: found[name] for name in EXPECTED} == EXPECTED
 
 
 def test_table_kit(table):
@@ -203,3 +204,43 @@ def test_empty_pdk_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(pdk.KitError, match="missing"):
         pdk.locate()
+
+
+# ---- what is built ---------------------------------------------------
+
+BUILD = {"cells":   ["sg13g2_inv_8", "sg13g2_nand4_1"],
+         "fitted":  ["sg13g2_inv_8"],
+         "corners": ["probe"]}
+
+
+def with_build(**changes):
+    lines = ["[build]"] + [f"{key} = {json.dumps(value)}"
+                           for key, value in {**BUILD, **changes}.items() if value is not None]
+    return one_corner() + "\n".join(lines) + "\n"
+
+
+def test_build_table_is_read(tmp_path):
+    made = corners.built(load_text(tmp_path, with_build()))
+    assert made.cells == ("sg13g2_inv_8", "sg13g2_nand4_1")
+    assert made.fitted == ("sg13g2_inv_8",) and made.corners == ("probe",)
+    assert made.shipped == ()
+
+
+def test_table_without_build_cannot_give_the_built_lists(tmp_path):
+    with pytest.raises(corners.CornerError, match=r"no \[build\] table"):
+        corners.built(load_text(tmp_path, one_corner()))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cells": None},                                 "build 'cells' must be a list of names"),
+    ({"cells": []},                                   "build 'cells' must be a list of names"),
+    ({"cells": ["sg13g2_inv_8", "inv 8"]},            "build 'cells' must be a list of names"),
+    ({"cells": ["sg13g2_inv_8", "sg13g2_inv_8"]},     r"names \['sg13g2_inv_8'\] twice"),
+    ({"fitted": ["sg13g2_nor4_2"]},                   "which are not built cells"),
+    ({"corners": ["probe", "nokit_corner"]},          "which the table lacks"),
+    ({"corners": ["probe", "probe"]},                 r"names \['probe'\] twice"),
+    ({"extra": ["probe"]},                            r"unknown keys \['extra'\]"),
+])
+def test_bad_build_table_is_named(tmp_path, changes, message):
+    with pytest.raises(corners.CornerError, match=message):
+        load_text(tmp_path, with_build(**changes))

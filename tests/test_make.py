@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from newcornerleak import liberty, netlist
+from newcornerleak import corners, liberty, netlist, pdk
 
 pytestmark = pytest.mark.ngspice
 
@@ -22,10 +22,8 @@ RECORDS = "build/records/standby_hot/sg13g2_nand4_1.json"
 PARAMETER = ("sg13g2_lv_nmos_dphibo = 0.9915", "sg13g2_lv_nmos_dphibo = 0.9800")
 
 
-@pytest.fixture(scope="module")
-def project(tmp_path_factory):
+def project_copy(folder):
     """The project's files without build, with the project's environment linked in."""
-    folder = tmp_path_factory.mktemp("project")
     names = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"],
                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
     for name in names.split():
@@ -34,6 +32,11 @@ def project(tmp_path_factory):
             shutil.copy2(ROOT / name, folder / name)
     os.symlink(ROOT / ".venv", folder / ".venv")
     return folder
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    return project_copy(tmp_path_factory.mktemp("project"))
 
 
 def kit_copy(folder, kit, change=None):
@@ -52,10 +55,17 @@ def kit_copy(folder, kit, change=None):
     return folder
 
 
+# A guard against a hang only. A run that reaches it fails the test.
+TIMEOUT = 1200
+
+
 def make(project, pdk_root, *targets):
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), JOBS="2")
-    done = subprocess.run(["make", *targets], cwd=project, env=environment,
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run(["make", *targets], cwd=project, env=environment,
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"make {' '.join(targets)} did not end within {TIMEOUT} s")
     return done.returncode, done.stdout + done.stderr
 
 
@@ -134,3 +144,117 @@ def test_changed_cache_file_remakes_and_fails_its_records(project, kit):
     assert code != 0 and "fails its checks" in output and cache_file.name in output, output
     cache_file.unlink()
     assert make(project, kit.pdk_root, LIB)[0] == 0
+
+
+# ---- standby products of a chosen design -----------------------------
+
+@pytest.fixture(scope="module")
+def built_project(tmp_path_factory):
+    """The project's files with a copy of the libraries, records and cache built here."""
+    folder = project_copy(tmp_path_factory.mktemp("built"))
+    (folder / "build").mkdir()
+    for name in ("stamp", "lists.mk", "records", "lib", "cache"):
+        source = ROOT / "build" / name
+        if not source.exists():
+            pytest.fail(f"build/{name} is missing; run make before the tests")
+        copy = shutil.copytree if source.is_dir() else shutil.copy2
+        copy(source, folder / "build" / name)
+    return folder
+
+
+def standby_total(report):
+    """The hand sum of a standby report, in pW."""
+    rows = [line for line in report.read_text().splitlines() if line.startswith("| total |")]
+    assert len(rows) == 1, report
+    return float(rows[0].split("|")[4])
+
+
+def test_standby_products_follow_the_design_and_the_vector(built_project, kit, tmp_path):
+    tiny = ["DESIGN=tests/cases/standby_tiny.v", "DESIGN_TOP=standby_tiny",
+            "SLEEP=tests/cases/standby_tiny_sleep.txt"]
+    code, output = make(built_project, kit.pdk_root, "sta", *tiny)
+    assert code == 0, output
+    sta = built_project / "build" / "sta"
+    assert "standby_tiny" in (sta / "standby_tiny_standby_hot.md").read_text()
+
+    code, output = make(built_project, kit.pdk_root, "sta")
+    assert code == 0, output
+    report = sta / "sensor_ctrl_standby_hot.md"
+    assert "sensor_ctrl.v" in report.read_text() and "standby_tiny" not in report.read_text()
+    before = standby_total(report)
+
+    # Another vector, dated before every product, with the global enable set.
+    other = tmp_path / "other_sleep.txt"
+    text = (ROOT / "tests" / "cases" / "sensor_ctrl_sleep.txt").read_text()
+    other.write_text(text.replace("global_en      0", "global_en      1"))
+    assert other.read_text() != text
+    os.utime(other, (1_000_000_000, 1_000_000_000))
+    code, output = make(built_project, kit.pdk_root, "sta", f"SLEEP={other}")
+    assert code == 0 and "standby_power.tcl" in output, output
+    assert standby_total(report) != before
+    assert str(other) in report.read_text()
+
+    code, output = make(built_project, kit.pdk_root, "sta")
+    assert code == 0 and "standby_power.tcl" in output, output
+    assert standby_total(report) == before
+
+
+# ---- a corner and a cell added ---------------------------------------
+
+WARM = """
+[corner.standby_warm]
+use    = "warm standby, added by a test"
+models = "mos_tt"
+vdd    = 0.85
+temp   = 60
+"""
+ADDED = "sg13g2_or2_1"
+
+
+def run(folder, *command):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT, env=dict(os.environ, PDK_ROOT=str(pdk.locate().pdk_root)))
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(command)} did not end within {TIMEOUT} s")
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_a_corner_and_a_cell_added_to_the_table_are_built_and_checked(kit, tmp_path):
+    folder = project_copy(tmp_path / "project")
+    table  = folder / "corners.toml"
+    text   = table.read_text()
+    assert ADDED not in text and "standby_warm" not in text
+    text = text.replace('"sg13g2_buf_1"]', f'"sg13g2_buf_1", "{ADDED}"]', 1)
+    text = text.replace('"fast_1p65V_m40C"]', '"fast_1p65V_m40C", "standby_warm"]', 1)
+    text = text.replace("# ---- shipped corners", WARM + "\n# ---- shipped corners", 1)
+    table.write_text(text)
+    made = corners.built(corners.load(table))
+    assert ADDED in made.cells and ADDED not in made.fitted and "standby_warm" in made.corners
+
+    # The committed signoff lists are stale until make lists writes them.
+    code, output = run(folder, ".venv/bin/python", "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                       "tests/test_project.py", "tests/test_corners.py")
+    assert code != 0 and "run make lists" in output, output
+    code, output = make(folder, kit.pdk_root, "lists")
+    assert code == 0, output
+    code, output = run(folder, ".venv/bin/python", "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                       "tests/test_project.py", "tests/test_corners.py")
+    assert code == 0, output
+    code, output = run(folder, "signoff", "validate", "signoff/newcornerleak.toml")
+    assert code == 0, output
+
+    # Every built cell at the new corner, and the new cell at every corner.
+    code, output = make(folder, kit.pdk_root, "-n", "all")
+    assert code == 0, output
+    for corner in made.corners:
+        assert f"characterise --cell {ADDED} --corner {corner}" in output, corner
+    for name in made.cells:
+        assert f"characterise --cell {name} --corner standby_warm" in output, name
+    assert f"grid --cell {ADDED}" not in output and f"batch --cell {ADDED}" not in output
+
+    code, output = make(folder, kit.pdk_root, "build/reports/written_standby_warm.md")
+    assert code == 0, output
+    assert "PASS written libraries standby_warm" in output
+    merged = (folder / "build" / "lib" / "newcornerleak_standby_warm.lib").read_text()
+    assert f"cell ({ADDED})" in merged or f'cell ("{ADDED}")' in merged

@@ -6,8 +6,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from helpers import make_list
-from newcornerleak import corners
+from helpers import built
+from newcornerleak import corners, lists
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = ROOT / "signoff" / "newcornerleak.toml"
@@ -16,7 +16,14 @@ PROCESS  = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
 
 
 def _config():
-    return tomllib.loads(CONFIG.read_text())
+    """The signoff configuration with its included files added, as signoff reads it."""
+    config = tomllib.loads(CONFIG.read_text())
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in tomllib.loads((ROOT / name).read_text()).items():
+            assert key not in config or isinstance(value, list), f"{name} sets {key} again"
+            config[key] = config.get(key, []) + value if isinstance(value, list) else value
+    return config
 
 
 def _pending_rows():
@@ -42,7 +49,7 @@ def test_configuration_lists_every_corner_of_the_table():
 
 def test_only_built_corners_carry_a_library():
     with_lib = {c["name"] for c in _config()["corner"] if "lib" in c}
-    assert with_lib == set(make_list("CORNERS"))
+    assert with_lib == set(built(ROOT).corners)
 
 
 def test_every_corner_without_a_library_stands_on_the_list():
@@ -55,19 +62,26 @@ def test_every_corner_without_a_library_stands_on_the_list():
 def test_every_shipped_corner_is_compared_or_listed_with_its_median():
     table   = corners.load(ROOT / "corners.toml")
     rows    = _pending_rows()
-    built   = set(make_list("CORNERS"))
-    compared = set(make_list("KIT_CORNERS"))
-    assert compared <= built
+    made     = set(built(ROOT).corners)
+    compared = set(built(ROOT).shipped)
+    assert compared <= made
     for name, corner in table.corners.items():
         if not corner.shipped:
             assert name not in compared, name
         elif name not in compared:
             reason = rows.get(f"newcornerleak:liberty:{name}/present", "")
-            assert name not in built and re.search(r"measured median \d+(\.\d+)? %", reason), name
+            assert name not in made and re.search(r"measured median \d+(\.\d+)? %", reason), name
 
 
 def test_library_cells_are_the_built_cells():
-    assert _config()["library"]["cells"] == make_list("CELLS")
+    assert _config()["library"]["cells"] == list(built(ROOT).cells)
+
+
+def test_committed_signoff_lists_are_those_of_the_corner_table():
+    table = corners.load(ROOT / "corners.toml")
+    fresh = lists.signoff_text(table, "corners.toml")
+    assert (ROOT / "signoff" / "built.toml").read_text() == fresh, \
+        "signoff/built.toml differs from the corner table; run make lists and commit it"
 
 
 # ---- pending list ----------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import make_list
+from helpers import built
 from newcornerleak import report, split
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -206,8 +206,8 @@ def test_summary_lists_least_and_greatest_and_the_pmos_gate_share(tmp_path, kit,
 
 def test_committed_summary_is_the_one_the_build_gives(tmp_path, kit, table, cell):
     committed = ROOT / "doc" / "min_max_states.md"
-    corners   = make_list("CORNERS")
-    cells     = [cell(name) for name in make_list("CELLS")]
+    corners   = built().corners
+    cells     = [cell(name) for name in built().cells]
     found = []
     for name in corners:
         rows = []

@@ -1,0 +1,94 @@
+# ======================================================================
+# lists.py  make and signoff lists from the corner table
+# ======================================================================
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import corners
+
+PROCESS = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
+
+
+# ---- texts -----------------------------------------------------------
+
+def make_text(table, source):
+    built = corners.built(table)
+    lists = [("CELLS",       built.cells),
+             ("FITTED",      built.fitted),
+             ("CORNERS",     built.corners),
+             ("KIT_CORNERS", built.shipped),
+             ("SECTIONS",    table.grid.sections)]
+    lines = [f"# Written by python -m newcornerleak.lists make from {source}; not edited.", ""]
+    lines += [f"{name:<11} := {' '.join(values)}" for name, values in lists]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_text(table, source):
+    built = corners.built(table)
+    lines = ["# " + "=" * 70,
+             "# built.toml  signoff cells and corners, written from the corner table",
+             "# " + "=" * 70,
+             "",
+             f"# Written by python -m newcornerleak.lists signoff from {source}. A corner of",
+             "# the table that is not built has no lib and stands on signoff/pending.",
+             "",
+             "[library]",
+             f"cells = {json.dumps(list(built.cells))}"]
+    for name, corner in table.corners.items():
+        lines += ["",
+                  "[[corner]]",
+                  f"name    = {json.dumps(name)}",
+                  f"process = {json.dumps(PROCESS[corner.models])}",
+                  f"vdd     = {json.dumps(corner.vdd)}",
+                  f"temp    = {json.dumps(corner.temp)}"]
+        if name in built.corners:
+            lines.append(f"lib     = {json.dumps([f'build/lib/newcornerleak_{name}.lib'])}")
+    return "\n".join(lines) + "\n"
+
+
+TEXTS = {"make": make_text, "signoff": signoff_text}
+
+
+# ---- command ---------------------------------------------------------
+
+def write(path, text):
+    """Written through a temporary name, and only when the text changed."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    part.write_text(text)
+    part.replace(path)
+    return True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m newcornerleak.lists",
+        description="Write the built cells and corners of the corner table for make or "
+                    "signoff.")
+    parser.add_argument("kind", choices=sorted(TEXTS), help="which list file to write")
+    parser.add_argument("--table", default="corners.toml",
+                        help="corner table (default: corners.toml)")
+    parser.add_argument("--out", required=True, help="file to write")
+    args = parser.parse_args(argv)
+    try:
+        text = TEXTS[args.kind](corners.load(args.table), args.table)
+        changed = write(args.out, text)
+    except corners.CornerError as error:
+        print(f"newcornerleak.lists: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"newcornerleak.lists: {args.out}: cannot be written ({error.strerror})",
+              file=sys.stderr)
+        return 1
+    print(f"{args.out}: {'written' if changed else 'unchanged'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,9 +31,28 @@ times the shared library against one `ngspice -b` process per state, and `make f
 every corner state again with abstol ten times smaller. Neither is a step of `make`: the first
 measures time, and the second finds no solution for some states (signoff/pending).
 
-The cells, corners and model sections that are built are chosen by the variables `CELLS`,
-`CORNERS`, `KIT_CORNERS` and `SECTIONS` at the top of the Makefile. The corners themselves and
-the fit grid are defined in corners.toml.
+The corners, the fit grid and what is built are defined once, in corners.toml. Its `[build]`
+table names the built cells, the fitted cells (which also get the fit grid and the unseen-point
+runs) and the built corners. make reads them into build/lists.mk, and the signoff
+configuration includes them from signoff/built.toml, which `make lists` writes from the table.
+
+A corner or a cell is added as follows.
+1. A corner gets a `[corner.NAME]` table in corners.toml (`models`, `vdd`, `temp`, and `shipped`
+   for a corner that the kit ships) and its name in `[build] corners`. A cell gets its kit name
+   in `[build] cells`, and in `[build] fitted` if it needs a fitted model.
+2. `make lists` writes signoff/built.toml, which is committed with the table. A test fails while
+   the committed file differs from the table.
+3. `make check` builds and checks everything again. doc/min_max_states.md is then copied from
+   build/reports/extremes.md, because a test compares the two.
+
+A corner of the table that is not built keeps its signoff entry without a library, and
+signoff/pending must hold the row `newcornerleak:liberty:NAME/present` with the reason.
+
+`make synth` and `make sta` take the design, its top module, its sleep vector and the corner of
+the standby figure from the variables `DESIGN`, `DESIGN_TOP`, `SLEEP` and `STANDBY`, such as
+`make sta DESIGN=my_block.v DESIGN_TOP=my_block SLEEP=my_block_sleep.txt`. Their products are
+named after the top module and the corner (build/sta/TOP_CORNER.md), and are made again when
+the design or the vector changes.
 
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of
@@ -77,8 +96,8 @@ The repository is laid out as follows.
 |---|---|
 | newcornerleak/ | the package, one module per step |
 | decks/ | SPICE deck templates (Jinja2) |
-| corners.toml | corner table and fit grid |
-| signoff/ | signoff configuration and the pending list |
+| corners.toml | corner table, fit grid, and the built cells and corners |
+| signoff/ | signoff configuration, its built lists (written by `make lists`) and the pending list |
 | synth/, sta/ | the Yosys mapping script and the OpenSTA Tcl |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | the data sheet, the design review table and run summaries |

@@ -145,6 +145,14 @@ def power_scale(unit):
     return POWER_PREFIX[match.group(1)]
 
 
+def library_scale(path, library):
+    """Watts per unit of the library's leakage_power_unit; an error names the file."""
+    try:
+        return power_scale(library["leakage_power_unit"])
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
 # ---- boolean functions -----------------------------------------------
 
 def _tokens(text):
@@ -235,7 +243,8 @@ def evaluate(tree, values):
     kind = tree[0]
     if kind == "pin":
         if tree[1] not in values:
-            raise LibertyError(f"function names pin {tree[1]}, which has no value")
+            raise LibertyError(f"function names pin {tree[1]}, which is not an input "
+                               f"({', '.join(values)})")
         return values[tree[1]]
     if kind == "const":
         return tree[1]
@@ -243,6 +252,13 @@ def evaluate(tree, values):
         return 1 - evaluate(tree[1], values)
     first, second = evaluate(tree[1], values), evaluate(tree[2], values)
     return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+def pins_of(tree):
+    """Every pin that a function tree names."""
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(pins_of(branch) for branch in tree[1:] if isinstance(branch, tuple)))
 
 
 def truth_table(tree, pins):
@@ -345,9 +361,13 @@ def state_of_when(text, inputs, drop=()):
     for pin, value in _literals(parse_function(text), text):
         if pin in drop:
             continue
-        if pin not in inputs or pin in values:
-            raise LibertyError(f"when '{text}': cannot read literal "
-                               f"'{'' if value else '!'}{pin}'")
+        literal = f"{'' if value else '!'}{pin}"
+        if pin not in inputs:
+            raise LibertyError(f"when '{text}': cannot read literal '{literal}', because pin "
+                               f"{pin} is not an input ({', '.join(inputs)})")
+        if pin in values:
+            raise LibertyError(f"when '{text}': cannot read literal '{literal}', because pin "
+                               f"{pin} is named twice")
         values[pin] = value
     if set(values) != set(inputs):
         raise LibertyError(f"when '{text}' does not name every input of {inputs}")
@@ -450,7 +470,7 @@ def write(path, kit, cell, corner, records, header=None):
 def read_states(path, cell):
     """The leakage values of a written file by state, in watts."""
     _, library = read(path)
-    scale = power_scale(library["leakage_power_unit"])
+    scale = library_scale(path, library)
     group = library.get_group("cell", cell.name)
     if group is None:
         raise LibertyError(f"{path}: no cell {cell.name}")
@@ -458,13 +478,22 @@ def read_states(path, cell):
 
 
 def leakage_states(path, group, inputs, scale, drop=()):
-    """Leakage by input state of one cell group, in watts, each finite and positive."""
-    name = unquote(group.args[0])
+    """Leakage by input state of one cell group, in watts, each finite and positive.
+
+    liberty-parser keeps no line numbers, so an error names the group by its
+    place among the cell's leakage_power groups.
+    """
+    name   = unquote(group.args[0])
+    groups = group.get_groups("leakage_power")
     values = {}
-    for leakage in group.get_groups("leakage_power"):
+    for index, leakage in enumerate(groups, 1):
         if leakage["when"] is None:
             raise LibertyError(f"{path}: {name} has a leakage_power group with no when")
-        state = state_of_when(leakage["when"], inputs, drop)
+        try:
+            state = state_of_when(leakage["when"], inputs, drop)
+        except LibertyError as error:
+            raise LibertyError(f"{path}: cell {name}, leakage_power group {index} of "
+                               f"{len(groups)}: {error}") from None
         if state in values:
             raise LibertyError(f"{path}: {name} state {state} has two when strings")
         values[state] = number(leakage["value"], f"{path}: {name} state {state} value") * scale

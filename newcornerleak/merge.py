@@ -83,7 +83,7 @@ def _pins(path, group, cell):
         try:
             table = liberty.truth_table(liberty.parse_function(function), cell.inputs)
         except liberty.LibertyError as error:
-            raise MergeError(f"{path}: output {output}: {error}") from None
+            raise MergeError(f"{path}: cell {cell.name}, output {output}: {error}") from None
         _, logic = liberty.derive_function(cell, output)
         if table != logic:
             raise MergeError(f"{path}: function {liberty.unquote(function)} of {output} is not "
@@ -110,7 +110,7 @@ def check_input(path, library, corner, kit):
         raise MergeError(f"{path}: {name} has area {area}, its LEF macro {cell.area:g}")
     _pins(path, cells[0], cell)
     try:
-        scale = liberty.power_scale(library["leakage_power_unit"])
+        scale = liberty.library_scale(path, library)
         values, mean = liberty.leakage_states(path, cells[0], cell.inputs, scale)
     except liberty.LibertyError as error:
         raise MergeError(str(error)) from None

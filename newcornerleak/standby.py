@@ -230,21 +230,11 @@ def read_library(path):
     """Input pins, output functions and leakage by state (W) of every cell."""
     try:
         _, library = liberty.read(path)
-        scale = liberty.power_scale(library["leakage_power_unit"])
+        scale = liberty.library_scale(path, library)
         cells = {}
         for group in library.get_groups("cell"):
             name = liberty.unquote(group.args[0])
-            inputs, functions = [], {}
-            for pin in group.get_groups("pin"):
-                pin_name  = liberty.unquote(pin.args[0])
-                direction = liberty.unquote(pin["direction"])
-                if direction == "input":
-                    inputs.append(pin_name)
-                elif direction == "output" and pin["function"] is not None:
-                    functions[pin_name] = liberty.parse_function(pin["function"])
-                elif direction != "output":
-                    raise StandbyError(f"{path}: pin {name}/{pin_name} has direction "
-                                       f"{direction}")
+            inputs, functions = _pins(path, name, group)
             leakage, _ = liberty.leakage_states(path, group, inputs, scale)
             cells[name] = LibraryCell(name, tuple(inputs), functions, leakage)
     except liberty.LibertyError as error:
@@ -252,6 +242,31 @@ def read_library(path):
     if not cells:
         raise StandbyError(f"{path}: holds no cell")
     return cells
+
+
+def _pins(path, name, group):
+    """Input pins and output functions of one cell; each function reads its inputs only."""
+    inputs, functions, texts = [], {}, {}
+    for pin in group.get_groups("pin"):
+        pin_name  = liberty.unquote(pin.args[0])
+        direction = liberty.unquote(pin["direction"])
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output" and pin["function"] is not None:
+            texts[pin_name] = liberty.unquote(pin["function"])
+            try:
+                functions[pin_name] = liberty.parse_function(pin["function"])
+            except liberty.LibertyError as error:
+                raise StandbyError(f"{path}: cell {name}, pin {pin_name}: {error}") from None
+        elif direction != "output":
+            raise StandbyError(f"{path}: pin {name}/{pin_name} has direction {direction}")
+    for pin_name, tree in functions.items():
+        unknown = sorted(liberty.pins_of(tree) - set(inputs))
+        if unknown:
+            raise StandbyError(f"{path}: cell {name}, pin {pin_name}: function "
+                               f"'{texts[pin_name]}' names pin {', '.join(unknown)}, which is "
+                               f"not an input ({', '.join(inputs)})")
+    return inputs, functions
 
 
 # ---- hand sum --------------------------------------------------------

@@ -71,6 +71,18 @@ def test_written_check_fails_on_one_value(build_copy, capsys):
     assert not (build_copy / "reports" / "written_standby_hot.md").exists()
 
 
+def test_written_check_names_the_file_cell_and_pin_of_an_unknown_when(build_copy, capsys):
+    path  = build_copy / "lib" / "newcornerleak_standby_hot.lib"
+    text  = path.read_text()
+    old   = 'when : "!A&!B&!C&!D";'
+    index = text.index(old, text.index("cell (sg13g2_nand4_1)"))
+    path.write_text(text[:index] + 'when : "!A&!B&!C&!Q";' + text[index + len(old):])
+    assert run(build_copy, "written", "--corner", "standby_hot", "--cells", *CELLS) == 1
+    error = capsys.readouterr().err
+    assert (f"{path}: cell sg13g2_nand4_1, leakage_power group 1 of 16: when '!A&!B&!C&!Q': "
+            "cannot read literal '!Q', because pin Q is not an input (A, B, C, D)") in error
+
+
 @pytest.mark.parametrize("damage", ["truncate", "delete"])
 def test_liberty_step_names_a_damaged_records_file(build_copy, capsys, damage):
     path = build_copy / "records" / "standby_hot" / "sg13g2_inv_8.json"

@@ -4,12 +4,14 @@
 
 import itertools
 import re
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from newcornerleak import liberty
 
+TINY   = Path(__file__).resolve().parent / "cases" / "standby_tiny.lib"
 NAND4  = "sg13g2_nand4_1"
 INV8   = "sg13g2_inv_8"
 CORNER = "typ_1p20V_25C"
@@ -134,6 +136,26 @@ def test_when_garbled():
 def test_when_repeated_input():
     with pytest.raises(liberty.LibertyError, match="cannot read"):
         liberty.state_of_when("A&B&C&D&A", ["A", "B", "C", "D"])
+
+
+def test_when_naming_an_unknown_pin_names_the_pin_and_the_inputs():
+    with pytest.raises(liberty.LibertyError,
+                       match=r"'!Q', because pin Q is not an input \(A, B\)"):
+        liberty.state_of_when("A&!Q", ["A", "B"])
+
+
+def test_when_naming_an_unknown_pin_names_the_file_and_the_cell(tmp_path):
+    text = TINY.read_text()
+    assert text.count('when : "A&!B";') == 1
+    path = tmp_path / "unknown_pin.lib"
+    path.write_text(text.replace('when : "A&!B";', 'when : "A&!Q";'))
+    _, library = liberty.read(path)
+    group = library.get_group("cell", "sg13g2_nand2_1")
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.leakage_states(path, group, ["A", "B"], 1e-9)
+    assert str(caught.value).startswith(f"{path}: cell sg13g2_nand2_1, leakage_power group 3 "
+                                        "of 4: when 'A&!Q'")
+    assert "pin Q" in str(caught.value)
 
 
 # ---- writing ---------------------------------------------------------

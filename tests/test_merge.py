@@ -111,6 +111,12 @@ EDITS = [
     ("area",           lambda p: edited(p, "area : ", "area : 1"), "its LEF macro"),
     ("hot_voltage",    lambda p: edited(p, "nom_voltage : 1.2;", "nom_voltage : 0.9;"),
                        "nom_voltage is 0.9"),
+    ("when_unknown_pin", lambda p: edited(p, nand4_state_block("0000"),
+                                          '      when : "!A&!B&!C&!Q";'),
+                       "cell sg13g2_nand4_1, leakage_power group 1 of 16: when '!A&!B&!C&!Q': "
+                       "cannot read literal '!Q', because pin Q is not an input (A, B, C, D)"),
+    ("function_unknown_pin", lambda p: edited(p, 'function : "', 'function : "Q|'),
+                       "cell sg13g2_nand4_1, output Y: function names pin Q"),
 ]
 
 

@@ -277,6 +277,14 @@ FAULTS = [
      r"no level to inputs \['b\[0\]'\]"),
     (TINY_SLEEP, "b[0]   1",            "b[0]   x",
      r"line {line}: 'b\[0\]   x' is not a port and a level"),
+    (TINY_LIB,   'when : "A&!B";',      'when : "A&!Q";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, leakage_power group 3 of 4: when 'A&!Q': "
+     r"cannot read literal '!Q', because pin Q is not an input \(A, B\)"),
+    (TINY_LIB,   'function : "!(A&B)";', 'function : "!(A&Q)";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, pin Y: function '!\(A&Q\)' names pin Q, "
+     r"which is not an input \(A, B\)"),
+    (TINY_LIB,   'function : "!(A&B)";', 'function : "!(A$B)";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, pin Y: function '!\(A\$B\)': cannot read"),
 ]
 
 
@@ -287,6 +295,16 @@ def test_faulty_input_fails(tmp_path, source, old, new, message):
     with pytest.raises(standby.StandbyError,
                        match=message.format(line=line, u3=instance_line("u3"))):
         tiny_sum(**{keyword: path})
+
+
+def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):
+    lib, _ = changed_case(tmp_path, TINY_LIB, 'when : "A&!B";', 'when : "A&!Q";')
+    report = tmp_path / "standby.md"
+    assert standby.main(["--lib", str(lib), "--netlist", str(TINY), "--sleep", str(TINY_SLEEP),
+                         "--sta", str(tiny_figures(tmp_path)), "--out", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"standby: {lib}: cell sg13g2_nand2_1, leakage_power group 3 of 4")
+    assert "pin Q is not an input" in error and not report.exists()
 
 
 # ---- OpenSTA's figures read back --------------------------------------

@@ -26,10 +26,17 @@ class StandbyError(Exception):
 
 # ---- sleep vector ----------------------------------------------------
 
+@dataclass
+class Sleep:
+    path:   Path
+    levels: dict
+    lines:  dict
+
+
 def read_sleep(path):
-    """Levels of the primary input bits, one 'port level' line a bit."""
+    """Levels of the primary input bits, one 'port level' line a bit, and their lines."""
     path = Path(path)
-    levels = {}
+    levels, lines = {}, {}
     for number, line in enumerate(_text(path, "sleep vector").splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -42,9 +49,10 @@ def read_sleep(path):
         if port in levels:
             raise StandbyError(f"{path} line {number}: {port} is given twice")
         levels[port] = int(level)
+        lines[port]  = number
     if not levels:
         raise StandbyError(f"{path}: names no input")
-    return levels
+    return Sleep(path, levels, lines)
 
 
 # ---- mapped netlist --------------------------------------------------
@@ -279,15 +287,31 @@ class Row:
     watts:    float
 
 
-def _drivers(netlist, cells, levels):
-    drivers = {bit: ("input", None) for bit in netlist.inputs}
-    missing = [bit for bit in netlist.inputs if bit not in levels]
+def _ports(netlist):
+    """The input ports as declared, each bus as name[high:low]."""
+    shown = []
+    for name in dict.fromkeys(bit.split("[", 1)[0] for bit in netlist.inputs):
+        width = netlist.widths.get(name)
+        shown.append(name if width is None else f"{name}[{width[0]}:{width[1]}]")
+    return ", ".join(shown)
+
+
+def _check_sleep(netlist, sleep):
+    """Every input bit has a level, and every port of the vector is an input bit."""
+    problems = [f"{sleep.path} line {sleep.lines[port]}: {port} is not an input of "
+                f"{netlist.module}"
+                for port in sleep.levels if port not in netlist.inputs]
+    missing = [bit for bit in netlist.inputs if bit not in sleep.levels]
     if missing:
-        raise StandbyError(f"the sleep vector gives no level to inputs {missing}")
-    extra = sorted(set(levels) - set(netlist.inputs))
-    if extra:
-        raise StandbyError(f"the sleep vector names {extra}, which are not inputs of "
-                           f"{netlist.module}")
+        problems.append(f"{sleep.path}: gives no level to inputs {missing}")
+    if problems:
+        raise StandbyError("\n  ".join(problems + [f"{netlist.module} has the inputs "
+                                                   f"{_ports(netlist)}"]))
+
+
+def _drivers(netlist, cells, sleep):
+    _check_sleep(netlist, sleep)
+    drivers = {bit: ("input", None) for bit in netlist.inputs}
 
     def drive(bit, driver, where):
         if bit in drivers:
@@ -318,10 +342,10 @@ def _drivers(netlist, cells, levels):
     return drivers
 
 
-def settle(netlist, cells, levels):
+def settle(netlist, cells, sleep):
     """The input levels of every instance in the sleep state."""
-    drivers = _drivers(netlist, cells, levels)
-    values  = {bit: levels[bit] for bit in netlist.inputs}
+    drivers = _drivers(netlist, cells, sleep)
+    values  = {bit: sleep.levels[bit] for bit in netlist.inputs}
     inputs  = {}
     busy    = set()
 
@@ -359,9 +383,9 @@ def settle(netlist, cells, levels):
     return inputs
 
 
-def hand_sum(netlist, cells, levels):
+def hand_sum(netlist, cells, sleep):
     """Each instance's leakage in the state it sits in, and their sum, in watts."""
-    inputs = settle(netlist, cells, levels)
+    inputs = settle(netlist, cells, sleep)
     rows = []
     for instance in netlist.instances:
         cell  = cells[instance.cell]

@@ -285,6 +285,9 @@ FAULTS = [
      r"which is not an input \(A, B\)"),
     (TINY_LIB,   'function : "!(A&B)";', 'function : "!(A$B)";',
      r"standby_tiny\.lib: cell sg13g2_nand2_1, pin Y: function '!\(A\$B\)': cannot read"),
+    (TINY_SLEEP, "a      1",            "arming 1",
+     r"standby_tiny_sleep\.txt line {line}: arming is not an input of standby_tiny\n"
+     r".*\n  standby_tiny has the inputs a, b\[1:0\]$"),
 ]
 
 
@@ -295,6 +298,17 @@ def test_faulty_input_fails(tmp_path, source, old, new, message):
     with pytest.raises(standby.StandbyError,
                        match=message.format(line=line, u3=instance_line("u3"))):
         tiny_sum(**{keyword: path})
+
+
+def test_unknown_sleep_port_is_named_by_the_command(tmp_path, capsys):
+    sleep, line = changed_case(tmp_path, TINY_SLEEP, "a      1", "arming 1")
+    report = tmp_path / "standby.md"
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+                         "--sleep", str(sleep), "--sta", str(tiny_figures(tmp_path)),
+                         "--out", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert f"{sleep} line {line}: arming is not an input of standby_tiny" in error
+    assert "standby_tiny has the inputs a, b[1:0]" in error and not report.exists()
 
 
 def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):

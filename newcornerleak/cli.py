@@ -455,6 +455,12 @@ def main(argv=None):
     except ERRORS as error:
         print(f"newcornerleak {args.command}: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        # Any other read or write error still ends with its file named.
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"newcornerleak {args.command}: {where}{error.strerror or error}",
+              file=sys.stderr)
+        return 1
     except KeyboardInterrupt:
         print(f"newcornerleak {args.command}: interrupted", file=sys.stderr)
         return 130

@@ -57,8 +57,12 @@ def load(path="corners.toml"):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CornerError(f"{path}: file is missing") from None
-    except tomllib.TOMLDecodeError as error:
+    except IsADirectoryError:
+        raise CornerError(f"{path}: is a folder, not a corner table") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
+    except OSError as error:
+        raise CornerError(f"{path}: cannot be read ({error.strerror})") from None
 
     unknown = set(data) - {"kit", "corner", "grid"}
     if unknown:

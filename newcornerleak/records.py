@@ -2,6 +2,7 @@
 # records.py  build files of records, written and read back checked
 # ======================================================================
 
+import contextlib
 import json
 from pathlib import Path
 
@@ -48,11 +49,23 @@ def write_json(path, data):
 
 
 def write_text(path, text):
+    """The whole text or nothing; an error names the file."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.is_dir():
+        raise RecordsError(f"{path}: is a folder, not a file")
+    folder = next(parent for parent in path.absolute().parents if parent.exists())
+    if not folder.is_dir():
+        raise RecordsError(f"{path}: cannot be written, because {folder} is a file, not a "
+                           "folder")
     temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text(text)
+        temporary.replace(path)
+    except OSError as error:
+        with contextlib.suppress(OSError):
+            temporary.unlink(missing_ok=True)
+        raise RecordsError(f"{path}: cannot be written ({error.strerror})") from None
 
 
 def read_json(path, what):

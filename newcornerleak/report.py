@@ -9,6 +9,7 @@ import textwrap
 from pathlib import Path
 
 from . import kit, model, provenance, simulator, split
+from . import records as files
 
 
 # ---- provenance ------------------------------------------------------
@@ -22,8 +23,7 @@ def preamble(title, the_kit):
 
 def _write(path, lines):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    files.write_text(path, "\n".join(lines) + "\n")
     return path
 
 

@@ -503,7 +503,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
-    out.unlink(missing_ok=True)
+    if out.is_dir():
+        print(f"standby: --out {out} is a folder, not a file", file=sys.stderr)
+        return 1
+    try:
+        out.unlink(missing_ok=True)
+    except OSError as error:
+        print(f"standby: --out {out} cannot be replaced ({error.strerror})", file=sys.stderr)
+        return 1
     try:
         rows, total, sta_instances, sta_total, problems = check(args.lib, args.netlist,
                                                                 args.sleep, args.sta)
@@ -515,8 +522,12 @@ def main(argv=None):
               + "\n  ".join(problems), file=sys.stderr)
         return 1
     sources = {"lib": args.lib, "netlist": args.netlist, "sleep": args.sleep, "sta": args.sta}
-    write_report(out, sys.argv[1:] if argv is None else argv, sources, rows, total,
-                 sta_instances, sta_total, AGREEMENT)
+    try:
+        write_report(out, sys.argv[1:] if argv is None else argv, sources, rows, total,
+                     sta_instances, sta_total, AGREEMENT)
+    except files.RecordsError as error:
+        print(f"standby: {error}", file=sys.stderr)
+        return 1
     print(f"PASS standby: hand sum {total:.6e} W, OpenSTA {sta_total:.6e} W over "
           f"{len(rows)} instances, within {AGREEMENT:g}, report {out}")
     return 0

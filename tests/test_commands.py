@@ -131,6 +131,47 @@ def test_help_describes_every_option(capsys):
             assert flag in text and settings["help"].split()[0] in text, (name, flag)
 
 
+# ---- outputs that cannot be written ----------------------------------
+
+OUTPUTS = [
+    ("extremes", ["extremes", "--corners", "standby_hot", "--cells", *CELLS]),
+    ("ranking",  ["ranking", "--corners", "standby_hot", "--cells", *CELLS]),
+    ("stamp",    ["stamp"]),
+    ("merge",    ["merge", "--corner", "standby_hot"]),
+]
+
+
+@pytest.mark.parametrize("where", ["folder", "in_a_file"])
+@pytest.mark.parametrize("name, argv", OUTPUTS, ids=[o[0] for o in OUTPUTS])
+def test_out_that_cannot_be_written_is_named(build_copy, capsys, name, argv, where):
+    (build_copy / "plain").write_text("a file\n")
+    out = build_copy / "reports" if where == "folder" else build_copy / "plain" / "out"
+    (build_copy / "reports").mkdir(exist_ok=True)
+    inputs = [str(build_copy / "lib" / "standby_hot" / f"{c}.lib") for c in CELLS]
+    assert run(build_copy, *argv, "--out", str(out), *(inputs if name == "merge" else [])) == 1
+    error = capsys.readouterr().err
+    expected = "is a folder" if where == "folder" else \
+        f"{build_copy / 'plain'} is a file, not a folder"
+    assert error.startswith(f"newcornerleak {name}: ") and str(out) in error
+    assert expected in error and "Traceback" not in error
+
+
+def test_corner_table_that_is_a_folder_is_named(tmp_path, capsys):
+    assert cli.main(["--table", str(tmp_path), "stamp", "--out", str(tmp_path / "stamp")]) == 1
+    assert capsys.readouterr().err == \
+        f"newcornerleak stamp: {tmp_path}: is a folder, not a corner table\n"
+
+
+def test_any_other_read_error_ends_with_its_file_named(tmp_path, capsys, monkeypatch):
+    def unreadable(args):
+        raise PermissionError(13, "Permission denied", "build/records/unreadable.json")
+
+    monkeypatch.setattr(cli, "COMMANDS", [("stamp", unreadable, "test", [])])
+    assert run(tmp_path, "stamp") == 1
+    assert capsys.readouterr().err == \
+        "newcornerleak stamp: build/records/unreadable.json: Permission denied\n"
+
+
 # ---- stamp -----------------------------------------------------------
 
 def test_stamp_is_rewritten_only_when_it_changes(tmp_path, capsys):

@@ -162,6 +162,14 @@ def test_out_naming_a_folder_is_refused(tmp_path, write_cell, capsys):
     assert "is a folder" in capsys.readouterr().err
 
 
+def test_out_in_a_folder_that_is_a_file_is_refused(tmp_path, write_cell, capsys):
+    paths = [write_cell("sg13g2_inv_8"), write_cell("sg13g2_nand4_1")]
+    (tmp_path / "plain").write_text("a file\n")
+    assert merge_cli(paths, tmp_path / "plain" / "merged.lib") == 1
+    error = capsys.readouterr().err
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in error and "Traceback" not in error
+
+
 def test_undamaged_inputs_merge_through_the_command(tmp_path, write_cell):
     paths = [write_cell("sg13g2_inv_8"), write_cell("sg13g2_nand4_1")]
     assert merge_cli(paths, tmp_path / "merged.lib") == 0

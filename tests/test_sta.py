@@ -321,6 +321,17 @@ def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):
     assert "pin Q is not an input" in error and not report.exists()
 
 
+@pytest.mark.parametrize("where", ["folder", "in_a_file"])
+def test_out_that_cannot_be_written_is_named(tmp_path, capsys, where):
+    (tmp_path / "plain").write_text("a file\n")
+    out = tmp_path if where == "folder" else tmp_path / "plain" / "standby.md"
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+                         "--sleep", str(TINY_SLEEP), "--sta", str(tiny_figures(tmp_path)),
+                         "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"standby: --out {out}") and "Traceback" not in error
+
+
 # ---- OpenSTA's figures read back --------------------------------------
 
 def tiny_figures(tmp_path, total="4.4e-09"):

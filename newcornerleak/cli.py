@@ -448,9 +448,18 @@ def parser():
     return top
 
 
+def _distinct(args):
+    for option in ("cells", "corners"):
+        names = getattr(args, option, None) or []
+        twice = [name for name in dict.fromkeys(names) if names.count(name) > 1]
+        if twice:
+            raise StepError(f"--{option} names {', '.join(twice)} more than once")
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        _distinct(args)
         return args.run(args) or 0
     except ERRORS as error:
         print(f"newcornerleak {args.command}: {error}", file=sys.stderr)

@@ -131,6 +131,41 @@ def test_help_describes_every_option(capsys):
             assert flag in text and settings["help"].split()[0] in text, (name, flag)
 
 
+# ---- lists that name one cell or corner twice ------------------------
+
+TWICE = [
+    ("split",    ["split", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_nand4_1", "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("extremes", ["extremes", "--corners", "standby_hot", "standby_hot", "--cells",
+                  "sg13g2_inv_8", "--out", "extremes.md"], "--corners names standby_hot"),
+    ("ranking",  ["ranking", "--corners", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8", "--out", "ranking.md"], "--cells names sg13g2_inv_8"),
+    ("report",   ["report", "--corners", "standby_hot", "--cells", "sg13g2_nand4_1",
+                  "sg13g2_nand4_1"], "--cells names sg13g2_nand4_1"),
+    ("written",  ["written", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("kit",      ["kit", "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("validate", ["validate", "--section", "mos_tt", "--cells", "sg13g2_inv_8", "--corners",
+                  "typ_1p20V_25C", "typ_1p20V_25C"], "--corners names typ_1p20V_25C"),
+]
+
+
+@pytest.mark.parametrize("name, argv, message", TWICE, ids=[t[0] for t in TWICE])
+def test_a_name_given_twice_is_refused(tmp_path, capsys, name, argv, message):
+    argv = [str(tmp_path / a) if a.endswith(".md") else a for a in argv]
+    assert run(tmp_path, *argv) == 1
+    assert capsys.readouterr().err == f"newcornerleak {name}: {message} more than once\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_split_of_one_cell_twice_writes_no_report(build_copy, capsys):
+    assert run(build_copy, "split", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+               "sg13g2_inv_8") == 1
+    assert "--cells names sg13g2_inv_8 more than once" in capsys.readouterr().err
+    assert not (build_copy / "reports" / "split_standby_hot.md").exists()
+
+
 # ---- outputs that cannot be written ----------------------------------
 
 OUTPUTS = [

@@ -448,12 +448,27 @@ def parser():
     return top
 
 
+def _distinct(args):
+    for option in ("cells", "corners"):
+        names = getattr(args, option, None) or []
+        twice = [name for name in dict.fromkeys(names) if names.count(name) > 1]
+        if twice:
+            raise StepError(f"--{option} names {', '.join(twice)} more than once")
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        _distinct(args)
         return args.run(args) or 0
     except ERRORS as error:
         print(f"newcornerleak {args.command}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # Any other read or write error still ends with its file named.
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"newcornerleak {args.command}: {where}{error.strerror or error}",
+              file=sys.stderr)
         return 1
     except KeyboardInterrupt:
         print(f"newcornerleak {args.command}: interrupted", file=sys.stderr)

@@ -26,10 +26,17 @@ class StandbyError(Exception):
 
 # ---- sleep vector ----------------------------------------------------
 
+@dataclass
+class Sleep:
+    path:   Path
+    levels: dict
+    lines:  dict
+
+
 def read_sleep(path):
-    """Levels of the primary input bits, one 'port level' line a bit."""
+    """Levels of the primary input bits, one 'port level' line a bit, and their lines."""
     path = Path(path)
-    levels = {}
+    levels, lines = {}, {}
     for number, line in enumerate(_text(path, "sleep vector").splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -42,9 +49,10 @@ def read_sleep(path):
         if port in levels:
             raise StandbyError(f"{path} line {number}: {port} is given twice")
         levels[port] = int(level)
+        lines[port]  = number
     if not levels:
         raise StandbyError(f"{path}: names no input")
-    return levels
+    return Sleep(path, levels, lines)
 
 
 # ---- mapped netlist --------------------------------------------------
@@ -230,21 +238,11 @@ def read_library(path):
     """Input pins, output functions and leakage by state (W) of every cell."""
     try:
         _, library = liberty.read(path)
-        scale = liberty.power_scale(library["leakage_power_unit"])
+        scale = liberty.library_scale(path, library)
         cells = {}
         for group in library.get_groups("cell"):
             name = liberty.unquote(group.args[0])
-            inputs, functions = [], {}
-            for pin in group.get_groups("pin"):
-                pin_name  = liberty.unquote(pin.args[0])
-                direction = liberty.unquote(pin["direction"])
-                if direction == "input":
-                    inputs.append(pin_name)
-                elif direction == "output" and pin["function"] is not None:
-                    functions[pin_name] = liberty.parse_function(pin["function"])
-                elif direction != "output":
-                    raise StandbyError(f"{path}: pin {name}/{pin_name} has direction "
-                                       f"{direction}")
+            inputs, functions = _pins(path, name, group)
             leakage, _ = liberty.leakage_states(path, group, inputs, scale)
             cells[name] = LibraryCell(name, tuple(inputs), functions, leakage)
     except liberty.LibertyError as error:
@@ -252,6 +250,31 @@ def read_library(path):
     if not cells:
         raise StandbyError(f"{path}: holds no cell")
     return cells
+
+
+def _pins(path, name, group):
+    """Input pins and output functions of one cell; each function reads its inputs only."""
+    inputs, functions, texts = [], {}, {}
+    for pin in group.get_groups("pin"):
+        pin_name  = liberty.unquote(pin.args[0])
+        direction = liberty.unquote(pin["direction"])
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output" and pin["function"] is not None:
+            texts[pin_name] = liberty.unquote(pin["function"])
+            try:
+                functions[pin_name] = liberty.parse_function(pin["function"])
+            except liberty.LibertyError as error:
+                raise StandbyError(f"{path}: cell {name}, pin {pin_name}: {error}") from None
+        elif direction != "output":
+            raise StandbyError(f"{path}: pin {name}/{pin_name} has direction {direction}")
+    for pin_name, tree in functions.items():
+        unknown = sorted(liberty.pins_of(tree) - set(inputs))
+        if unknown:
+            raise StandbyError(f"{path}: cell {name}, pin {pin_name}: function "
+                               f"'{texts[pin_name]}' names pin {', '.join(unknown)}, which is "
+                               f"not an input ({', '.join(inputs)})")
+    return inputs, functions
 
 
 # ---- hand sum --------------------------------------------------------
@@ -264,15 +287,31 @@ class Row:
     watts:    float
 
 
-def _drivers(netlist, cells, levels):
-    drivers = {bit: ("input", None) for bit in netlist.inputs}
-    missing = [bit for bit in netlist.inputs if bit not in levels]
+def _ports(netlist):
+    """The input ports as declared, each bus as name[high:low]."""
+    shown = []
+    for name in dict.fromkeys(bit.split("[", 1)[0] for bit in netlist.inputs):
+        width = netlist.widths.get(name)
+        shown.append(name if width is None else f"{name}[{width[0]}:{width[1]}]")
+    return ", ".join(shown)
+
+
+def _check_sleep(netlist, sleep):
+    """Every input bit has a level, and every port of the vector is an input bit."""
+    problems = [f"{sleep.path} line {sleep.lines[port]}: {port} is not an input of "
+                f"{netlist.module}"
+                for port in sleep.levels if port not in netlist.inputs]
+    missing = [bit for bit in netlist.inputs if bit not in sleep.levels]
     if missing:
-        raise StandbyError(f"the sleep vector gives no level to inputs {missing}")
-    extra = sorted(set(levels) - set(netlist.inputs))
-    if extra:
-        raise StandbyError(f"the sleep vector names {extra}, which are not inputs of "
-                           f"{netlist.module}")
+        problems.append(f"{sleep.path}: gives no level to inputs {missing}")
+    if problems:
+        raise StandbyError("\n  ".join(problems + [f"{netlist.module} has the inputs "
+                                                   f"{_ports(netlist)}"]))
+
+
+def _drivers(netlist, cells, sleep):
+    _check_sleep(netlist, sleep)
+    drivers = {bit: ("input", None) for bit in netlist.inputs}
 
     def drive(bit, driver, where):
         if bit in drivers:
@@ -303,10 +342,10 @@ def _drivers(netlist, cells, levels):
     return drivers
 
 
-def settle(netlist, cells, levels):
+def settle(netlist, cells, sleep):
     """The input levels of every instance in the sleep state."""
-    drivers = _drivers(netlist, cells, levels)
-    values  = {bit: levels[bit] for bit in netlist.inputs}
+    drivers = _drivers(netlist, cells, sleep)
+    values  = {bit: sleep.levels[bit] for bit in netlist.inputs}
     inputs  = {}
     busy    = set()
 
@@ -344,9 +383,9 @@ def settle(netlist, cells, levels):
     return inputs
 
 
-def hand_sum(netlist, cells, levels):
+def hand_sum(netlist, cells, sleep):
     """Each instance's leakage in the state it sits in, and their sum, in watts."""
-    inputs = settle(netlist, cells, levels)
+    inputs = settle(netlist, cells, sleep)
     rows = []
     for instance in netlist.instances:
         cell  = cells[instance.cell]
@@ -464,7 +503,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
-    out.unlink(missing_ok=True)
+    if out.is_dir():
+        print(f"standby: --out {out} is a folder, not a file", file=sys.stderr)
+        return 1
+    try:
+        out.unlink(missing_ok=True)
+    except OSError as error:
+        print(f"standby: --out {out} cannot be replaced ({error.strerror})", file=sys.stderr)
+        return 1
     try:
         rows, total, sta_instances, sta_total, problems = check(args.lib, args.netlist,
                                                                 args.sleep, args.sta)
@@ -476,8 +522,12 @@ def main(argv=None):
               + "\n  ".join(problems), file=sys.stderr)
         return 1
     sources = {"lib": args.lib, "netlist": args.netlist, "sleep": args.sleep, "sta": args.sta}
-    write_report(out, sys.argv[1:] if argv is None else argv, sources, rows, total,
-                 sta_instances, sta_total, AGREEMENT)
+    try:
+        write_report(out, sys.argv[1:] if argv is None else argv, sources, rows, total,
+                     sta_instances, sta_total, AGREEMENT)
+    except files.RecordsError as error:
+        print(f"standby: {error}", file=sys.stderr)
+        return 1
     print(f"PASS standby: hand sum {total:.6e} W, OpenSTA {sta_total:.6e} W over "
           f"{len(rows)} instances, within {AGREEMENT:g}, report {out}")
     return 0

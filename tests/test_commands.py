@@ -71,6 +71,18 @@ def test_written_check_fails_on_one_value(build_copy, capsys):
     assert not (build_copy / "reports" / "written_standby_hot.md").exists()
 
 
+def test_written_check_names_the_file_cell_and_pin_of_an_unknown_when(build_copy, capsys):
+    path  = build_copy / "lib" / "newcornerleak_standby_hot.lib"
+    text  = path.read_text()
+    old   = 'when : "!A&!B&!C&!D";'
+    index = text.index(old, text.index("cell (sg13g2_nand4_1)"))
+    path.write_text(text[:index] + 'when : "!A&!B&!C&!Q";' + text[index + len(old):])
+    assert run(build_copy, "written", "--corner", "standby_hot", "--cells", *CELLS) == 1
+    error = capsys.readouterr().err
+    assert (f"{path}: cell sg13g2_nand4_1, leakage_power group 1 of 16: when '!A&!B&!C&!Q': "
+            "cannot read literal '!Q', because pin Q is not an input (A, B, C, D)") in error
+
+
 @pytest.mark.parametrize("damage", ["truncate", "delete"])
 def test_liberty_step_names_a_damaged_records_file(build_copy, capsys, damage):
     path = build_copy / "records" / "standby_hot" / "sg13g2_inv_8.json"
@@ -117,6 +129,82 @@ def test_help_describes_every_option(capsys):
         text = capsys.readouterr().out
         for flag, settings in options:
             assert flag in text and settings["help"].split()[0] in text, (name, flag)
+
+
+# ---- lists that name one cell or corner twice ------------------------
+
+TWICE = [
+    ("split",    ["split", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_nand4_1", "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("extremes", ["extremes", "--corners", "standby_hot", "standby_hot", "--cells",
+                  "sg13g2_inv_8", "--out", "extremes.md"], "--corners names standby_hot"),
+    ("ranking",  ["ranking", "--corners", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8", "--out", "ranking.md"], "--cells names sg13g2_inv_8"),
+    ("report",   ["report", "--corners", "standby_hot", "--cells", "sg13g2_nand4_1",
+                  "sg13g2_nand4_1"], "--cells names sg13g2_nand4_1"),
+    ("written",  ["written", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("kit",      ["kit", "--corner", "typ_1p20V_25C", "--cells", "sg13g2_inv_8",
+                  "sg13g2_inv_8"], "--cells names sg13g2_inv_8"),
+    ("validate", ["validate", "--section", "mos_tt", "--cells", "sg13g2_inv_8", "--corners",
+                  "typ_1p20V_25C", "typ_1p20V_25C"], "--corners names typ_1p20V_25C"),
+]
+
+
+@pytest.mark.parametrize("name, argv, message", TWICE, ids=[t[0] for t in TWICE])
+def test_a_name_given_twice_is_refused(tmp_path, capsys, name, argv, message):
+    argv = [str(tmp_path / a) if a.endswith(".md") else a for a in argv]
+    assert run(tmp_path, *argv) == 1
+    assert capsys.readouterr().err == f"newcornerleak {name}: {message} more than once\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_split_of_one_cell_twice_writes_no_report(build_copy, capsys):
+    assert run(build_copy, "split", "--corner", "standby_hot", "--cells", "sg13g2_inv_8",
+               "sg13g2_inv_8") == 1
+    assert "--cells names sg13g2_inv_8 more than once" in capsys.readouterr().err
+    assert not (build_copy / "reports" / "split_standby_hot.md").exists()
+
+
+# ---- outputs that cannot be written ----------------------------------
+
+OUTPUTS = [
+    ("extremes", ["extremes", "--corners", "standby_hot", "--cells", *CELLS]),
+    ("ranking",  ["ranking", "--corners", "standby_hot", "--cells", *CELLS]),
+    ("stamp",    ["stamp"]),
+    ("merge",    ["merge", "--corner", "standby_hot"]),
+]
+
+
+@pytest.mark.parametrize("where", ["folder", "in_a_file"])
+@pytest.mark.parametrize("name, argv", OUTPUTS, ids=[o[0] for o in OUTPUTS])
+def test_out_that_cannot_be_written_is_named(build_copy, capsys, name, argv, where):
+    (build_copy / "plain").write_text("a file\n")
+    out = build_copy / "reports" if where == "folder" else build_copy / "plain" / "out"
+    (build_copy / "reports").mkdir(exist_ok=True)
+    inputs = [str(build_copy / "lib" / "standby_hot" / f"{c}.lib") for c in CELLS]
+    assert run(build_copy, *argv, "--out", str(out), *(inputs if name == "merge" else [])) == 1
+    error = capsys.readouterr().err
+    expected = "is a folder" if where == "folder" else \
+        f"{build_copy / 'plain'} is a file, not a folder"
+    assert error.startswith(f"newcornerleak {name}: ") and str(out) in error
+    assert expected in error and "Traceback" not in error
+
+
+def test_corner_table_that_is_a_folder_is_named(tmp_path, capsys):
+    assert cli.main(["--table", str(tmp_path), "stamp", "--out", str(tmp_path / "stamp")]) == 1
+    assert capsys.readouterr().err == \
+        f"newcornerleak stamp: {tmp_path}: is a folder, not a corner table\n"
+
+
+def test_any_other_read_error_ends_with_its_file_named(tmp_path, capsys, monkeypatch):
+    def unreadable(args):
+        raise PermissionError(13, "Permission denied", "build/records/unreadable.json")
+
+    monkeypatch.setattr(cli, "COMMANDS", [("stamp", unreadable, "test", [])])
+    assert run(tmp_path, "stamp") == 1
+    assert capsys.readouterr().err == \
+        "newcornerleak stamp: build/records/unreadable.json: Permission denied\n"
 
 
 # ---- stamp -----------------------------------------------------------

@@ -111,6 +111,12 @@ EDITS = [
     ("area",           lambda p: edited(p, "area : ", "area : 1"), "its LEF macro"),
     ("hot_voltage",    lambda p: edited(p, "nom_voltage : 1.2;", "nom_voltage : 0.9;"),
                        "nom_voltage is 0.9"),
+    ("when_unknown_pin", lambda p: edited(p, nand4_state_block("0000"),
+                                          '      when : "!A&!B&!C&!Q";'),
+                       "cell sg13g2_nand4_1, leakage_power group 1 of 16: when '!A&!B&!C&!Q': "
+                       "cannot read literal '!Q', because pin Q is not an input (A, B, C, D)"),
+    ("function_unknown_pin", lambda p: edited(p, 'function : "', 'function : "Q|'),
+                       "cell sg13g2_nand4_1, output Y: function names pin Q"),
 ]
 
 
@@ -154,6 +160,14 @@ def test_out_naming_a_folder_is_refused(tmp_path, write_cell, capsys):
     paths = [write_cell("sg13g2_inv_8"), write_cell("sg13g2_nand4_1")]
     assert merge_cli(paths, tmp_path) == 1
     assert "is a folder" in capsys.readouterr().err
+
+
+def test_out_in_a_folder_that_is_a_file_is_refused(tmp_path, write_cell, capsys):
+    paths = [write_cell("sg13g2_inv_8"), write_cell("sg13g2_nand4_1")]
+    (tmp_path / "plain").write_text("a file\n")
+    assert merge_cli(paths, tmp_path / "plain" / "merged.lib") == 1
+    error = capsys.readouterr().err
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in error and "Traceback" not in error
 
 
 def test_undamaged_inputs_merge_through_the_command(tmp_path, write_cell):

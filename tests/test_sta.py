@@ -277,6 +277,17 @@ FAULTS = [
      r"no level to inputs \['b\[0\]'\]"),
     (TINY_SLEEP, "b[0]   1",            "b[0]   x",
      r"line {line}: 'b\[0\]   x' is not a port and a level"),
+    (TINY_LIB,   'when : "A&!B";',      'when : "A&!Q";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, leakage_power group 3 of 4: when 'A&!Q': "
+     r"cannot read literal '!Q', because pin Q is not an input \(A, B\)"),
+    (TINY_LIB,   'function : "!(A&B)";', 'function : "!(A&Q)";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, pin Y: function '!\(A&Q\)' names pin Q, "
+     r"which is not an input \(A, B\)"),
+    (TINY_LIB,   'function : "!(A&B)";', 'function : "!(A$B)";',
+     r"standby_tiny\.lib: cell sg13g2_nand2_1, pin Y: function '!\(A\$B\)': cannot read"),
+    (TINY_SLEEP, "a      1",            "arming 1",
+     r"standby_tiny_sleep\.txt line {line}: arming is not an input of standby_tiny\n"
+     r".*\n  standby_tiny has the inputs a, b\[1:0\]$"),
 ]
 
 
@@ -287,6 +298,38 @@ def test_faulty_input_fails(tmp_path, source, old, new, message):
     with pytest.raises(standby.StandbyError,
                        match=message.format(line=line, u3=instance_line("u3"))):
         tiny_sum(**{keyword: path})
+
+
+def test_unknown_sleep_port_is_named_by_the_command(tmp_path, capsys):
+    sleep, line = changed_case(tmp_path, TINY_SLEEP, "a      1", "arming 1")
+    report = tmp_path / "standby.md"
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+                         "--sleep", str(sleep), "--sta", str(tiny_figures(tmp_path)),
+                         "--out", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert f"{sleep} line {line}: arming is not an input of standby_tiny" in error
+    assert "standby_tiny has the inputs a, b[1:0]" in error and not report.exists()
+
+
+def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):
+    lib, _ = changed_case(tmp_path, TINY_LIB, 'when : "A&!B";', 'when : "A&!Q";')
+    report = tmp_path / "standby.md"
+    assert standby.main(["--lib", str(lib), "--netlist", str(TINY), "--sleep", str(TINY_SLEEP),
+                         "--sta", str(tiny_figures(tmp_path)), "--out", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"standby: {lib}: cell sg13g2_nand2_1, leakage_power group 3 of 4")
+    assert "pin Q is not an input" in error and not report.exists()
+
+
+@pytest.mark.parametrize("where", ["folder", "in_a_file"])
+def test_out_that_cannot_be_written_is_named(tmp_path, capsys, where):
+    (tmp_path / "plain").write_text("a file\n")
+    out = tmp_path if where == "folder" else tmp_path / "plain" / "standby.md"
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+                         "--sleep", str(TINY_SLEEP), "--sta", str(tiny_figures(tmp_path)),
+                         "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"standby: --out {out}") and "Traceback" not in error
 
 
 # ---- OpenSTA's figures read back --------------------------------------

@@ -47,6 +47,7 @@ proc read_sleep {path} {
             error "$path line $number: $port is given twice"
         }
         dict set levels $port $level
+        dict set ::sleep_lines $port $number
     }
     return $levels
 }
@@ -81,14 +82,16 @@ ncl::run standby_power {
     foreach port [all_inputs] {
         lappend inputs [get_full_name $port]
     }
+    # A misspelt port is named before the input that it leaves without a level.
+    dict for {port level} $levels {
+        if {$port ni $inputs} {
+            error "$sleep line [dict get $::sleep_lines $port]: $port is not an input of\
+                   $top, whose inputs are [join $inputs {, }]"
+        }
+    }
     foreach port $inputs {
         if {![dict exists $levels $port]} {
             error "$sleep: input $port of $top has no level"
-        }
-    }
-    dict for {port level} $levels {
-        if {$port ni $inputs} {
-            error "$sleep: $port is not an input of $top"
         }
     }
 

@@ -130,7 +130,9 @@ def test_opensta_takes_the_value_of_each_state(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("b[0]   1\n", "",                     r"input b\[0\] of standby_tiny has no level"),
-    ("b[0]   1\n", "b[0]   1\nc      0\n", r"c is not an input of standby_tiny"),
+    ("b[0]   1\n", "b[0]   1\nc      0\n", r"line 10: c is not an input of standby_tiny, "
+                                           r"whose inputs are a, b\[1\], b\[0\]"),
+    ("b[0]   1\n", "bb[0]  1\n",           r"line 9: bb\[0\] is not an input of standby_tiny"),
     ("b[0]   1\n", "b[0]   high\n",        r"line 9: 'b\[0\]   high' is not a port and a level"),
     ("b[0]   1\n", "b[0]   1\nb[0]   0\n", r"line 10: b\[0\] is given twice"),
 ])

@@ -4,7 +4,7 @@
 
 import math
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 from . import netlist, report, simulator, split, stacks
 from .netlist import GROUND, SUPPLY
@@ -17,25 +17,36 @@ class RankingError(Exception):
 # ---- key of a state --------------------------------------------------
 #
 # Every term grows with the predicted leakage, so a greater key ranks a
-# state higher. Widths are whole nanometres, so equal sums tie exactly.
+# state higher, and the gate term comes last. Widths are whole nanometres,
+# so equal sums tie exactly.
 #
-#   base       summed width of the devices that see the full supply
-#   position   minus the ON devices between each of them and its stage
-#              output, fewest over its paths and summed over the devices,
-#              because each passes a degraded level (the leakage thesis,
-#              section 4.1.1)
-#   gate       (channel, reverse, minus replaced), compared in that order
+# Each OFF device is placed on those of its paths from VDD to VSS that hold
+# the fewest OFF devices.
+#
+#   base       summed width of the OFF devices placed on paths of one OFF
+#              device, which see the full supply (the backtrack paper,
+#              section 4)
+#   depth      the same sum for two OFF devices, then three, and on to the
+#              longest path, because a deeper stack leaks less (the
+#              leakage thesis, sections 4.1.1, 4.2 and 4.3)
+#   position   minus the ON devices between the stage output and the
+#              nearest OFF device of the path, fewest over the device's
+#              paths and summed over the OFF devices, because each passes
+#              a degraded level (section 4.1.1, observation 2)
+#   gate       (channel, reverse), compared in that order
 #     channel  summed width of ON devices whose channel sits at the rail
 #              opposite their gate, full Vgs and Vgd over the gate area
-#     reverse  summed width of OFF top devices whose stage output sits at
-#              the level opposite their gate (section 4.1.2, part 1)
-#     replaced summed width of ON devices with OFF devices above and below
-#              them in a stack (section 4.1.2, part 2)
+#     reverse  summed width of OFF top NMOS devices whose stage output is
+#              high (section 4.1.2, part 1)
 #
 # The channel part ranks before the reverse part because an ON device
 # tunnels over its whole gate area and an OFF device over its drain
-# overlap only. The kit's PMOS gate current is not negligible, so PMOS
-# devices enter every part as NMOS devices do.
+# overlap only. The kit's PMOS gate current is not negligible, so ON PMOS
+# devices enter the channel part as NMOS devices do.
+#
+# An ON device between OFF devices gets no credit for the gate current that
+# replaces its subthreshold current (section 4.1.2, part 2). As a summed
+# width it decided 20 pairs of kit states and was right in 4.
 
 NANOMETRE = 1e-9
 
@@ -45,18 +56,18 @@ class Score:
     state:     str
     full:      tuple
     base:      int
+    depth:     tuple
     position:  int
     channel:   int
     reverse:   int
-    replaced:  int
 
     @property
     def gate(self):
-        return (self.channel, self.reverse, -self.replaced)
+        return (self.channel, self.reverse)
 
     @property
     def key(self):
-        return (self.base, self.position, self.gate)
+        return (self.base, self.depth, self.position, self.gate)
 
     @property
     def base_key(self):
@@ -87,12 +98,13 @@ def _other(device, net):
     return ends[1] if net == ends[0] else ends[0]
 
 
-def walk(cell, on=None, limit=None):
-    """Every channel path from VDD to VSS with at most limit OFF devices.
+def walk(cell):
+    """Every channel path from VDD to VSS.
 
-    The search goes depth first from VDD and backtracks once the OFF count
-    of a path passes the limit (the backtrack paper, section 4). A path
-    never passes a rail on its way, an input port or a net twice.
+    The search goes depth first from VDD like that of the backtrack paper
+    (section 4), but it does not backtrack at a second OFF device, because
+    the depth term needs the deeper paths too. A path never passes a rail
+    on its way, an input port or a net twice.
     """
     blocked  = set(cell.inputs)
     touching = {}
@@ -102,20 +114,17 @@ def walk(cell, on=None, limit=None):
 
     found = []
 
-    def extend(devices, nets, off):
+    def extend(devices, nets):
         for device in touching.get(nets[-1], ()):
             other = _other(device, nets[-1])
             if other in nets or other == SUPPLY or other in blocked:
                 continue
-            count = off + (0 if on is None or on[device.name] else 1)
-            if limit is not None and count > limit:
-                continue
             if other == GROUND:
                 found.append(Path(tuple(devices + [device]), tuple(nets + [other])))
             else:
-                extend(devices + [device], nets + [other], count)
+                extend(devices + [device], nets + [other])
 
-    extend([], [SUPPLY], 0)
+    extend([], [SUPPLY])
     return found
 
 
@@ -124,6 +133,12 @@ class Graph:
     cell:     object
     outputs:  tuple
     stacks:   tuple
+    paths:    tuple
+    indices:  tuple
+
+    @property
+    def longest(self):
+        return max(len(path.devices) for path in self.paths)
 
 
 def graph(cell):
@@ -137,12 +152,12 @@ def graph(cell):
                                f"from {SUPPLY} to {GROUND}")
     try:
         outputs = stacks.stage_outputs(cell)
-        for path in paths:
-            _output_index(cell, outputs, path)
-        found = stacks.stacks(cell)
+        indices = [_output_index(cell, outputs, path) for path in paths]
+        found   = stacks.stacks(cell)
     except stacks.StackError as error:
         raise RankingError(str(error)) from None
-    return Graph(cell=cell, outputs=tuple(outputs), stacks=tuple(found))
+    return Graph(cell=cell, outputs=tuple(outputs), stacks=tuple(found), paths=tuple(paths),
+                 indices=tuple(indices))
 
 
 def _output_index(cell, outputs, path):
@@ -169,29 +184,44 @@ def switches(cell, state):
     return values, on
 
 
-def full_supply(shape, on, state):
-    """Devices that see the full supply, each with its fewest ON devices to the stage output."""
-    cell  = shape.cell
+def _between(off, index, output):
+    """ON devices between the stage output (a net index) and the OFF device at index.
+
+    Only the ON devices between the output and the OFF device nearest it
+    count. Those below it sit inside the stack and pass no level from the
+    output, and the leakage thesis (section 4.1.1, Table 2) gives equal
+    currents for 0001, 0010 and 0100, and for 1001 and 1010.
+    """
+    if index < output:
+        return output - 1 - max(i for i in off if i < output)
+    return min(i for i in off if i >= output) - output
+
+
+def placement(shape, on, state):
+    """Each OFF device with its fewest OFF devices on a path and its fewest ON devices there."""
     found = {}
-    for path in walk(cell, on, limit=1):
+    for path, output in zip(shape.paths, shape.indices):
         off = [i for i, device in enumerate(path.devices) if not on[device.name]]
         if not off:
             names = "-".join(d.name for d in path.devices)
-            raise RankingError(f"{cell.name} state {state}: path {names} conducts from "
+            raise RankingError(f"{shape.cell.name} state {state}: path {names} conducts from "
                                f"{SUPPLY} to {GROUND}")
-        lone   = off[0]
-        output = _output_index(cell, shape.outputs, path)
-        between = output - 1 - lone if lone < output else lone - output
-        name = path.devices[lone].name
-        found[name] = min(between, found.get(name, between))
+        for index in off:
+            name  = path.devices[index].name
+            place = (len(off), _between(off, index, output))
+            found[name] = min(place, found.get(name, place))
     return found
 
 
 def score(shape, state):
     cell = shape.cell
     values, on = switches(cell, state)
-    full    = full_supply(shape, on, state)
+    placed  = placement(shape, on, state)
     devices = {device.name: device for device in cell.devices}
+
+    widths = [0] * (shape.longest + 1)
+    for name, (count, _) in placed.items():
+        widths[count] += width(devices[name])
 
     channel = 0
     for device in cell.devices:
@@ -200,22 +230,19 @@ def score(shape, state):
                 and values.get(device.nets["s"]) == opposite:
             channel += width(device)
 
-    reverse, replaced = set(), set()
+    reverse = set()
     for stack in shape.stacks:
         top = stack.devices[0]
-        if not on[top.name] and values.get(stack.output) == 1 - values[top.nets["g"]]:
+        if top.polarity == "n" and not on[top.name] \
+                and values.get(stack.output) == 1 - values[top.nets["g"]]:
             reverse.add(top.name)
-        off = [i for i, device in enumerate(stack.devices) if not on[device.name]]
-        if off:
-            replaced |= {device.name for i, device in enumerate(stack.devices)
-                         if on[device.name] and off[0] < i < off[-1]}
 
+    full = [name for name, (count, _) in placed.items() if count == 1]
     return Score(state=state, full=tuple(sorted(full, key=stacks._natural)),
-                 base=sum(width(devices[name]) for name in full),
-                 position=-sum(full.values()),
+                 base=widths[1], depth=tuple(widths[2:]),
+                 position=-sum(between for _, between in placed.values()),
                  channel=channel,
-                 reverse=sum(width(devices[name]) for name in reverse),
-                 replaced=sum(width(devices[name]) for name in replaced))
+                 reverse=sum(width(devices[name]) for name in reverse))
 
 
 def scores(cell):
@@ -291,6 +318,7 @@ class Result:
     rho:        float
     groups:     int
     powers:     dict
+    parts:      dict = field(default_factory=dict)
 
     @property
     def hit(self):
@@ -303,6 +331,12 @@ class Result:
         if set(self.simulated) <= set(self.predicted):
             return "miss, tied"
         return "miss"
+
+    @property
+    def marked(self):
+        """Predicted least states whose gate part exceeds their channel part."""
+        return tuple(s for s in self.predicted
+                     if s in self.parts and self.parts[s][1] > self.parts[s][0])
 
 
 def compare(cell, keys, simulated):
@@ -317,29 +351,72 @@ def compare(cell, keys, simulated):
                   rho=spearman(keys, simulated), groups=len(groups), powers=dict(simulated))
 
 
+def channel_and_gate(cell, records, states):
+    """Channel and gate parts of the split of each state's record, in watts."""
+    found = {}
+    for state in states:
+        try:
+            parted = split.parts(cell, records[state])
+        except split.SplitError as error:
+            raise RankingError(f"{cell.name}: split of the records: {error}") from None
+        found[state] = (parted["channel"], parted["gate"])
+    return found
+
+
 def rank_cell(cell, records):
     """Refined and base-score-alone results of one cell at one corner."""
     found     = scores(cell)
     simulated = powers(cell, records)
     refined   = compare(cell, {s: found[s].key for s in found}, simulated)
     alone     = compare(cell, {s: found[s].base_key for s in found}, simulated)
+    refined   = replace(refined, parts=channel_and_gate(cell, records, refined.predicted))
     return refined, alone
 
 
 # ---- report ----------------------------------------------------------
 
+CAVEAT = "a netlist-only order cannot be right"
+
+
 def _states(result, states):
     return ", ".join(f"{s} ({report.pw(result.powers[s])})" for s in states)
 
 
-def _table(results):
-    lines = ["| cell | predicted minimum (pW) | simulated minimum (pW) | Spearman's rho | "
-             "key groups | result |", "|---|---|---|---|---|---|"]
+def _mark(result):
+    if not result.marked:
+        return "no"
+    return "; ".join(f"{s}: gate {report.pw(result.parts[s][1])} > channel "
+                     f"{report.pw(result.parts[s][0])}" for s in result.marked)
+
+
+def _table(results, marks):
+    heads = ["cell", "predicted minimum (pW)", "simulated minimum (pW)", "Spearman's rho",
+             "key groups", "result"] + (["gate part above channel part (pW)"] if marks else [])
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for result in results:
-        lines.append(f"| {result.cell} | {_states(result, result.predicted)} | "
-                     f"{_states(result, result.simulated)} | {result.rho:+.3f} | "
-                     f"{result.groups} | {result.verdict} |")
+        row = [result.cell, _states(result, result.predicted),
+               _states(result, result.simulated), f"{result.rho:+.3f}", str(result.groups),
+               result.verdict] + ([_mark(result)] if marks else [])
+        lines.append("| " + " | ".join(row) + " |")
     return lines
+
+
+def _caveat(corner, results):
+    marked = [r for r in results if r.marked]
+    if not marked:
+        return [f"At {corner.name} no predicted minimum has a gate part above its channel "
+                "part.", ""]
+    cells = [f"{r.cell} ({', '.join(r.marked)})" for r in marked]
+    if len(cells) == 1:
+        which = (f"the predicted minimum of {cells[0]} has a gate part above its channel part "
+                 f"in the split of its record, so {CAVEAT} for that cell")
+    else:
+        which = (f"the predicted minima of {', '.join(cells[:-1])} and {cells[-1]} have a "
+                 "gate part above their channel part in the split of their records, so "
+                 f"{CAVEAT} for those cells")
+    return [f"At {corner.name} {which} at this corner. The gate current of ON devices "
+            "outweighs there the OFF current that the ranking orders, and a hit among them "
+            "does not show that the order holds.", ""]
 
 
 def write_report(path, the_kit, corners):
@@ -350,16 +427,20 @@ def write_report(path, the_kit, corners):
               "netlist alone and compared with the power of their records, read from the "
               "build folder named in the command, at "
               f"{len(corners)} corners ({', '.join(c.name for c, _, _ in corners)}). The key of "
-              "a state is its base score (the backtrack paper, section 4), then its position "
-              "term and then its gate term (the leakage thesis, sections 4.1.1, 4.1.2 and 4.3). "
-              "States of equal key are tied, and Spearman's rho uses average ranks. A cell is "
-              "a hit when its predicted minimum states are exactly its simulated minimum "
-              "states. Each state is followed by its simulated power in pW.", ""]
+              "a state is its base score (the backtrack paper, section 4), then its depth "
+              "term, its position term and its gate term (the leakage thesis, sections 4.1.1, "
+              "4.1.2, 4.2 and 4.3). States of equal key are tied, and Spearman's rho uses "
+              "average ranks. A cell is a hit when its predicted minimum states are exactly "
+              "its simulated minimum states. Each state is followed by its simulated power in "
+              "pW. The last column marks a predicted minimum state whose gate part is larger "
+              "than its channel part in the split of its record, where "
+              f"{CAVEAT}.", ""]
     for number, (corner, refined, _) in enumerate(corners, 1):
         lines += [f"## {number} {corner.name}", "",
                   f"The refined ranking at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C, "
                   f"{corner.models}) is compared with the records in the following table.", ""]
-        lines += _table(refined) + [""]
+        lines += _table(refined, marks=True) + [""]
+        lines += _caveat(corner, refined)
 
     number = len(corners) + 1
     lines += [f"## {number} Base score alone", "",
@@ -369,28 +450,35 @@ def write_report(path, the_kit, corners):
         lines += [f"### {number}.{index} {corner.name}", "",
                   f"The base score alone at {corner.name} is compared with the records in the "
                   "following table.", ""]
-        lines += _table(alone) + [""]
+        lines += _table(alone, marks=False) + [""]
 
     lines += [f"## {number + 1} Summary", "",
-              "The hits and the median of Spearman's rho over the cells of each corner are "
+              "The hits, the median of Spearman's rho over the cells of each corner and the "
+              "cells whose predicted minimum has a gate part above its channel part are "
               "listed in the following table.", "",
               "| corner | cells | hits, refined | hits, base alone | median rho, refined | "
-              "median rho, base alone |", "|---|---|---|---|---|---|"]
+              "median rho, base alone | gate part above channel part |",
+              "|---|---|---|---|---|---|---|"]
     for corner, refined, alone in corners:
         lines.append(f"| {corner.name} | {len(refined)} | {sum(r.hit for r in refined)} | "
                      f"{sum(r.hit for r in alone)} | "
                      f"{statistics.median(r.rho for r in refined):+.3f} | "
-                     f"{statistics.median(r.rho for r in alone):+.3f} |")
+                     f"{statistics.median(r.rho for r in alone):+.3f} | "
+                     f"{sum(bool(r.marked) for r in refined)} |")
     return report._write(path, lines)
 
 
 def summary(corners):
-    """Miss lines of the refined ranking and a one-line count of every result."""
+    """Miss and mark lines of the refined ranking and a one-line count of every result."""
     lines = [f"MISS {corner.name} {r.cell} predicted {','.join(r.predicted)} simulated "
              f"{','.join(r.simulated)}"
              for corner, refined, _ in corners for r in refined if not r.hit]
+    marks = [f"GATE {corner.name} {r.cell} predicted {','.join(r.marked)} has a gate part "
+             f"above its channel part, so {CAVEAT}"
+             for corner, refined, _ in corners for r in refined if r.marked]
     alone = sum(not r.hit for _, _, results in corners for r in results)
     rhos  = [r.rho for _, refined, _ in corners for r in refined]
-    return lines, (f"ranking: {len(lines)} misses in {len(rhos)} pairs of cell and corner "
-                   f"(base score alone {alone}), median Spearman's rho "
-                   f"{statistics.median(rhos):+.3f}")
+    return lines + marks, (f"ranking: {len(lines)} misses in {len(rhos)} pairs of cell and "
+                           f"corner (base score alone {alone}), {len(marks)} predicted minima "
+                           f"with a gate part above the channel part, median Spearman's rho "
+                           f"{statistics.median(rhos):+.3f}")

@@ -75,12 +75,14 @@ def test_nand4_1111_puts_every_pmos_across_the_full_supply(cell):
     assert found.base == 4 * 1120
 
 
-def test_nand4_0011_backtracks_on_every_path(cell):
+def test_nand4_0011_has_two_off_devices_on_every_path(cell):
     nand4 = cell(NAND4)
     _, on = ranking.switches(nand4, "0011")
-    assert ranking.walk(nand4, on, limit=1) == []
-    assert len(ranking.walk(nand4)) == 4
-    assert ranking.scores(nand4)["0011"].full == ()
+    shape = ranking.graph(nand4)
+    assert len(shape.paths) == 4
+    assert {count for count, _ in ranking.placement(shape, on, "0011").values()} == {2, 3}
+    found = ranking.scores(nand4)["0011"]
+    assert (found.full, found.base, found.depth) == ((), 0, (2 * 740, 2 * 1120, 0, 0))
 
 
 def test_xor2_paths_run_through_each_stage_output(cell):
@@ -91,34 +93,82 @@ def test_xor2_paths_run_through_each_stage_output(cell):
     assert found.position == 0
 
 
+# ---- depth term (the leakage thesis, sections 4.1.1, 4.2 and 4.3) ----
+
+def test_nand4_depth_by_hand(cell):
+    # 1000: XN1 to XN3 lie on paths of three OFF devices through an ON PMOS, and XP0
+    # on the path of four through itself. 0000: all four NMOS on paths of four.
+    found = ranking.scores(cell(NAND4))
+    assert (found["1000"].base, found["1000"].depth) == (0, (0, 3 * 740, 1120, 0))
+    assert (found["0000"].base, found["0000"].depth) == (0, (0, 0, 4 * 740, 0))
+
+
+def test_nor4_predicts_all_pmos_off(cell):
+    # Every state with one OFF PMOS more ranks below every state with one fewer, so
+    # 1111 is the least; 1010 was predicted before the depth term.
+    found = ranking.scores(cell(NOR4))
+    keys  = {state: score.key for state, score in found.items()}
+    for count in (4, 3, 2):
+        more  = [s for s in keys if s.count("1") == count]
+        fewer = [s for s in keys if s.count("1") == count - 1]
+        assert max(keys[s] for s in more) < min(keys[s] for s in fewer), count
+    assert ranking.order(keys)[-1] == ["1111"]
+
+
+def test_nand4_predicts_all_nmos_off(cell):
+    keys = {state: score.key for state, score in ranking.scores(cell(NAND4)).items()}
+    for count in (4, 3, 2):
+        more  = [s for s in keys if s.count("0") == count]
+        fewer = [s for s in keys if s.count("0") == count - 1]
+        assert max(keys[s] for s in more) < min(keys[s] for s in fewer), count
+    assert ranking.order(keys)[-1] == ["0000"]
+
+
+# ---- position term for several OFF devices ---------------------------
+
+def test_nand4_on_top_device_lowers_three_off_devices(cell):
+    # The leakage thesis, section 4.1.1, observation 2: 1000 below 0001, 0010, 0100.
+    found = ranking.scores(cell(NAND4))
+    assert found["1000"].position < min(found[s].position for s in ("0001", "0010", "0100"))
+    assert found["1000"].key < min(found[s].key for s in ("0001", "0010", "0100"))
+
+
+def test_off_devices_below_the_nearest_one_count_no_on_device(cell):
+    # 0100 and 0010: XN0 is OFF at Y, so the ON devices deeper in the stack pass no
+    # level from the output, and both tie with 0001 on position.
+    found = ranking.scores(cell(NAND4))
+    assert {found[s].position for s in ("0001", "0010", "0100")} == {0}
+
+
 # ---- gate term (the leakage thesis, sections 4.1.2 and 4.3) ----------
 
 def test_nand4_0110_gate_parts_by_hand(cell):
-    # XP0 and XP3 are ON with Y high; XN1 and XN2 are ON between the OFF
-    # XN0 and XN3 with their channel floating; XN0 is OFF with Y high.
+    # XP0 and XP3 are ON with Y high; XN1 and XN2 are ON between the OFF XN0 and XN3
+    # with their channel floating, which counts for nothing; XN0 is OFF with Y high.
     found = ranking.scores(cell(NAND4))["0110"]
-    assert (found.channel, found.reverse, found.replaced) == (2 * 1120, 740, 2 * 740)
+    assert found.gate == (2 * 1120, 740)
 
 
 def test_nor4_0011_counts_on_pmos_at_the_supply(cell):
-    # XN2 and XN3 sit at VSS with their gates high, XP0 and XP1 at VDD with
-    # their gates low, and XP3 is OFF with Y low.
+    # XN2 and XN3 sit at VSS with their gates high, XP0 and XP1 at VDD with their gates
+    # low. XP3 is OFF with Y low, but the reverse part counts NMOS devices only.
     found = ranking.scores(cell(NOR4))["0011"]
-    assert (found.channel, found.reverse, found.replaced) == (2 * 1480 + 2 * 2240, 2240, 0)
+    assert found.gate == (2 * 1480 + 2 * 2240, 0)
 
 
-def test_reverse_gate_current_ranks_above_an_equal_state_without_it(cell):
+def test_reverse_part_counts_an_off_top_nmos_under_a_high_output(cell):
+    # XN0 is OFF with Y high in 0101 and ON in 1001. No pair of kit states is left
+    # for the reverse part to decide once the depth and position terms are in.
     found = ranking.scores(cell(NAND4))
-    assert (found["0010"].base, found["0010"].channel) == (found["1000"].base,
-                                                           found["1000"].channel)
-    assert found["0010"].key > found["1000"].key
+    assert (found["0101"].reverse, found["1001"].reverse) == (740, 0)
 
 
-def test_replaced_subthreshold_ranks_below_an_equal_state_without_it(cell):
-    found = ranking.scores(cell(NAND4))
-    assert found["1010"].key[:2] == found["1100"].key[:2]
-    assert found["1010"].gate[:2] == found["1100"].gate[:2]
-    assert found["1010"].key < found["1100"].key
+@pytest.mark.parametrize("name", [NAND4, NOR4])
+def test_1010_is_no_longer_the_prediction(cell, name):
+    # With the width of ON devices between OFF devices subtracted, 1010 was the least
+    # key of both cells, and it is never their simulated minimum.
+    keys = {state: score.key for state, score in ranking.scores(cell(name)).items()}
+    assert "1010" not in ranking.order(keys)[-1]
 
 
 # ---- ties and average ranks ------------------------------------------
@@ -251,7 +301,7 @@ def test_sound_cell_of_the_case_file_ranks():
 def test_conducting_path_fails():
     shape = ranking.graph(garbled("sound_nand"))
     with pytest.raises(ranking.RankingError, match="path XP0-XN0-XN1 conducts"):
-        ranking.full_supply(shape, {d.name: True for d in shape.cell.devices}, "11")
+        ranking.placement(shape, {d.name: True for d in shape.cell.devices}, "11")
 
 
 # ---- simulated powers ------------------------------------------------
@@ -278,22 +328,75 @@ def test_missing_power_fails(cell, nand4_records, damage):
         ranking.powers(cell(NAND4), nand4_records)
 
 
+# ---- gate part above channel part -----------------------------------
+
+def marked(parts):
+    return ranking.Result(cell="pair", predicted=("a",), simulated=("a",), rho=1.0, groups=2,
+                          powers={"a": 1e-12, "b": 2e-12}, parts={"a": parts}).marked
+
+
+@pytest.mark.parametrize("parts, expected", [((1e-12, 2e-12), ("a",)),
+                                             ((2e-12, 1e-12), ())])
+def test_mark_in_both_orders(parts, expected):
+    assert marked(parts) == expected
+
+
+def test_mark_just_past_equal_parts():
+    assert marked((3e-12, 3e-12)) == ()
+    assert marked((3e-12, math.nextafter(3e-12, 1.0))) == ("a",)
+
+
+def test_nand4_at_standby_typ_is_marked(cell, table):
+    # Design review row V4: 0000 holds 1.10 pW of channel and 23.5 pW of gate power.
+    nand4      = cell(NAND4)
+    found      = records.load_records(BUILD, table.corner("standby_typ"), nand4)
+    refined, _ = ranking.rank_cell(nand4, found)
+    assert refined.predicted == ("0000",) and refined.marked == ("0000",)
+    channel, gate = refined.parts["0000"]
+    assert channel == pytest.approx(1.10e-12, abs=0.01e-12)
+    assert gate == pytest.approx(23.5e-12, abs=0.05e-12)
+
+
+def test_nor4_at_standby_hot_is_not_marked(cell, table):
+    nor4       = cell(NOR4)
+    found      = records.load_records(BUILD, table.corner("standby_hot"), nor4)
+    refined, _ = ranking.rank_cell(nor4, found)
+    assert refined.predicted == ("1111",) and refined.hit and refined.marked == ()
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("nan",     "state 0000: XN0 igs is nan, not a finite number"),
+    ("missing", "state 0000: the record holds no currents of XN0"),
+])
+def test_split_of_a_damaged_record_fails(cell, nand4_records, damage, message):
+    if damage == "nan":
+        nand4_records["0000"]["devices"]["XN0"]["igs"] = math.nan
+    else:
+        del nand4_records["0000"]["devices"]["XN0"]
+    with pytest.raises(ranking.RankingError, match=f"{NAND4}: split of the records: {message}"):
+        ranking.channel_and_gate(cell(NAND4), nand4_records, ["0000"])
+
+
 # ---- command ---------------------------------------------------------
+
+CORNERS = (CORNER, "standby_typ")
+
 
 @pytest.fixture
 def records_copy(tmp_path):
-    for name in (NAND4, NOR4):
-        source = records.records_path(BUILD, CORNER, name)
-        if not source.is_file():
-            pytest.fail(f"{source} is missing; run make before the tests")
-        target = records.records_path(tmp_path, CORNER, name)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source, target)
+    for corner in CORNERS:
+        for name in (NAND4, NOR4):
+            source = records.records_path(BUILD, corner, name)
+            if not source.is_file():
+                pytest.fail(f"{source} is missing; run make before the tests")
+            target = records.records_path(tmp_path, corner, name)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, target)
     return tmp_path
 
 
-def run(build, out):
-    return cli.main(["--build", str(build), "ranking", "--corners", CORNER,
+def run(build, out, corners=(CORNER,)):
+    return cli.main(["--build", str(build), "ranking", "--corners", *corners,
                      "--cells", NAND4, NOR4, "--out", str(out)])
 
 
@@ -301,12 +404,27 @@ def test_command_writes_report_and_misses(records_copy, capsys):
     out = records_copy / "reports" / "ranking.md"
     assert run(records_copy, out) == 0
     printed = capsys.readouterr().out.splitlines()
-    summary = f"ranking: {len(printed) - 1} misses in 2 pairs of cell and corner"
-    assert printed[-1].startswith(summary)
-    assert all(line.startswith(f"MISS {CORNER} sg13g2_") for line in printed[:-1])
+    misses  = [line for line in printed if line.startswith(f"MISS {CORNER} sg13g2_")]
+    marks   = [line for line in printed if line.startswith(f"GATE {CORNER} sg13g2_")]
+    assert len(misses) + len(marks) == len(printed) - 1
+    assert printed[-1].startswith(f"ranking: {len(misses)} misses in 2 pairs of cell and "
+                                  f"corner")
     text = out.read_text()
     assert text.count(f"| {NAND4} |") == 2 and text.count(f"| {NOR4} |") == 2
     assert "Base score alone" in text
+
+
+def test_command_marks_a_gate_dominated_minimum(records_copy, capsys):
+    out = records_copy / "reports" / "ranking.md"
+    assert run(records_copy, out, CORNERS) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert f"GATE standby_typ {NAND4} predicted 0000 has a gate part above its channel part, " \
+           "so a netlist-only order cannot be right" in printed
+    text = out.read_text()
+    row  = next(line for line in text.splitlines() if line.startswith(f"| {NAND4} | 0000 (24.62)"))
+    assert row.endswith("| 0000: gate 23.52 > channel 1.099 |")
+    section = text.split("## 2 standby_typ")[1].split("## 3")[0]
+    assert f"{NAND4} (0000)" in section and "a netlist-only order cannot be right" in section
 
 
 def test_command_fails_on_a_nan_power(records_copy, capsys):

@@ -26,7 +26,8 @@ the standby leakage that OpenSTA reports for the mapped design with the library'
 read back against the records) and the least and greatest states of every cell
 (build/reports/extremes.md, of which doc/min_max_states.md is a committed copy). `make` also
 ranks the states of every cell from its netlist alone (build/reports/ranking.md) and prints each
-cell whose predicted minimum misses the simulated one. `make bench`
+cell whose predicted minimum misses the simulated one, and each whose predicted minimum has a
+larger gate part than channel part, where no netlist-only order can be right. `make bench`
 times the shared library against one `ngspice -b` process per state, and `make floors` solves
 every corner state again with abstol ten times smaller. Neither is a step of `make`: the first
 measures time, and the second finds no solution for some states (signoff/pending).

@@ -235,24 +235,59 @@ reason.
 ------------------------------
 
 ``newcornerleak ranking`` predicts the order of the states of each cell from its netlist alone
-and compares it with the records. The base score is the summed width of the devices that see
-the full supply on a VDD-to-VSS path with exactly one OFF device (the backtrack paper, section
-4). The position term counts the ON devices between each such device and the output of its
-stage, and the gate term compares, in this order, the width of ON devices whose channel sits at
-the rail opposite their gate, the width of OFF top devices whose stage output sits at the level
-opposite their gate, and less the width of ON devices with OFF devices above and below them (the
-leakage thesis, sections 4.1.1, 4.1.2 and 4.3). PMOS devices enter every term as NMOS devices
-do. States are ordered by these three terms in turn, so no weight is fitted to the records. A
-miss is a cell whose predicted minimum is not exactly its simulated minimum.
-
-The following table gives the predicted and simulated minimum and Spearman's rank correlation
-(rho, with average ranks for ties) of every cell at standby_typ and standby_hot. The figures
-come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked by
-``newcornerleak ranking`` at commit 3667a65, the code of which is unchanged since.
+and compares it with the records. Each OFF device of a state is placed on those of its paths
+from VDD to VSS that hold the fewest OFF devices. The key of a state is made of the terms of the
+following table, compared in turn, so no weight is fitted to the records.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 13 13 10 13 13 10 8
+   :widths: 14 56 30
+
+   * - term
+     - content
+     - source
+   * - base
+     - summed width of the OFF devices placed on paths of one OFF device, which see the full
+       supply
+     - the backtrack paper, section 4
+   * - depth
+     - the same sum for paths of two OFF devices, then of three, and on to the longest path, so
+       a state whose leaking paths are deeper ranks lower
+     - the leakage thesis, section 4.1.1 (observation 1), section 4.2 and section 4.3 (step 1)
+   * - position
+     - the ON devices between the stage output and the nearest OFF device of the path, counted
+       for every OFF device, for NMOS and PMOS stacks alike
+     - the leakage thesis, section 4.1.1 (observation 2)
+   * - gate
+     - the width of ON devices whose channel sits at the rail opposite their gate, then the
+       width of OFF top NMOS devices under a high stage output
+     - the leakage thesis, section 4.1.2 (part 1), with ON PMOS devices counted as well
+
+The ON devices below the nearest OFF device are not counted, because they sit inside the stack
+and pass no level from the output. The thesis gives equal subthreshold currents for 0001, 0010
+and 0100 of its four-input NAND, and for 1001 and 1010 (section 4.1.1, Table 2). The thesis
+rule that an ON device between OFF devices has its subthreshold current replaced by gate current
+(section 4.1.2, part 2) is not used. As a summed width it decided only 1010 against 1100, of
+sg13g2_nand4_1 and of sg13g2_nor4_2, and it was right in 4 of those 20 pairs of states at the
+ten corners. It made 1010 the predicted minimum of both cells at every corner. States of equal
+key are tied, and Spearman's correlation uses average ranks. A miss is a cell whose predicted
+minimum is not exactly its simulated minimum.
+
+A fixed order from the netlist cannot be right where the gate current of ON devices outweighs
+the OFF current. The report therefore marks every cell and corner whose predicted minimum state
+has a larger gate part than channel part in the split of its record (section 2.3), and says
+there that a netlist-only order cannot be right. ``make`` prints each such cell and corner on a
+line that starts with GATE, after the misses.
+
+The following table gives the predicted and simulated minimum and Spearman's rank correlation
+(rho, with average ranks for ties) of every cell at standby_typ and standby_hot. The figures
+come from the run of ``newcornerleak ranking`` at commit 13fb761 on the build of commit 63e09e1
+(the records of every cell at every corner). A marked prediction is followed by (marked), and
+the last column counts the corners at which the cell's predicted minimum is marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 9 10 10 9 12 12
 
    * - cell
      - standby_typ predicted
@@ -262,6 +297,7 @@ come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked 
      - simulated
      - rho
      - misses of 10 corners
+     - marks of 10 corners
    * - sg13g2_inv_8
      - 0
      - 0
@@ -270,30 +306,34 @@ come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked 
      - 0
      - +1.000
      - 1
+     - 5
    * - sg13g2_nand4_1
-     - 1010
+     - 0000 (marked)
      - 1100
-     - +0.786
-     - 1010
+     - +0.159
+     - 0000 (marked)
      - 1000
-     - +0.567
-     - 10
+     - +0.993
+     - 9
+     - 9
    * - sg13g2_nor4_2
-     - 1010
+     - 1111 (marked)
      - 1110
-     - +0.876
-     - 1010
+     - +0.926
      - 1111
-     - +0.708
-     - 10
+     - 1111
+     - +0.964
+     - 6
+     - 7
    * - sg13g2_a22oi_1
-     - 1111
+     - 0000 (marked)
      - 0000
-     - +0.970
-     - 1111
+     - +0.949
      - 0000
-     - +0.943
-     - 10
+     - 0000
+     - +0.926
+     - 5
+     - 6
    * - sg13g2_mux2_1
      - 110
      - 000
@@ -302,6 +342,7 @@ come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked 
      - 000
      - +0.810
      - 10
+     - 5
    * - sg13g2_xor2_1
      - 00
      - 10
@@ -310,14 +351,16 @@ come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked 
      - 00
      - +0.400
      - 7
+     - 5
    * - sg13g2_nand2_1
-     - 00
+     - 00 (marked)
      - 00
      - +1.000
      - 00
      - 00
      - +1.000
      - 5
+     - 6
    * - sg13g2_buf_1
      - 1
      - 1
@@ -326,77 +369,150 @@ come from the records of ``.ci/run`` on a clean clone of commit 52b7b63, ranked 
      - 1
      - +1.000
      - 1
+     - 4
 
-The ranking misses in 54 of the 80 pairs of cell and corner, and the base score alone misses in
-the same 54. The refinements move rho but never change whether a predicted minimum is right.
-The following table compares the two by corner.
+The ranking misses in 44 of the 80 pairs of cell and corner, and the base score alone misses in
+54. 47 of the 80 predicted minima are marked. The following table compares the ranking with the
+base score alone by corner, from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 24 14 14 16 16 16
 
    * - corner
      - hits, refined
      - hits, base score alone
      - median rho, refined
      - median rho, base score alone
+     - marked minima
    * - standby_typ
+     - 4
      - 3
-     - 3
-     - +0.923
+     - +0.937
      - +0.864
+     - 4
    * - standby_hot
+     - 6
      - 4
-     - 4
-     - +0.876
+     - +0.979
      - +0.867
+     - 1
    * - standby_cold
      - 0
      - 0
-     - -0.347
+     - -0.492
      - -0.573
+     - 8
    * - standby_worst
+     - 6
      - 3
-     - 3
-     - +0.832
+     - +0.951
      - +0.824
+     - 0
    * - typ_1p20V_25C
      - 2
      - 2
-     - +0.794
+     - +0.614
      - +0.547
+     - 7
    * - typ_1p50V_25C
      - 2
      - 2
-     - +0.619
+     - +0.567
      - +0.443
+     - 8
    * - slow_1p08V_125C
+     - 6
      - 4
-     - 4
-     - +0.721
+     - +0.893
      - +0.824
+     - 1
    * - slow_1p35V_125C
+     - 6
      - 4
-     - 4
-     - +0.792
+     - +0.850
      - +0.824
+     - 2
    * - fast_1p32V_m40C
      - 2
      - 2
-     - +0.530
+     - +0.408
      - +0.303
+     - 8
    * - fast_1p65V_m40C
      - 2
      - 2
-     - +0.572
+     - +0.549
      - +0.420
+     - 8
 
-The replaced part makes 1010 the predicted minimum of sg13g2_nand4_1 and sg13g2_nor4_2 at every
-corner, and it is never the simulated one. At standby_cold the gate power of ON PMOS devices
-dominates (section 2.3), while the base score ranks by subthreshold paths first, so every cell
-misses there and the median rho is negative. Widths of both polarities count alike, which makes
-sg13g2_a22oi_1 predict 1111 below 0000. The list of misses of every corner is printed by
-``make`` and written to build/reports/ranking.md.
+The depth term makes 0000 the predicted minimum of sg13g2_nand4_1 and sg13g2_a22oi_1, and 1111
+that of sg13g2_nor4_2, at every corner. At standby_worst no predicted minimum is marked, and the
+ranking hits 6 of 8 cells there. At standby_cold, at typ_1p50V_25C and at both fast corners
+every predicted minimum is marked. At those corners and at typ_1p20V_25C the median rho is
+lower than with the ranking of commit 3667a65. sg13g2_mux2_1 misses at every corner. The
+reverse part of the gate term decides no pair of states of any kit cell once the depth and
+position terms are in. Widths of both polarities count alike.
+
+The ranking was also run on gate netlists written from the worked examples of both documents
+(tests/cases/backtrack_gates.spice and tests/cases/thesis_gates.spice). Neither document gives
+device sizes, so every device carries the width of the kit's cells of the same function. The
+cases are listed in the following table, each with its test in tests/test_ranking_documents.py.
+A case that disagrees stays in the tests as a strict expected failure with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 34 30
+
+   * - document and section
+     - gate
+     - document's claim
+     - ranking
+   * - backtrack paper, sections 2 (Table 1), 4 and 5
+     - NAND2
+     - 00 < 10 < 01 < 11, and the devices that see the full supply
+     - agrees, with A at the top of the stack as in the kit's cell (the paper's Figure 1 was
+       lost from its text)
+   * - backtrack paper, section 6
+     - NOR2
+     - minimum 11
+     - agrees
+   * - leakage thesis, section 4.1.1 (Table 2, subthreshold only)
+     - NAND4
+     - 0000 < 1000 < 0001 = 0010 = 0100 < 1100 < 1001 = 1010 < 0011, and 1110 < 1101 < 1011
+       < 0111
+     - agrees, with the key compared without its gate term
+   * - leakage thesis, section 4.1.1 (observation 3)
+     - NAND4
+     - 1111 below 0111
+     - disagrees: the base score weighs width alone, and the kit's widths give four PMOS
+       (4480 nm) against one NMOS (740 nm)
+   * - leakage thesis, section 4.1.2 (Table 3) and section 4.3 (step 3)
+     - NAND4
+     - minimum 1010, and the four stacked states with the top device ON leak least
+     - disagrees: predicted 0000
+   * - leakage thesis, section 4.3 (steps 1 and 2)
+     - NAND3
+     - minimum 100
+     - disagrees: predicted 000
+   * - leakage thesis, section 4.3 (step 4)
+     - NAND5
+     - minimum 11010, and ON devices at the top rather than between the OFF devices
+     - 11010 ranks below 10110, but the predicted minimum is 00000
+   * - leakage thesis, section 4.2 (Table 4) and section 4.3
+     - NOR4
+     - minimum 1111, 4 OFF < 3 OFF < 2 OFF < 1 OFF, 1001 < 0101 < 0011 and 1000 < 0100 <
+       0010 < 0001
+     - agrees
+   * - leakage thesis, section 4.2 (Table 4)
+     - NOR4
+     - 0000 below 0001
+     - disagrees: the kit's widths give four NMOS (2960 nm) against one PMOS (1120 nm)
+
+The NAND3, NAND4 and NAND5 minima of sections 4.1.2 and 4.3 rest on gate current. The thesis
+turns two devices OFF and then ranks by gate current, while the depth term ranks each further
+OFF device ahead of any gate current. The ranking of commit 3667a65 agreed with the NAND3 and
+NAND4 minima through its replaced part, and it predicted 10110 for the NAND5.
 
 3 Operating point method
 ========================

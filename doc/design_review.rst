@@ -7,10 +7,12 @@ newcornerleak design review findings
 
 This table holds the findings of the review of the architecture (R1 to R12), of the second
 review of the plan (S1), of the runs of the first cells with bad data (B1 to B9), of the runs of
-the first cells as a new user (U1 to U8) and of the first runs of all cells at all corners (C1
-to C6). Each row gives its failing case, its severity, the fix made or the reason for none, and
-the test or run that covers it. A row whose cover comes with a later part of the project names
-that part, and the part stands on signoff/pending until it is built.
+the first cells as a new user (U1 to U8), of the first runs of all cells at all corners (C1 to
+C6), of the review of the plan for the second release (V4) and of the ranking run on the
+documents' worked examples (D1 to D5). Each row gives its failing case, its severity, the fix
+made or the reason for none, and the test or run that covers it. A row whose cover comes with
+a later part of the project names that part, and the part stands on signoff/pending until it is
+built.
 
 2 Findings
 ==========
@@ -351,8 +353,97 @@ The findings are listed in the following table, most severe first.
      - synth/map.tcl gives every run its own TMPDIR.
      - ``tests/test_synth.py``: ``test_library_rewritten_in_place_is_read_again``.
 
+   * - V4
+     - medium
+     - The ranking's caveat named only -40 C and 1.2 to 1.5 V. At standby_typ the depth term
+       predicts 0000 for sg13g2_nand4_1 (24.62 pW, of which 1.10 pW channel and 23.52 pW gate)
+       against the simulated 1100 (14.45 pW), and no caveat was printed.
+     - The ranking report marks each cell and corner whose predicted minimum has a larger gate
+       part than channel part in the split of its records, and says there that a netlist-only
+       order cannot be right. ``make`` prints each of them on a GATE line. 47 of the 80
+       predicted minima are marked, none at standby_worst.
+     - ``tests/test_ranking.py``: ``test_nand4_at_standby_typ_is_marked``,
+       ``test_nor4_at_standby_hot_is_not_marked``, ``test_mark_in_both_orders``,
+       ``test_mark_just_past_equal_parts``, ``test_split_of_a_damaged_record_fails`` and
+       ``test_command_marks_a_gate_dominated_minimum``.
+
+   * - D1
+     - medium
+     - The stack-depth rule of the leakage thesis (section 4.1.1, observation 1, section 4.2
+       and section 4.3, step 1) was left out. Every state with two or more OFF devices on each
+       path scored 0 on base and position, and the gate term then preferred shallow stacks. On
+       the thesis's four-input NOR the ranking scored 1111, 0011 and 0111 alike on base and
+       position, put 1111 eighth from the least and gave 1010 as the minimum, where the thesis
+       gives 1111 and 4 OFF < 3 OFF < 2 OFF < 1 OFF. sg13g2_nor4_2 at
+       standby_hot was predicted at 1010 (342.7 pW) against the simulated 1111 (176.1 pW).
+     - The depth term follows the base score. It sums the width of the OFF devices placed on
+       paths of two, then three and more OFF devices. sg13g2_nor4_2 is now predicted at 1111
+       and hits at 4 of 10 corners. With the changes of rows D1 to D3 the hits over all cells
+       rose from 26 to 36 of 80.
+     - ``tests/test_ranking_documents.py``: ``test_thesis_nor4_more_off_pmos_rank_lower``,
+       ``test_thesis_nand4_more_off_devices_rank_lower``,
+       ``test_thesis_nand4_subthreshold_order_of_table_2`` and the thesis-nor4 and
+       thesis-nand4-subthreshold rows of ``test_predicted_minimum_of_the_document``.
+       ``tests/test_ranking.py``: ``test_nand4_depth_by_hand``,
+       ``test_nor4_predicts_all_pmos_off`` and ``test_nand4_predicts_all_nmos_off``.
+   * - D2
+     - medium
+     - The replaced part of the gate term (an ON device between OFF devices, the leakage
+       thesis, section 4.1.2, part 2) pointed the wrong way. On the thesis's five-input NAND
+       (section 4.3, step 4) it preferred 10110, whose second ON device sits between the OFF
+       devices, to 11010. It was applied to PMOS stacks, which section 4.3 turns all OFF. On
+       the kit cells it decided only 1010 against 1100, of sg13g2_nand4_1 and of
+       sg13g2_nor4_2, and it was right in 4 of those 20 pairs of states at the ten corners. It
+       made 1010 the prediction of both cells at every corner.
+     - The replaced part is dropped, and the reverse part counts top NMOS devices only. 11010
+       now ranks below 10110. The thesis's minima that rest on gate current still disagree:
+       NAND3 100 (section 4.3, step 2), NAND4 1010 (section 4.1.2, Table 3, and section 4.3,
+       step 3) and NAND5 11010 (section 4.3, step 4), predicted 000, 0000 and 00000. The
+       ranking of commit 3667a65 agreed with the first two.
+     - ``tests/test_ranking_documents.py``: ``test_thesis_nand5_on_devices_at_the_top_rank_lower``,
+       and the thesis-nand3, thesis-nand4-total and thesis-nand5 rows of
+       ``test_predicted_minimum_of_the_document`` and
+       ``test_thesis_nand4_top_on_stacks_lowest_of_table_3`` as strict expected failures.
+       ``tests/test_ranking.py``: ``test_1010_is_no_longer_the_prediction``.
+   * - D3
+     - low
+     - The position term applied only to lone OFF devices. For a fixed number of OFF devices the
+       leakage thesis (section 4.1.1, observation 2) also ranks 1000 below 0001, 0010 and 0100
+       on a four-input NAND.
+     - The position term counts, for every OFF device, the ON devices between the stage output
+       and the nearest OFF device of its path. The ON devices deeper in the stack are not
+       counted, which keeps the thesis's equal currents of 0001, 0010 and 0100, and of 1001
+       and 1010 (Table 2).
+     - ``tests/test_ranking_documents.py``:
+       ``test_thesis_nand4_on_top_device_lowers_the_stack_below_it``.
+       ``tests/test_ranking.py``: ``test_nand4_on_top_device_lowers_three_off_devices`` and
+       ``test_off_devices_below_the_nearest_one_count_no_on_device``.
+   * - D4
+     - medium
+     - At standby_typ the ranking predicted a deep-stack state whose gate power dominates
+       (sg13g2_nand4_1 in state 0000: 1.10 pW channel, 23.5 pW gate, the third-highest of 16
+       states) and printed no caveat.
+     - The mark of row V4.
+     - The tests of row V4.
+   * - D5
+     - low
+     - The base score weighs width alone, and neither document gives device sizes, so the case
+       netlists carry the kit's widths. The leakage thesis ranks 1111 below 0111 on its NAND4
+       (section 4.1.1, observation 3) and 0000 below 0001 on its NOR4 (section 4.2, Table 4),
+       which the kit's widths reverse (4480 nm of PMOS against 740 nm of NMOS, and 2960 nm of
+       NMOS against 1120 nm of PMOS).
+     - None. A current per width for each polarity would be a weight fitted to results, and the
+       thesis's sizes were lost with its Figure 19.
+     - ``tests/test_ranking_documents.py``: ``test_thesis_nand4_all_pmos_below_one_nmos`` and
+       ``test_thesis_nor4_all_nmos_below_the_top_pmos``, strict expected failures.
+
 3 Runs
 ======
+
+The figures of rows V4 and D1 to D5 come from the run of ``newcornerleak ranking`` at commit
+13fb761 on the build of commit 63e09e1, which the data sheet names in section 2.4, and from
+``tests/test_ranking_documents.py`` at the same commit. The figures of the ranking before rows
+D1 to D3 were fixed come from the same build ranked at commit 63e09e1.
 
 The figures of row S1 come from the records that ``.ci/run`` wrote on a clean clone of commit
 9c201f4 on this machine (build/records/typ_1p20V_25C/sg13g2_nand4_1.json), the run that the data

@@ -46,7 +46,8 @@ class RankingError(Exception):
 #
 # An ON device between OFF devices gets no credit for the gate current that
 # replaces its subthreshold current (section 4.1.2, part 2). As a summed
-# width it decided 20 pairs of kit states and was right in 4.
+# width it decided only 1010 against 1100 of sg13g2_nand4_1 and
+# sg13g2_nor4_2, and it was right at 4 of the 20 cells and corners.
 
 NANOMETRE = 1e-9
 

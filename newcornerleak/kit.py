@@ -5,7 +5,7 @@
 import statistics
 from dataclasses import dataclass
 
-from . import liberty
+from . import liberty, netlist
 
 MEDIAN_BOUND = 0.40
 
@@ -27,26 +27,49 @@ class StateError:
 
 
 def shipped_states(kit, cell, filename):
-    """The kit's leakage by input state; the output literal of each when is dropped."""
-    group  = liberty.shipped_cell(kit, cell.name, filename)
-    scale  = liberty.power_scale(_library_unit(kit, filename))
+    """The kit's leakage by input state.
+
+    A shipped when is any Boolean expression over the pins, and may cover
+    several states (sg13g2_nor3_1 has "B&C"). An output it names is taken at
+    its level in each state. Every state must be covered, and a state covered
+    twice must have the same value both times.
+    """
     try:
-        values, _ = liberty.leakage_states(filename, group, cell.inputs, scale,
-                                           drop=cell.outputs)
+        path, library = liberty.shipped_library(kit, filename)
+        scale = liberty.library_scale(path, library)
+        group = liberty.shipped_cell(kit, cell.name, filename)
     except liberty.LibertyError as error:
         raise KitCompareError(str(error)) from None
+    where = f"{path}: {cell.name}"
+
+    def levels(state):
+        return {**cell.input_values(state), **netlist.output_values(cell, state)}
+
+    groups = group.get_groups("leakage_power")
+    values, sources = {}, {}
+    for index, leakage in enumerate(groups, 1):
+        place = f"{where}, leakage_power group {index} of {len(groups)}"
+        if leakage["when"] is None:
+            raise KitCompareError(f"{place} has no when")
+        try:
+            covered = liberty.states_of_when(leakage["when"], cell.states(), levels)
+            value   = liberty.number(leakage["value"], f"{place} value") * scale
+        except liberty.LibertyError as error:
+            raise KitCompareError(f"{place}: {error}") from None
+        if not covered:
+            raise KitCompareError(f"{place}: when {leakage['when']} covers no state")
+        if not liberty.leakage_value(value):
+            raise KitCompareError(f"{place}: value {value!r} W is not a finite positive number")
+        for state in covered:
+            if state in values and values[state] != value:
+                raise KitCompareError(f"{where}: state {state} is covered by group "
+                                      f"{sources[state]} ({values[state]:.6e} W) and group "
+                                      f"{index} ({value:.6e} W) with different values")
+            values[state], sources[state] = value, sources.get(state, index)
     missing = [s for s in cell.states() if s not in values]
     if missing:
-        raise KitCompareError(f"{filename}: {cell.name} has no value for states {missing}")
+        raise KitCompareError(f"{where}: no leakage_power group covers states {missing}")
     return values
-
-
-def _library_unit(kit, filename):
-    _, text = liberty.shipped_text(kit, filename)
-    for line in text.splitlines():
-        if line.strip().startswith("leakage_power_unit"):
-            return line.split(":", 1)[1].strip().rstrip(";").strip()
-    raise KitCompareError(f"{filename}: no leakage_power_unit")
 
 
 def compare(written, shipped, cell_name):

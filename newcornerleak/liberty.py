@@ -88,13 +88,18 @@ def shipped_text(kit, filename=HEADER_FILE):
     return path, path.read_text()
 
 
-def shipped_header(kit):
-    """Units, thresholds and delay model of the shipped typical library."""
-    path, text = shipped_text(kit)
+def shipped_library(kit, filename=HEADER_FILE):
+    """The library group of a shipped file without its cells, and the file's path."""
+    path, text = shipped_text(kit, filename)
     first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     if not first:
         raise LibertyError(f"{path}: no cell group")
-    library = parse(text[:first.start()] + "}", path)
+    return path, parse(text[:first.start()] + "}", path)
+
+
+def shipped_header(kit):
+    """Units, thresholds and delay model of the shipped typical library."""
+    path, library = shipped_library(kit)
     header = {"delay_model": str(library["delay_model"])}
     unit = library["capacitive_load_unit"]
     if unit is None:
@@ -372,6 +377,26 @@ def state_of_when(text, inputs, drop=()):
     if set(values) != set(inputs):
         raise LibertyError(f"when '{text}' does not name every input of {inputs}")
     return "".join(str(values[pin]) for pin in inputs)
+
+
+def states_of_when(text, states, values_of):
+    """The states for which a when string holds, as any Boolean expression.
+
+    values_of(state) gives the level of every pin that the expression may
+    name in that state: the inputs, and outputs at their level in the state.
+    """
+    text = unquote(text)
+    tree = parse_function(text)
+    covered = []
+    for state in states:
+        values  = values_of(state)
+        unknown = sorted(pins_of(tree) - set(values))
+        if unknown:
+            raise LibertyError(f"when '{text}' names {', '.join(unknown)}, which is no pin of "
+                               f"the cell ({', '.join(values)})")
+        if evaluate(tree, values):
+            covered.append(state)
+    return covered
 
 
 # ---- writing ---------------------------------------------------------

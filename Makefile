@@ -142,20 +142,33 @@ reports: $(RECORDS) models
 
 # ---- Yosys mapping and OpenSTA ---------------------------------------
 
-# The design, its sleep vector and the corner of the standby figure may be
-# given on the command line. Their products are named after the design's top
-# module and the corner, and each depends on a settings file that holds the
-# paths and contents of the files chosen, so a change of either reruns it.
-DESIGN     := tests/cases/sensor_ctrl.v
-DESIGN_TOP := sensor_ctrl
-SLEEP      := tests/cases/sensor_ctrl_sleep.txt
+# Each design has its Verilog, its sleep vector and whether it is cut at its
+# flip-flops before mapping. A design of the user's own replaces them, given
+# as make sta DESIGN=block.v DESIGN_TOP=block SLEEP=block_sleep.txt [CUT=1].
+# The products are named after the top module and the corner, and each depends
+# on a settings file that holds the paths and contents of the files chosen, so
+# a change of either reruns it.
+DESIGNS           := sensor_ctrl gcd
+sensor_ctrl_FILE  := tests/cases/sensor_ctrl.v
+sensor_ctrl_SLEEP := tests/cases/sensor_ctrl_sleep.txt
+sensor_ctrl_CUT   := 0
+gcd_FILE          := tests/fixtures/gcd/gcd.v
+gcd_SLEEP         := tests/cases/gcd_sleep.txt
+gcd_CUT           := 1
+
+ifdef DESIGN_TOP
+DESIGNS              := $(DESIGN_TOP)
+$(DESIGN_TOP)_FILE   := $(DESIGN)
+$(DESIGN_TOP)_SLEEP  := $(SLEEP)
+$(DESIGN_TOP)_CUT    := $(if $(CUT),$(CUT),0)
+endif
+
 STANDBY    := standby_hot
-MAPPED     := $(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(DESIGN_TOP).v)
-CHOSEN     := $(BUILD)/synth/$(DESIGN_TOP).design
-SLEEPING   := $(BUILD)/sta/$(DESIGN_TOP)_$(STANDBY)
 STA_COMMON := sta/common.tcl
 STA        := sta -no_init -no_splash -exit
 TOOLS      := $(shell command -v yosys yosys-abc sta)
+MAPPED     := $(foreach d,$(DESIGNS),$(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(d).json))
+SLEEPING   := $(foreach d,$(DESIGNS),$(BUILD)/sta/$(d)_$(STANDBY).md)
 
 # Rewrites a settings file from the files and words given, only when they
 # changed. sha256sum fails on a missing file, which ends the recipe.
@@ -166,38 +179,48 @@ define settings
 	@if cmp -s $@.part $@; then rm $@.part; else mv $@.part $@; fi
 endef
 
-$(CHOSEN): FORCE
-	$(call settings,$(DESIGN),top=$(DESIGN_TOP))
+# The rules of one design: its mapping onto every merged library, and its
+# standby leakage from OpenSTA against the hand sum.
+define design_rules
+$(BUILD)/synth/$(1).design: FORCE
+	$$(call settings,$$($(1)_FILE),top=$(1) cut=$$($(1)_CUT))
 
-$(SLEEPING).settings: FORCE
-	$(call settings,$(DESIGN) $(SLEEP),top=$(DESIGN_TOP) corner=$(STANDBY))
+$(BUILD)/sta/$(1)_$(STANDBY).settings: FORCE
+	$$(call settings,$$($(1)_FILE) $$($(1)_SLEEP),top=$(1) cut=$$($(1)_CUT) corner=$(STANDBY))
+
+$(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(1).json): $(BUILD)/synth/%/$(1).json: \
+           $(BUILD)/lib/newcornerleak_%.lib $(BUILD)/synth/$(1).design synth/map.tcl $(TOOLS)
+	@mkdir -p $$(@D)
+	NCL_LIB=$$< NCL_DESIGN=$$($(1)_FILE) NCL_TOP=$(1) NCL_CUT=$$($(1)_CUT) \
+	NCL_NETLIST=$$(@D)/$(1).v NCL_JSON=$$@ NCL_STAT=$$(@D)/$(1).stat \
+	yosys -q -l $$(@D)/$(1).log -c synth/map.tcl
+
+$(BUILD)/sta/$(1)_$(STANDBY).txt: $(BUILD)/synth/$(STANDBY)/$(1).json \
+           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(BUILD)/sta/$(1)_$(STANDBY).settings \
+           sta/standby_power.tcl $(STA_COMMON) $(TOOLS)
+	@mkdir -p $$(@D)
+	NCL_LIB=$(BUILD)/lib/newcornerleak_$(STANDBY).lib \
+	NCL_NETLIST=$(BUILD)/synth/$(STANDBY)/$(1).v NCL_TOP=$(1) NCL_SLEEP=$$($(1)_SLEEP) \
+	NCL_OUT=$$@ $(STA) sta/standby_power.tcl
+
+$(BUILD)/sta/$(1)_$(STANDBY).md: $(BUILD)/sta/$(1)_$(STANDBY).txt \
+           $(BUILD)/synth/$(STANDBY)/$(1).json $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
+           $(BUILD)/sta/$(1)_$(STANDBY).settings $(SOURCES) $(VENV)/installed
+	$(VENV)/bin/python -m newcornerleak.standby \
+	    --lib $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
+	    --netlist $(BUILD)/synth/$(STANDBY)/$(1).json --sleep $$($(1)_SLEEP) --sta $$< \
+	    --out $$@
+endef
+
+$(foreach d,$(DESIGNS),$(eval $(call design_rules,$(d))))
 
 synth: $(MAPPED)
 
-$(MAPPED): $(BUILD)/synth/%/$(DESIGN_TOP).v: $(BUILD)/lib/newcornerleak_%.lib $(CHOSEN) \
-           synth/map.tcl $(TOOLS)
-	@mkdir -p $(@D)
-	NCL_LIB=$< NCL_DESIGN=$(DESIGN) NCL_TOP=$(DESIGN_TOP) NCL_NETLIST=$@ \
-	NCL_STAT=$(@D)/$(DESIGN_TOP).stat yosys -q -l $(@D)/yosys.log -c synth/map.tcl
-
-sta: $(BUILD)/sta/read_libs.txt $(SLEEPING).md
+sta: $(BUILD)/sta/read_libs.txt $(SLEEPING)
 
 $(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIBS="$(LIBS) $(MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
-
-$(SLEEPING).txt: $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
-           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEPING).settings sta/standby_power.tcl \
-           $(STA_COMMON) $(TOOLS)
-	@mkdir -p $(@D)
-	NCL_LIB=$(BUILD)/lib/newcornerleak_$(STANDBY).lib NCL_NETLIST=$< NCL_TOP=$(DESIGN_TOP) \
-	NCL_SLEEP=$(SLEEP) NCL_OUT=$@ $(STA) sta/standby_power.tcl
-
-$(SLEEPING).md: $(SLEEPING).txt $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v \
-           $(BUILD)/lib/newcornerleak_$(STANDBY).lib $(SLEEPING).settings $(SOURCES) \
-           $(VENV)/installed
-	$(VENV)/bin/python -m newcornerleak.standby --lib $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
-	    --netlist $(BUILD)/synth/$(STANDBY)/$(DESIGN_TOP).v --sleep $(SLEEP) --sta $< --out $@
 
 # ---- tests and sign-off ----------------------------------------------
 

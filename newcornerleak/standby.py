@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import json
 import math
 import re
 import shlex
@@ -14,10 +15,6 @@ from . import liberty, provenance
 from . import records as files
 
 AGREEMENT = 1e-3
-
-NAME     = r"[A-Za-z_][A-Za-z0-9_$]*"
-BIT      = rf"({NAME})(?:\s*\[\s*(\d+)\s*\])?"
-CONSTANT = r"1'[bh]([01])"
 
 
 class StandbyError(Exception):
@@ -59,10 +56,10 @@ def read_sleep(path):
 
 @dataclass
 class Instance:
-    cell: str
-    name: str
-    pins: dict
-    line: int
+    cell:  str
+    name:  str
+    pins:  dict
+    where: str
 
 
 @dataclass
@@ -73,14 +70,6 @@ class Netlist:
     outputs:   list = field(default_factory=list)
     widths:    dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
-    assigns:   dict = field(default_factory=dict)
-
-
-@dataclass
-class Statement:
-    line: int
-    text: str
-    raw:  str
 
 
 def _text(path, what):
@@ -92,135 +81,92 @@ def _text(path, what):
         raise StandbyError(f"{path}: {what} cannot be read ({error})") from None
 
 
-def _statement(text, start, end):
-    """The text from start to end, from its first character, and the line of that."""
-    chunk = text[start:end]
-    first = start + len(chunk) - len(chunk.lstrip())
-    return Statement(text.count("\n", 0, first) + 1, " ".join(chunk.split()), text[first:end])
+def _port_bits(name, port, where):
+    """The names of a port's bits, in the order of its bit list."""
+    bits = port.get("bits")
+    if not isinstance(bits, list) or not bits:
+        raise StandbyError(f"{where}: port {name} has no bits")
+    offset, upto = port.get("offset", 0), port.get("upto", 0)
+    if not isinstance(offset, int) or upto not in (0, 1):
+        raise StandbyError(f"{where}: port {name} has offset {offset!r} and upto {upto!r}")
+    if len(bits) == 1 and offset == 0 and "offset" not in port:
+        return [name], None
+    numbers = [offset + (len(bits) - 1 - i if upto else i) for i in range(len(bits))]
+    high, low = (numbers[0], numbers[-1]) if upto else (numbers[-1], numbers[0])
+    return [f"{name}[{n}]" for n in numbers], (high, low)
 
 
-def _statements(path, text):
-    """Statements ending in ';', and the text after the last."""
-    # Comments become blank lines of the same count, so line numbers hold.
-    text = re.sub(r"/\*.*?\*/|//[^\n]*",
-                  lambda match: "\n" * match.group(0).count("\n"), text, flags=re.DOTALL)
-    if "/*" in text:
-        raise StandbyError(f"{path}: a comment is not closed")
-    found, start = [], 0
-    for match in re.finditer(";", text):
-        found.append(_statement(text, start, match.start()))
-        start = match.end()
-    return found, _statement(text, start, len(text))
+def _bit(value, names, where):
+    """The name of a net bit, or a constant level as an int."""
+    if value in ("0", "1"):
+        return int(value)
+    if isinstance(value, str):
+        raise StandbyError(f"{where}: is connected to the undefined level '{value}'")
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise StandbyError(f"{where}: bit {value!r} is neither a net nor a level")
+    return names.setdefault(value, f"net{value}")
 
 
-def _bits(name, width):
-    if width is None:
-        return [name]
-    high, low = width
-    return [f"{name}[{i}]" for i in range(max(high, low), min(high, low) - 1, -1)]
-
-
-def _reference(netlist, text, where):
-    """The bit a connection names, or a constant level as an int."""
-    constant = re.fullmatch(CONSTANT, text)
-    if constant:
-        return int(constant.group(1))
-    match = re.fullmatch(BIT, text)
-    if not match:
-        raise StandbyError(f"{where}: cannot read net '{text}'")
-    name, index = match.groups()
-    if name not in netlist.widths:
-        raise StandbyError(f"{where}: net {name} is not declared")
-    width = netlist.widths[name]
-    if index is None:
-        if width is not None:
-            raise StandbyError(f"{where}: '{text}' names a whole bus, not one bit")
-        return name
-    bit = f"{name}[{int(index)}]"
-    if width is None or bit not in _bits(name, width):
-        raise StandbyError(f"{where}: {bit} is not a bit of {name}")
-    return bit
-
-
-def _declare(netlist, kind, width, name, where):
-    width = None if width is None else (int(width[0]), int(width[1]))
-    if name in netlist.widths and netlist.widths[name] != width:
-        raise StandbyError(f"{where}: {name} is declared again with another width")
-    netlist.widths[name] = width
-    if kind in ("input", "output") and _bits(name, width)[0] in netlist.inputs + netlist.outputs:
-        raise StandbyError(f"{where}: port {name} is declared twice")
-    if kind == "input":
-        netlist.inputs += _bits(name, width)
-    elif kind == "output":
-        netlist.outputs += _bits(name, width)
-
-
-def _instance(netlist, statement, match):
-    """An instance, each connection read on the line it stands on."""
-    cell, name, _ = match.groups()
-    raw    = statement.raw
-    offset = raw.index("(") + 1
-    pins   = {}
-    for part in raw[offset:raw.rindex(")")].split(","):
-        line  = statement.line + raw[:offset + len(part) - len(part.lstrip())].count("\n")
-        where = f"{netlist.path} line {line}"
-        offset += len(part) + 1
-        connection = re.fullmatch(rf"\s*\.\s*({NAME})\s*\(\s*(.*?)\s*\)\s*", part)
-        if not connection:
-            raise StandbyError(f"{where}: cannot read connection '{part.strip()}' of {name}")
-        pin, net = connection.groups()
-        if pin in pins:
-            raise StandbyError(f"{where}: pin {pin} of {name} is connected twice")
-        pins[pin] = _reference(netlist, net, where) if net else None
-    if any(i.name == name for i in netlist.instances):
-        raise StandbyError(f"{netlist.path} line {statement.line}: instance {name} is named "
-                           "twice")
-    netlist.instances.append(Instance(cell, name, pins, statement.line))
-
-
-def read_netlist(path):
-    """One module of library cell instances, as write_verilog -noattr gives it."""
+def read_json(path):
+    """The top module of a mapped netlist written by Yosys write_json."""
     path = Path(path)
-    statements, rest = _statements(path, _text(path, "netlist"))
-    if not statements:
-        raise StandbyError(f"{path}: holds no statement")
+    try:
+        data = json.loads(_text(path, "netlist"))
+    except json.JSONDecodeError as error:
+        raise StandbyError(f"{path}: is no JSON ({error})") from None
+    modules = data.get("modules") if isinstance(data, dict) else None
+    if not isinstance(modules, dict):
+        raise StandbyError(f"{path}: holds no Yosys modules")
+    tops = [name for name, module in modules.items()
+            if isinstance(module, dict) and module.get("attributes", {}).get("top")]
+    if len(tops) != 1:
+        raise StandbyError(f"{path}: names {len(tops)} top modules, not one")
+    module = modules[tops[0]]
+    netlist = Netlist(path, tops[0])
 
-    header = statements[0]
-    match  = re.fullmatch(rf"module ({NAME}) ?\(.*\)", header.text)
-    if not match:
-        raise StandbyError(f"{path} line {header.line}: '{header.text[:60]}' is not a module "
-                           "header")
-    netlist = Netlist(path, match.group(1))
-    if rest.text != "endmodule":
-        raise StandbyError(f"{path} line {rest.line}: expected 'endmodule' after the last "
-                           f"statement, found '{rest.text[:60]}'")
+    # Port bits take the port's name, and other bits a name of the netlist.
+    names = {}
+    ports = module.get("ports")
+    if not isinstance(ports, dict) or not ports:
+        raise StandbyError(f"{path}: module {netlist.module} has no ports")
+    for name, port in ports.items():
+        where = f"{path}: module {netlist.module}"
+        direction = port.get("direction") if isinstance(port, dict) else None
+        if direction not in ("input", "output"):
+            raise StandbyError(f"{where}: port {name} has direction {direction!r}")
+        bits, width = _port_bits(name, port, where)
+        netlist.widths[name] = width
+        for value, bit in zip(port["bits"], bits):
+            if direction == "input":
+                if value in names.keys() or isinstance(value, str):
+                    raise StandbyError(f"{where}: input {bit} shares its net with "
+                                       f"{names.get(value, value)}")
+                names[value] = bit
+                netlist.inputs.append(bit)
+    for name, net in module.get("netnames", {}).items():
+        if isinstance(net, dict) and not net.get("hide_name"):
+            for index, value in enumerate(net.get("bits", [])):
+                if isinstance(value, int) and value not in names:
+                    single = len(net["bits"]) == 1
+                    names[value] = name if single else f"{name}[{index}]"
+    for name, port in ports.items():
+        if port["direction"] == "output":
+            where = f"{path}: output {name}"
+            netlist.outputs += [_bit(value, names, where) for value in port["bits"]]
 
-    range_ = r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?"
-    for statement in statements[1:]:
-        where, text = f"{path} line {statement.line}", statement.text
-        declaration = re.fullmatch(rf"(input|output|inout|wire) {range_}({NAME})", text)
-        assign      = re.fullmatch(r"assign (\S+?) ?= ?(\S+)", text)
-        instance    = re.fullmatch(rf"({NAME}) ({NAME}) ?\((.*)\)", text)
-        if declaration:
-            kind, high, low, name = declaration.groups()
-            if kind == "inout":
-                raise StandbyError(f"{where}: inout {name} is not read")
-            _declare(netlist, kind, None if high is None else (high, low), name, where)
-        elif assign:
-            target = _reference(netlist, assign.group(1), where)
-            if isinstance(target, int):
-                raise StandbyError(f"{where}: a constant cannot be assigned to")
-            if target in netlist.assigns:
-                raise StandbyError(f"{where}: {target} is assigned twice")
-            netlist.assigns[target] = (_reference(netlist, assign.group(2), where),
-                                       statement.line)
-        elif instance and instance.group(1) not in ("module", "endmodule"):
-            _instance(netlist, statement, instance)
-        else:
-            raise StandbyError(f"{where}: cannot read '{text[:60]}'")
-
-    if not netlist.instances:
+    cells = module.get("cells")
+    if not isinstance(cells, dict) or not cells:
         raise StandbyError(f"{path}: module {netlist.module} has no instance")
+    for name, cell in cells.items():
+        where = f"{path}: instance {name}"
+        if not isinstance(cell, dict) or not isinstance(cell.get("connections"), dict):
+            raise StandbyError(f"{where} has no connections")
+        pins = {}
+        for pin, bits in cell["connections"].items():
+            if not isinstance(bits, list) or len(bits) != 1:
+                raise StandbyError(f"{where}: pin {pin} is connected to {bits!r}, not one bit")
+            pins[pin] = _bit(bits[0], names, f"{where}, pin {pin}")
+        netlist.instances.append(Instance(str(cell.get("type")), name, pins, where))
     return netlist
 
 
@@ -318,10 +264,8 @@ def _drivers(netlist, cells, sleep):
             raise StandbyError(f"{where}: net {bit} has a second driver")
         drivers[bit] = driver
 
-    for target, (source, line) in netlist.assigns.items():
-        drive(target, ("assign", source), f"{netlist.path} line {line}")
     for instance in netlist.instances:
-        where = f"{netlist.path} line {instance.line}"
+        where = instance.where
         if instance.cell not in cells:
             raise StandbyError(f"{where}: cell {instance.cell} of {instance.name} is not in "
                                "the library")
@@ -351,7 +295,7 @@ def settle(netlist, cells, sleep):
 
     def inputs_of(instance):
         if instance.name not in inputs:
-            where = f"{netlist.path} line {instance.line}"
+            where = instance.where
             inputs[instance.name] = {pin: level(instance.pins[pin], where)
                                      for pin in cells[instance.cell].inputs}
         return inputs[instance.name]
@@ -366,20 +310,16 @@ def settle(netlist, cells, sleep):
         if net in busy:
             raise StandbyError(f"{where}: net {net} lies on a combinational loop")
         busy.add(net)
-        kind, *driver = drivers[net]
-        if kind == "assign":
-            values[net] = level(driver[0], where)
-        else:
-            instance, pin = driver
-            values[net] = liberty.evaluate(cells[instance.cell].functions[pin],
-                                           inputs_of(instance))
+        _, instance, pin = drivers[net]
+        values[net] = liberty.evaluate(cells[instance.cell].functions[pin],
+                                       inputs_of(instance))
         busy.discard(net)
         return values[net]
 
     for instance in netlist.instances:
         inputs_of(instance)
     for bit in netlist.outputs:
-        level(bit, f"{netlist.path}: output {bit}")
+        level(bit, f"{netlist.path}: an output of {netlist.module}")
     return inputs
 
 
@@ -391,7 +331,7 @@ def hand_sum(netlist, cells, sleep):
         cell  = cells[instance.cell]
         state = "".join(str(inputs[instance.name][pin]) for pin in cell.inputs)
         if state not in cell.leakage:
-            raise StandbyError(f"{netlist.path} line {instance.line}: {instance.name} sits in "
+            raise StandbyError(f"{instance.where}: sits in "
                                f"state {liberty.when(cell, state)} of {cell.name}, which has "
                                "no leakage_power value")
         rows.append(Row(instance.name, cell.name, liberty.when(cell, state),
@@ -484,7 +424,7 @@ def write_report(path, argv, sources, rows, total, sta_instances, sta_total, agr
 
 def check(lib, netlist, sleep, sta, agreement=AGREEMENT):
     """The hand sum and OpenSTA's figures, and the problems found between them."""
-    rows, total = hand_sum(read_netlist(netlist), read_library(lib), read_sleep(sleep))
+    rows, total = hand_sum(read_json(netlist), read_library(lib), read_sleep(sleep))
     sta_instances, sta_total = read_sta(sta)
     return rows, total, sta_instances, sta_total, compare(rows, total, sta_instances,
                                                           sta_total, agreement)
@@ -496,7 +436,8 @@ def main(argv=None):
         description="Sum the leakage of a mapped netlist in its sleep state by hand and "
                     "compare it with OpenSTA's report_power.")
     parser.add_argument("--lib", required=True, help="merged library of one corner")
-    parser.add_argument("--netlist", required=True, help="netlist of write_verilog -noattr")
+    parser.add_argument("--netlist", required=True,
+                        help="mapped netlist as Yosys write_json gives it")
     parser.add_argument("--sleep", required=True, help="sleep vector, 'port level' a line")
     parser.add_argument("--sta", required=True, help="output of sta/standby_power.tcl")
     parser.add_argument("--out", required=True, help="Markdown report to write")

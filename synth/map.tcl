@@ -16,8 +16,15 @@ proc required {name} {
 set lib     [required NCL_LIB]      ;# merged Liberty file of one corner
 set design  [required NCL_DESIGN]   ;# Verilog of the design
 set top     [required NCL_TOP]      ;# top module
-set netlist [required NCL_NETLIST]  ;# mapped netlist to write
+set netlist [required NCL_NETLIST]  ;# mapped netlist to write, Verilog
+set json    [required NCL_JSON]     ;# the same netlist as Yosys JSON
 set listing [required NCL_STAT]     ;# cell listing to write
+
+# A design with flip-flops is mapped only when it is to be cut at them.
+set cut [expr {[info exists ::env(NCL_CUT)] ? $::env(NCL_CUT) : 0}]
+if {$cut ni {0 1}} {
+    error "map.tcl: NCL_CUT is '$cut', not 0 or 1"
+}
 
 foreach path [list $lib $design] {
     if {![file isfile $path] || ![file readable $path]} {
@@ -26,8 +33,8 @@ foreach path [list $lib $design] {
 }
 
 # Old outputs are removed first, so a failed run leaves none behind.
-file delete -force $netlist $listing
-file mkdir [file dirname $netlist] [file dirname $listing]
+file delete -force $netlist $json $listing
+file mkdir [file dirname $netlist] [file dirname $json] [file dirname $listing]
 
 # The abc pass caches its conversion of the library under TMPDIR, keyed by
 # the file's path alone, and reuses it while it is not older than the file
@@ -91,6 +98,19 @@ proc modules {} {
     return [dict keys $names]
 }
 
+# Every port of a module, by name.
+proc ports_of {module} {
+    set path $::scratch/ports.txt
+    select -write $path "$module/x:*"
+    set names {}
+    foreach line [split [slurp $path] "\n"] {
+        if {[regexp {^[^/]+/(.+)$} $line -> name]} {
+            lappend names [string trimleft $name \\]
+        }
+    }
+    return $names
+}
+
 proc slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -117,7 +137,7 @@ proc named {cells} {
 # ---- mapping ---------------------------------------------------------
 
 proc map_design {} {
-    global lib design top netlist listing
+    global lib design top netlist json listing cut
 
     # The library cells are read as blackboxes first, so that hierarchy
     # -check below knows them and fails on any other cell type. A crash of
@@ -142,11 +162,17 @@ proc map_design {} {
     synth -flatten -top $top
 
     # The libraries hold combinational cells only, which leakage alone
-    # characterises, so a flip-flop or latch has nothing to map onto.
-    set sequential [cells_of {t:$_*DFF* t:$_*DLATCH* t:$_SR_* t:$_FF_}]
-    if {[llength $sequential] > 0} {
-        error "map.tcl: design $top of $design holds [llength $sequential] flip-flops or\
-               latches ([named $sequential]), but the library $lib holds no sequential cell"
+    # characterises, so a flip-flop or latch has nothing to map onto unless
+    # the design is cut at its flip-flops.
+    set sequential {t:$_*DFF* t:$_*DLATCH* t:$_SR_* t:$_FF_}
+    if {$cut} {
+        cut_at_flip_flops
+    }
+    set left [cells_of $sequential]
+    if {[llength $left] > 0} {
+        set how [expr {$cut ? "are left after the cut at the flip-flops" : "are found"}]
+        error "map.tcl: in design $top of $design [llength $left] flip-flops or latches\
+               $how ([named $left]), but the library $lib holds no sequential cell"
     }
 
     abc -liberty $lib
@@ -156,6 +182,7 @@ proc map_design {} {
 
     hierarchy -check -top $top
     check -assert
+    yosys rename -enumerate
     set left [cells_of {t:$*}]
     if {[llength $left] > 0} {
         error "map.tcl: [llength $left] cells of $top were left unmapped, because the\
@@ -176,14 +203,47 @@ proc map_design {} {
     close $channel
     file delete $listing.stat
 
+    # Both netlists carry the names that rename -enumerate gave, so an
+    # instance of one is the instance of the same name in the other.
     write_verilog -noattr $netlist.part
+    write_json $json.part
     file rename -force $listing.part $listing
+    file rename -force $json.part $json
     file rename -force $netlist.part $netlist
+}
+
+# ---- cut at the flip-flops -------------------------------------------
+
+# Every flip-flop becomes a D flip-flop on the rising edge, and expose then
+# gives each an input for its Q and outputs for its D and clock, and leaves
+# the flip-flop itself driving nothing, so it is deleted. The new ports are
+# named after the flip-flop's output net, with every character that is no
+# letter, digit or underscore turned into an underscore.
+proc cut_at_flip_flops {} {
+    global top design
+    dfflegalize -cell {$_DFF_P_} 01
+    opt_clean -purge
+    set before [ports_of $top]
+    expose -evert-dff {t:$_DFF_P_}
+    delete {t:$_DFF_P_}
+    foreach port [ports_of $top] {
+        if {$port in $before} {
+            continue
+        }
+        regsub -all {[^A-Za-z0-9_]} $port _ name
+        if {$name in [ports_of $top]} {
+            error "map.tcl: the cut port $port of $top would be renamed $name, which is\
+                   taken"
+        }
+        yosys cd $top
+        yosys rename $port $name
+        yosys cd ..
+    }
 }
 
 # The scratch folder and any part-written output go on every exit.
 set failed [catch map_design message options]
-file delete -force $scratch $netlist.part $listing.part $listing.stat
+file delete -force $scratch $netlist.part $json.part $listing.part $listing.stat
 if {$failed} {
     return -options $options $message
 }

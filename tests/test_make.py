@@ -180,7 +180,7 @@ def test_standby_products_follow_the_design_and_the_vector(built_project, kit, t
     code, output = make(built_project, kit.pdk_root, "sta")
     assert code == 0, output
     report = sta / "sensor_ctrl_standby_hot.md"
-    assert "sensor_ctrl.v" in report.read_text() and "standby_tiny" not in report.read_text()
+    assert "sensor_ctrl.json" in report.read_text() and "standby_tiny" not in report.read_text()
     before = standby_total(report)
 
     # Another vector, dated before every product, with the global enable set.
@@ -189,7 +189,7 @@ def test_standby_products_follow_the_design_and_the_vector(built_project, kit, t
     other.write_text(text.replace("global_en      0", "global_en      1"))
     assert other.read_text() != text
     os.utime(other, (1_000_000_000, 1_000_000_000))
-    code, output = make(built_project, kit.pdk_root, "sta", f"SLEEP={other}")
+    code, output = make(built_project, kit.pdk_root, "sta", f"sensor_ctrl_SLEEP={other}")
     assert code == 0 and "standby_power.tcl" in output, output
     assert standby_total(report) != before
     assert str(other) in report.read_text()
@@ -225,7 +225,7 @@ def test_a_corner_and_a_cell_added_to_the_table_are_built_and_checked(kit, tmp_p
     table  = folder / "corners.toml"
     text   = table.read_text()
     assert ADDED not in text and "standby_warm" not in text
-    text = text.replace('"sg13g2_buf_1"]', f'"sg13g2_buf_1", "{ADDED}"]', 1)
+    text = text.replace("cells   = [", f'cells   = ["{ADDED}", ', 1)
     text = text.replace('"fast_1p65V_m40C"]', '"fast_1p65V_m40C", "standby_warm"]', 1)
     text = text.replace("# ---- shipped corners", WARM + "\n# ---- shipped corners", 1)
     table.write_text(text)

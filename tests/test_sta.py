@@ -2,7 +2,12 @@
 # test_sta.py  OpenSTA library reads and the standby hand sum
 # ======================================================================
 
+import copy
+import functools
+import json
 import re
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +18,7 @@ TINY_LIB   = CASES / "standby_tiny.lib"
 TINY       = CASES / "standby_tiny.v"
 TINY_SLEEP = CASES / "standby_tiny_sleep.txt"
 SLEEP      = CASES / "sensor_ctrl_sleep.txt"
+JSON_TCL   = CASES / "standby_tiny_json.tcl"
 
 # Leakage of standby_tiny in its sleep state, read off standby_tiny.lib:
 # u1 NAND2 at A&!B, u2 inverter at A, u3 NAND2 at A&B.
@@ -179,7 +185,7 @@ def mapped(tmp_path_factory):
 def test_standby_leakage_agrees_with_the_hand_sum(mapped, tmp_path):
     netlist, figures = mapped
     report = tmp_path / "standby.md"
-    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist),
+    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist.with_suffix(".json")),
                          "--sleep", str(SLEEP), "--sta", str(figures),
                          "--out", str(report)]) == 0
     assert "| total |" in report.read_text()
@@ -207,7 +213,7 @@ def test_standby_leakage_off_in_one_instance_fails(mapped, tmp_path):
     changed.write_text("\n".join(lines) + "\n")
     report = tmp_path / "standby.md"
 
-    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist),
+    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist.with_suffix(".json")),
                          "--sleep", str(SLEEP), "--sta", str(changed),
                          "--out", str(report)]) == 1
     assert not report.exists()
@@ -216,7 +222,7 @@ def test_standby_leakage_off_in_one_instance_fails(mapped, tmp_path):
 def test_missing_opensta_output_fails(mapped, tmp_path):
     netlist, _ = mapped
     report = tmp_path / "standby.md"
-    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist),
+    assert standby.main(["--lib", str(STANDBY), "--netlist", str(netlist.with_suffix(".json")),
                          "--sleep", str(SLEEP), "--sta", str(tmp_path / "nothing.txt"),
                          "--out", str(report)]) == 1
     assert not report.exists()
@@ -224,13 +230,28 @@ def test_missing_opensta_output_fails(mapped, tmp_path):
 
 # ---- hand sum of the tiny netlist ------------------------------------
 
-def tiny_sum(netlist=TINY, lib=TINY_LIB, sleep=TINY_SLEEP):
-    return standby.hand_sum(standby.read_netlist(netlist), standby.read_library(lib),
-                            standby.read_sleep(sleep))
+@functools.lru_cache(maxsize=1)
+def tiny_netlist():
+    """standby_tiny.v as Yosys write_json gives it, the hand sum's input."""
+    path = Path(tempfile.mkdtemp(prefix="standby_tiny_")) / "standby_tiny.json"
+    done = run_tool(["yosys", "-q", "-c", str(JSON_TCL)],
+                    {"NCL_LIB": TINY_LIB, "NCL_DESIGN": TINY, "NCL_JSON": path})
+    assert done.returncode == 0, done.stderr
+    return path
 
 
-def test_hand_sum_of_the_tiny_netlist():
-    rows, total = tiny_sum()
+@pytest.fixture
+def tiny_json():
+    return tiny_netlist()
+
+
+def tiny_sum(netlist=None, lib=TINY_LIB, sleep=TINY_SLEEP):
+    return standby.hand_sum(standby.read_json(netlist or tiny_netlist()),
+                            standby.read_library(lib), standby.read_sleep(sleep))
+
+
+def test_hand_sum_of_the_tiny_netlist(tiny_json):
+    rows, total = tiny_sum(tiny_json)
     assert {row.instance: row.state for row in rows} == TINY_STATES
     for row in rows:
         assert row.watts == pytest.approx(TINY_WATTS[row.instance], rel=1e-12, abs=0)
@@ -245,32 +266,95 @@ def changed_case(tmp_path, source, old, new):
     return path, text[:text.index(old)].count("\n") + 1
 
 
-def instance_line(name):
-    return next(number for number, line in enumerate(TINY.read_text().splitlines(), 1)
-                if re.match(rf"\s*\w+ {name} \(", line))
+# ---- faulty netlists -------------------------------------------------
+
+def top_module(data):
+    return data["modules"]["standby_tiny"]
 
 
-# Each message is a pattern, in which {line} stands for the changed line and
-# {u3} for the line where instance u3 begins.
+def bit_of(data, instance, pin):
+    return top_module(data)["cells"][instance]["connections"][pin]
+
+
+def retyped(data):
+    top_module(data)["cells"]["u2"]["type"] = "sg13g2_nor4_2"
+
+
+def unconnected(data):
+    del top_module(data)["cells"]["u3"]["connections"]["B"]
+
+
+def undriven(data):
+    top_module(data)["cells"]["u2"]["connections"]["A"] = [9999]
+
+
+def looped(data):
+    top_module(data)["cells"]["u1"]["connections"]["A"] = bit_of(data, "u2", "Y")
+
+
+def undefined(data):
+    top_module(data)["cells"]["u3"]["connections"]["B"] = ["x"]
+
+
+def two_bits(data):
+    top_module(data)["cells"]["u3"]["connections"]["B"] = [2, 3]
+
+
+def no_top(data):
+    top_module(data)["attributes"].pop("top")
+
+
+def second_driver(data):
+    top_module(data)["cells"]["u3"]["connections"]["Y"] = bit_of(data, "u2", "Y")
+
+
+# Each message is a pattern that names the file and the instance.
+NETLIST_FAULTS = [
+    (retyped,       r"instance u2: cell sg13g2_nor4_2 of u2 is not in the library"),
+    (unconnected,   r"instance u3: input B of u3 is not connected"),
+    (undriven,      r"instance u2: net net9999 has no driver"),
+    (looped,        r"combinational loop"),
+    (undefined,     r"instance u3, pin B: is connected to the undefined level 'x'"),
+    (two_bits,      r"instance u3: pin B is connected to \[2, 3\], not one bit"),
+    (no_top,        r"names 0 top modules, not one"),
+    (second_driver, r"instance u3: net y0 has a second driver"),
+]
+
+
+@pytest.mark.parametrize("change, message", NETLIST_FAULTS,
+                         ids=[change.__name__ for change, _ in NETLIST_FAULTS])
+def test_faulty_netlist_fails(tiny_json, tmp_path, change, message):
+    data = copy.deepcopy(json.loads(tiny_json.read_text()))
+    change(data)
+    path = tmp_path / "standby_tiny.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(standby.StandbyError, match=rf"{re.escape(str(path))}: .*{message}|"
+                                                  rf"{re.escape(str(path))}: {message}"):
+        tiny_sum(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                        "is no JSON"),
+    ('{"modules": {"top": ',    "is no JSON"),
+    ('{"creator": "Yosys"}',    "holds no Yosys modules"),
+    ("[1, 2]",                  "holds no Yosys modules"),
+])
+def test_garbled_json_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(standby.StandbyError, match=rf"{re.escape(str(path))}: {message}"):
+        standby.read_json(path)
+
+
+def test_missing_json_fails(tmp_path):
+    with pytest.raises(standby.StandbyError, match="netlist is missing"):
+        standby.read_json(tmp_path / "nothing.json")
+
+
+# ---- faulty libraries and vectors ------------------------------------
+
+# Each message is a pattern, in which {line} stands for the changed line.
 FAULTS = [
-    (TINY,       "  wire n1;",          "  wire n1 n2;",
-     "line {line}: cannot read 'wire n1 n2'"),
-    (TINY,       "    .B(b[1]),",       "    .B(b[1],",
-     r"line {line}: cannot read connection '.B\(b\[1\]'"),
-    (TINY,       "    .B(b[0]),",       "    .B(b),",
-     "line {line}: 'b' names a whole bus"),
-    (TINY,       "    .A(n1),\n    .Y", "    .A(n9),\n    .Y",
-     "line {line}: net n9 is not declared"),
-    (TINY,       "  assign y2 = n1;",   "  assign y2 = ~n1;",
-     "line {line}: cannot read net '~n1'"),
-    (TINY,       "endmodule",           "",
-     "expected 'endmodule'"),
-    (TINY,       "sg13g2_inv_8 u2",     "sg13g2_nor4_2 u2",
-     "line {line}: cell sg13g2_nor4_2 of u2 is not in the library"),
-    (TINY,       "    .B(b[0]),",       "    .B(),",
-     "line {u3}: input B of u3 is not connected"),
-    (TINY,       "    .A(a),",          "    .A(y0),",
-     "combinational loop"),
     (TINY_LIB,   "value : 0.37;",       "value : nan;",
      "state 10 value: nan is not a finite number"),
     (TINY_LIB,   'when : "A&B";',       'when : "!A&!B";',
@@ -294,18 +378,17 @@ FAULTS = [
 
 
 @pytest.mark.parametrize("source, old, new, message", FAULTS)
-def test_faulty_input_fails(tmp_path, source, old, new, message):
+def test_faulty_input_fails(tiny_json, tmp_path, source, old, new, message):
     path, line = changed_case(tmp_path, source, old, new)
-    keyword = {TINY: "netlist", TINY_LIB: "lib", TINY_SLEEP: "sleep"}[source]
-    with pytest.raises(standby.StandbyError,
-                       match=message.format(line=line, u3=instance_line("u3"))):
-        tiny_sum(**{keyword: path})
+    keyword = {TINY_LIB: "lib", TINY_SLEEP: "sleep"}[source]
+    with pytest.raises(standby.StandbyError, match=message.format(line=line)):
+        tiny_sum(tiny_json, **{keyword: path})
 
 
-def test_unknown_sleep_port_is_named_by_the_command(tmp_path, capsys):
+def test_unknown_sleep_port_is_named_by_the_command(tiny_json, tmp_path, capsys):
     sleep, line = changed_case(tmp_path, TINY_SLEEP, "a      1", "arming 1")
     report = tmp_path / "standby.md"
-    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(tiny_json),
                          "--sleep", str(sleep), "--sta", str(tiny_figures(tmp_path)),
                          "--out", str(report)]) == 1
     error = capsys.readouterr().err
@@ -313,10 +396,11 @@ def test_unknown_sleep_port_is_named_by_the_command(tmp_path, capsys):
     assert "standby_tiny has the inputs a, b[1:0]" in error and not report.exists()
 
 
-def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):
+def test_unknown_when_pin_is_named_by_the_command(tiny_json, tmp_path, capsys):
     lib, _ = changed_case(tmp_path, TINY_LIB, 'when : "A&!B";', 'when : "A&!Q";')
     report = tmp_path / "standby.md"
-    assert standby.main(["--lib", str(lib), "--netlist", str(TINY), "--sleep", str(TINY_SLEEP),
+    assert standby.main(["--lib", str(lib), "--netlist", str(tiny_json),
+                         "--sleep", str(TINY_SLEEP),
                          "--sta", str(tiny_figures(tmp_path)), "--out", str(report)]) == 1
     error = capsys.readouterr().err
     assert error.startswith(f"standby: {lib}: cell sg13g2_nand2_1, leakage_power group 3 of 4")
@@ -324,10 +408,10 @@ def test_unknown_when_pin_is_named_by_the_command(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("where", ["folder", "in_a_file"])
-def test_out_that_cannot_be_written_is_named(tmp_path, capsys, where):
+def test_out_that_cannot_be_written_is_named(tiny_json, tmp_path, capsys, where):
     (tmp_path / "plain").write_text("a file\n")
     out = tmp_path if where == "folder" else tmp_path / "plain" / "standby.md"
-    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(TINY),
+    assert standby.main(["--lib", str(TINY_LIB), "--netlist", str(tiny_json),
                          "--sleep", str(TINY_SLEEP), "--sta", str(tiny_figures(tmp_path)),
                          "--out", str(out)]) == 1
     error = capsys.readouterr().err

@@ -43,12 +43,18 @@ def run_tool(command, variables, term="xterm"):
         pytest.fail(f"{' '.join(command)} did not end within {TIMEOUT} s")
 
 
-def map_design(lib, out, design=DESIGN, top=TOP, term="xterm"):
+def map_design(lib, out, design=DESIGN, top=TOP, term="xterm", cut=0):
     netlist, listing = out / f"{top}.v", out / f"{top}.stat"
     done = run_tool(["yosys", "-q", "-c", str(ROOT / "synth" / "map.tcl")],
                     {"NCL_LIB": lib, "NCL_DESIGN": design, "NCL_TOP": top,
-                     "NCL_NETLIST": netlist, "NCL_STAT": listing}, term)
+                     "NCL_NETLIST": netlist, "NCL_JSON": out / f"{top}.json",
+                     "NCL_STAT": listing, "NCL_CUT": cut}, term)
     return done, netlist, listing
+
+
+def instances(netlist):
+    """The mapped instances, read from the JSON beside the Verilog."""
+    return standby.read_json(netlist.with_suffix(".json")).instances
 
 
 def leftovers(out):
@@ -87,7 +93,7 @@ def test_design_maps_onto_every_merged_library(tmp_path):
             problems.append(f"{lib.name}: yosys ends with {done.returncode}: {done.stderr}")
             continue
         cells = standby.read_library(lib)
-        foreign = {i.cell for i in standby.read_netlist(netlist).instances} - set(cells)
+        foreign = {i.cell for i in instances(netlist)} - set(cells)
         if foreign:
             problems.append(f"{lib.name}: netlist holds cells {sorted(foreign)}")
         if "Chip area" not in listing.read_text():
@@ -107,7 +113,7 @@ def test_design_maps_without_a_terminal(tmp_path, term):
     done, netlist, listing = map_design(built(STANDBY), out, term=term)
     assert done.returncode == 0, done.stderr
     assert "sg13g2_" in netlist.read_text() and "Chip area" in listing.read_text()
-    assert leftovers(out) == sorted([netlist.name, listing.name])
+    assert leftovers(out) == sorted([netlist.name, listing.name, f"{TOP}.json"])
 
 
 # ---- a library rewritten in place ------------------------------------
@@ -117,7 +123,7 @@ def test_library_rewritten_in_place_is_read_again(tmp_path):
     lib.write_text(built(STANDBY).read_text())
     done, netlist, _ = map_design(lib, tmp_path / "first")
     assert done.returncode == 0, done.stderr
-    assert "sg13g2_mux2_1" in {i.cell for i in standby.read_netlist(netlist).instances}
+    assert "sg13g2_mux2_1" in {i.cell for i in instances(netlist)}
 
     # The rewritten file is dated back, so a cache of the first run's
     # conversion would look newer than the library.
@@ -126,15 +132,25 @@ def test_library_rewritten_in_place_is_read_again(tmp_path):
     os.utime(lib, (earlier, earlier))
     done, netlist, _ = map_design(lib, tmp_path / "second")
     assert done.returncode == 0, done.stderr
-    assert "sg13g2_mux2_1" not in {i.cell for i in standby.read_netlist(netlist).instances}
+    assert "sg13g2_mux2_1" not in {i.cell for i in instances(netlist)}
 
 
 # ---- failures ----------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["sg13g2_nand2_1", "sg13g2_buf_1"])
-def test_library_without_a_needed_cell_fails(tmp_path, cell):
-    lib = tmp_path / f"without_{cell}.lib"
-    lib.write_text(without_cell(built(STANDBY).read_text(), cell))
+# yosys-abc crashes on a library without a buffer, and on one without any
+# two-input cell. With the mapping cells in the library, ABC still maps
+# without nand2_1 and and2_1 alone.
+TWO_INPUT = ("sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_nand2b_1", "sg13g2_nor2_1",
+             "sg13g2_nor2b_1", "sg13g2_xor2_1", "sg13g2_xnor2_1")
+
+
+@pytest.mark.parametrize("cells", [TWO_INPUT, ("sg13g2_buf_1",)], ids=["two_input", "buffer"])
+def test_library_without_a_needed_cell_fails(tmp_path, cells):
+    text = built(STANDBY).read_text()
+    for cell in cells:
+        text = without_cell(text, cell)
+    lib = tmp_path / "without.lib"
+    lib.write_text(text)
     stale = tmp_path / "out" / f"{TOP}.v"
     stale.parent.mkdir()
     stale.write_text("stale netlist of an earlier run\n")
@@ -149,7 +165,7 @@ def test_instance_of_a_cell_the_library_lacks_fails(tmp_path):
     done, netlist, _ = map_design(built(STANDBY), tmp_path / "out",
                                   CASES / "sensor_ctrl_foreign.v", "sensor_ctrl_foreign")
     assert done.returncode != 0
-    assert "instance wake_gate of sensor_ctrl_foreign is a sg13g2_nand3_1" in done.stderr
+    assert "instance wake_gate of sensor_ctrl_foreign is a sg13g2_nand3b_1" in done.stderr
     assert STANDBY.name in done.stderr and "sensor_ctrl_foreign.v" in done.stderr
     assert leftovers(tmp_path / "out") == []
 
@@ -158,10 +174,33 @@ def test_design_with_flip_flops_is_refused(tmp_path):
     done, netlist, _ = map_design(built(STANDBY), tmp_path / "out", CASES / "two_flops.v",
                                   "two_flops")
     assert done.returncode != 0
-    assert "holds 2 flip-flops or latches" in done.stderr
+    assert "2 flip-flops or latches are found" in done.stderr
     assert "armed ($_DFF_P_ from " in done.stderr and "tripped ($_DFF_P_ from " in done.stderr
     assert "two_flops.v:" in done.stderr and "holds no sequential cell" in done.stderr
     assert leftovers(tmp_path / "out") == []
+
+
+# The cut makes each Q an input and each D an output, named after the
+# flip-flop's output net, and no sequential cell is left.
+def test_design_cut_at_its_two_flip_flops_maps(tmp_path):
+    done, netlist, listing = map_design(built(STANDBY), tmp_path / "out",
+                                        CASES / "two_flops.v", "two_flops", cut=1)
+    assert done.returncode == 0, done.stderr
+    mapped = standby.read_json(netlist.with_suffix(".json"))
+    assert sorted(mapped.inputs) == ["arm", "armed_q", "clear", "clk", "trip", "tripped_q"]
+    assert {"armed_d", "tripped_d"} <= {str(bit) for bit in mapped.outputs} | \
+        set(mapped.widths)
+    cells = standby.read_library(built(STANDBY))
+    assert mapped.instances and all(i.cell in cells for i in mapped.instances)
+    names = {i.name for i in mapped.instances}
+    assert names == set(re.findall(r"^  sg13g2_\w+ (\S+) \(", netlist.read_text(), re.M))
+
+
+def test_cut_that_is_neither_0_nor_1_is_refused(tmp_path):
+    done, netlist, _ = map_design(built(STANDBY), tmp_path / "out", CASES / "two_flops.v",
+                                  "two_flops", cut="yes")
+    assert done.returncode != 0 and "NCL_CUT is 'yes', not 0 or 1" in done.stderr
+    assert not netlist.exists()
 
 
 def test_design_of_wires_alone_is_refused(tmp_path):

@@ -3,7 +3,7 @@
 // ======================================================================
 //
 // A test input written for the mapping check. It instantiates the kit's
-// sg13g2_nand3_1, which no library of newcornerleak holds, so mapping
+// sg13g2_nand3b_1, which no library of newcornerleak holds, so mapping
 // must fail rather than leave the instance as an empty blackbox.
 
 module sensor_ctrl_foreign (
@@ -12,8 +12,8 @@ module sensor_ctrl_foreign (
     output wire       wake_n
 );
 
-    sg13g2_nand3_1 wake_gate (
-        .A(global_en),
+    sg13g2_nand3b_1 wake_gate (
+        .A_N(global_en),
         .B(flag[0]),
         .C(flag[1]),
         .Y(wake_n)

@@ -19,9 +19,9 @@ The project is driven by make. A user needs the two commands of the following ta
 The test command of the project is `make check`. The targets `make libs` (the merged
 libraries), `make written` (every written library against its records) and `make validate` (the
 fitted model at unseen points) are steps of `make`, which the fault entries of the signoff
-configuration run alone. `make synth` maps the design tests/cases/sensor_ctrl.v onto every merged
+configuration run alone. `make synth` maps the designs onto every merged
 library with Yosys, and `make sta` reads every written library in one OpenSTA run and compares
-the standby leakage that OpenSTA reports for the mapped design with the library's own values.
+the standby leakage that OpenSTA reports for each mapped design with the library's own values.
 `make split` writes the leakage split of every state at every corner (build/reports/split_CORNER.md,
 read back against the records) and the least and greatest states of every cell
 (build/reports/extremes.md, of which doc/min_max_states.md is a committed copy). `make` also
@@ -49,11 +49,15 @@ A corner or a cell is added as follows.
 A corner of the table that is not built keeps its signoff entry without a library, and
 signoff/pending must hold the row `newcornerleak:liberty:NAME/present` with the reason.
 
-`make synth` and `make sta` take the design, its top module, its sleep vector and the corner of
-the standby figure from the variables `DESIGN`, `DESIGN_TOP`, `SLEEP` and `STANDBY`, such as
-`make sta DESIGN=my_block.v DESIGN_TOP=my_block SLEEP=my_block_sleep.txt`. Their products are
-named after the top module and the corner (build/sta/TOP_CORNER.md), and are made again when
-the design or the vector changes.
+`make synth` maps the designs sensor_ctrl (tests/cases/sensor_ctrl.v) and gcd (the flow's
+design, in tests/fixtures/gcd/, cut at its flip-flops) onto every merged library, and writes each
+mapped netlist as Verilog for OpenSTA and as Yosys JSON for the hand sum. `make sta` compares
+OpenSTA's standby leakage of each design at the corner `STANDBY` with the hand sum. Each design
+has the variables `NAME_FILE`, `NAME_SLEEP` and `NAME_CUT` (such as
+`make sta sensor_ctrl_SLEEP=other_sleep.txt`), and a design of the user's own replaces both,
+given as `make sta DESIGN=my_block.v DESIGN_TOP=my_block SLEEP=my_block_sleep.txt`, with `CUT=1`
+for a design with flip-flops. The products are named after the top module and the corner
+(build/sta/TOP_CORNER.md), and are made again when the design or the vector changes.
 
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of

@@ -10,6 +10,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import deck as decks
 from . import netlist
 
@@ -71,47 +73,139 @@ def reverse(currents):
     return turned
 
 
+# ---- record layout ---------------------------------------------------
+
+class Layout:
+    """Where each probe of a cell sits, and the index arrays of its checks.
+
+    The probes come in the order of deck.probes: source currents, port and
+    internal voltages, then the quantities of each device.
+    """
+
+    def __init__(self, cell):
+        self.cell    = cell
+        self.probes  = decks.probes(cell)
+        self.sources = ["VDD", "VSS"] + list(cell.inputs)
+        self.nets    = list(cell.ports) + list(cell.internal_nets)
+        self.devices = [device.name for device in cell.devices]
+        quantities   = list(decks.QUANTITIES)
+
+        count = len(self.sources)
+        self.voltage_slice = slice(count, count + len(self.nets))
+        self.device_start  = count + len(self.nets)
+
+        net_index   = {net: i for i, net in enumerate(self.nets)}
+        self.sign   = np.array([-1.0 if d.polarity == "p" else 1.0 for d in cell.devices])
+        self.drain  = np.array([net_index[d.nets["d"]] for d in cell.devices])
+        self.source = np.array([net_index[d.nets["s"]] for d in cell.devices])
+
+        # Column order of a reversed device: drain and source parts swapped.
+        order = list(range(len(quantities)))
+        for drain, source in SWAPPED:
+            i, j = quantities.index(drain), quantities.index(source)
+            order[i], order[j] = j, i
+        self.swap = np.array(order)
+        self.ids  = quantities.index("ids")
+
+        # Terminal currents, their nets, and the nets of the sources.
+        self.terminal_columns = np.array([quantities.index(f"i{t}e") for t in netlist.TERMINALS])
+        self.terminal_nets = np.array([[net_index[d.nets[t]] for t in netlist.TERMINALS]
+                                       for d in cell.devices])
+        missing = [name for name in self.sources if name not in net_index]
+        if missing:
+            raise SimulationError(f"{cell.name}: sources {missing} drive no net of the cell")
+        self.source_nets = np.array([net_index[name] for name in self.sources])
+        self.outputs = [(pin, net_index[pin]) for pin in cell.outputs]
+        self._levels = {}
+
+    def output_values(self, state):
+        """The switch-level outputs of a state, evaluated once per state."""
+        if state not in self._levels:
+            self._levels[state] = netlist.output_values(self.cell, state)
+        return dict(self._levels[state])
+
+
+_LAYOUTS = {}
+
+
+def layout(cell):
+    """The layout of a cell, made once per cell object."""
+    found = _LAYOUTS.get(id(cell))
+    if found is None or found.cell is not cell:
+        found = _LAYOUTS[id(cell)] = Layout(cell)
+    return found
+
+
+@dataclass
+class Arrays:
+    """A record's values as arrays in the order of its layout."""
+    sources:   np.ndarray
+    levels:    np.ndarray
+    voltages:  np.ndarray
+    currents:  np.ndarray
+
+
+def _from_probes(shape, values):
+    """Source currents, voltages and device currents from raw probe values."""
+    sources  = values[:shape.voltage_slice.start]
+    voltages = values[shape.voltage_slice]
+    currents = values[shape.device_start:].reshape(len(shape.devices), -1) * shape.sign[:, None]
+    drops    = (voltages[shape.drain] - voltages[shape.source]) * shape.sign
+    reversed_ = drops < 0.0
+    if reversed_.any():
+        currents[reversed_] = currents[reversed_][:, shape.swap]
+        currents[reversed_, shape.ids] *= -1.0
+    return sources, voltages, currents
+
+
 def build_record(cell, state, temp, vdd, raw, converged):
-    """Turn the probe values of one operating point into a record."""
-    def value(name):
-        if name not in raw:
-            raise SimulationError(f"{cell.name} {state}: probe {name} has no value")
-        if not finite(raw[name]):
-            raise RejectedState(f"{cell.name} {state}: probe {name} is {raw[name]!r}, "
-                                "not a finite number")
-        return raw[name]
+    """Turn the probe values of one operating point into a record.
 
-    sources = {"VDD": value("i(VDD)"), "VSS": value("i(VSS)")}
-    for pin in cell.inputs:
-        sources[pin] = value(f"i(VIN_{pin})")
+    raw holds the values by probe name, or as an array in the order of the
+    cell's probes.
+    """
+    shape = layout(cell)
+    if isinstance(raw, dict):
+        missing = [name for name in shape.probes if name not in raw]
+        if missing:
+            raise SimulationError(f"{cell.name} {state}: probe {missing[0]} has no value")
+        values = np.array([raw[name] for name in shape.probes], dtype=float)
+    else:
+        values = np.array(raw, dtype=float)
+        if values.shape != (len(shape.probes),):
+            raise SimulationError(f"{cell.name} {state}: {values.size} probe values for "
+                                  f"{len(shape.probes)} probes")
+    bad = np.flatnonzero(~np.isfinite(values))
+    if bad.size:
+        name = shape.probes[bad[0]]
+        raise RejectedState(f"{cell.name} {state}: probe {name} is {values[bad[0]]!r}, "
+                            "not a finite number")
 
-    voltages = {net: value(f"v({net})") for net in cell.ports}
-    voltages.update({net: value(f"v(x1.{net})") for net in cell.internal_nets})
-
-    # PSP gives PMOS currents with the sign of the mirrored NMOS device.
-    devices = {}
-    for device in cell.devices:
-        path = decks.device_path(device)
-        sign = -1.0 if device.polarity == "p" else 1.0
-        currents = {q: sign * value(f"@{path}[{q}]") for q in decks.QUANTITIES}
-        drop = voltages[device.nets["d"]] - voltages[device.nets["s"]]
-        if drop * sign < 0.0:
-            currents = reverse(currents)
-        devices[device.name] = currents
-
+    sources, voltages, currents = _from_probes(shape, values)
     levels = source_levels(cell, state, vdd)
-    power  = source_power(levels, sources)
-
+    power  = source_power(levels, dict(zip(shape.sources, sources.tolist())))
+    rows   = currents.tolist()
     return {"state":     state,
             "temp":      temp,
             "vdd":       vdd,
-            "outputs":   netlist.output_values(cell, state),
+            "outputs":   shape.output_values(state),
             "converged": converged,
             "levels":    levels,
-            "sources":   sources,
-            "voltages":  voltages,
-            "devices":   devices,
+            "sources":   dict(zip(shape.sources, sources.tolist())),
+            "voltages":  dict(zip(shape.nets, voltages.tolist())),
+            "devices":   {name: dict(zip(decks.QUANTITIES, row))
+                          for name, row in zip(shape.devices, rows)},
             "power":     power}
+
+
+def arrays(cell, record):
+    """The values of a record whose entries are all present, as arrays."""
+    shape = layout(cell)
+    return Arrays(sources=np.array([record["sources"][n] for n in shape.sources], dtype=float),
+                  levels=np.array([record["levels"][n] for n in shape.sources], dtype=float),
+                  voltages=np.array([record["voltages"][n] for n in shape.nets], dtype=float),
+                  currents=np.array([[record["devices"][d][q] for q in decks.QUANTITIES]
+                                     for d in shape.devices], dtype=float))
 
 
 # ---- acceptance checks -----------------------------------------------
@@ -123,22 +217,32 @@ def terminal_power(device, record):
     return sum(voltages[device.nets[t]] * currents[f"i{t}e"] for t in netlist.TERMINALS)
 
 
+def _device_power(shape, values):
+    terminal = values.currents[:, shape.terminal_columns]
+    return float(np.sum(values.voltages[shape.terminal_nets] * terminal))
+
+
 def device_power(cell, record):
-    return sum(terminal_power(device, record) for device in cell.devices)
+    return _device_power(layout(cell), arrays(cell, record))
+
+
+def _net_sums(shape, values):
+    """KCL sum and largest term at every net, from terminal and source currents."""
+    terminal = values.currents[:, shape.terminal_columns].ravel()
+    nets     = np.concatenate([shape.terminal_nets.ravel(), shape.source_nets])
+    terms    = np.concatenate([terminal, values.sources])
+    sums     = np.zeros(len(shape.nets))
+    scales   = np.zeros(len(shape.nets))
+    np.add.at(sums, nets, terms)
+    np.maximum.at(scales, nets, np.abs(terms))
+    return sums, scales
 
 
 def net_residuals(cell, record):
     """KCL at every net: device terminal currents and source currents."""
-    terms = {net: [] for net in cell.nets}
-    for device in cell.devices:
-        currents = record["devices"][device.name]
-        for terminal in netlist.TERMINALS:
-            terms[device.nets[terminal]].append(currents[f"i{terminal}e"])
-    for name, current in record["sources"].items():
-        if name not in terms:
-            raise SimulationError(f"{cell.name}: source {name} drives no net of the cell")
-        terms[name].append(current)
-    return {net: (sum(values), max(abs(v) for v in values)) for net, values in terms.items()}
+    shape = layout(cell)
+    sums, scales = _net_sums(shape, arrays(cell, record))
+    return {net: (float(s), float(m)) for net, s, m in zip(shape.nets, sums, scales)}
 
 
 def _table_problems(where, table, names, exact=False):
@@ -184,35 +288,44 @@ def check_record(cell, record):
     problems = value_problems(cell, record)
     if problems:
         return problems
-    vdd, state = record["vdd"], record["state"]
+    return solution_problems(cell, record)
 
-    outputs = netlist.output_values(cell, state)
+
+def solution_problems(cell, record):
+    """The acceptance checks of a record whose entries are all finite numbers."""
+    shape  = layout(cell)
+    values = arrays(cell, record)
+    vdd, state = record["vdd"], record["state"]
+    problems = []
+
+    outputs = shape.output_values(state)
     if record.get("outputs") != outputs:
         problems.append(f"outputs {record.get('outputs')} differ from the switch-level "
                         f"{outputs}")
-    for pin, level in outputs.items():
-        rail = vdd * level
-        if not within(record["voltages"][pin], rail, 0.0, RAIL_FRACTION * vdd):
-            problems.append(f"output {pin} at {record['voltages'][pin]:.4g} V is not within "
-                            f"10 % of the {rail:g} V rail")
+    for pin, index in shape.outputs:
+        rail, seen = vdd * outputs[pin], values.voltages[index]
+        if not within(seen, rail, 0.0, RAIL_FRACTION * vdd):
+            problems.append(f"output {pin} at {seen:.4g} V is not within 10 % of the {rail:g} V "
+                            "rail")
 
     levels = source_levels(cell, state, vdd)
-    if any(not within(record["levels"][name], level, 0.0, 1e-12)
-           for name, level in levels.items()):
+    wanted = np.array([levels[name] for name in shape.sources])
+    if not np.all(np.abs(values.levels - wanted) <= 1e-12):
         problems.append(f"source levels {record['levels']} are not those of state {state} "
                         f"at {vdd:g} V")
 
-    delivered = source_power(levels, record["sources"])
+    delivered = float(-np.dot(wanted, values.sources))
     if not within(record["power"], delivered, 1e-9, 1e-24):
         problems.append(f"power {record['power']:.6e} W is not the {delivered:.6e} W that its "
                         "source currents deliver")
 
-    for net, (residual, scale) in net_residuals(cell, record).items():
-        if not within(residual, 0.0, 0.0, max(REL_BOUND * scale, CURRENT_FLOOR)):
-            problems.append(f"currents at net {net} sum to {residual:.3e} A "
-                            f"against a largest term of {scale:.3e} A")
+    sums, scales = _net_sums(shape, values)
+    for index in np.flatnonzero(~(np.abs(sums) <= np.maximum(REL_BOUND * scales,
+                                                              CURRENT_FLOOR))):
+        problems.append(f"currents at net {shape.nets[index]} sum to {sums[index]:.3e} A "
+                        f"against a largest term of {scales[index]:.3e} A")
 
-    devices = device_power(cell, record)
+    devices = _device_power(shape, values)
     if not within(devices, delivered, REL_BOUND, POWER_FLOOR):
         problems.append(f"device powers sum to {devices:.4e} W but the sources deliver "
                         f"{delivered:.4e} W")
@@ -229,7 +342,8 @@ def stored_problems(cell, key, record):
 
 
 def accept(cell, record):
-    problems = check_record(cell, record)
+    """A record built from probe values, which build_record has checked finite."""
+    problems = solution_problems(cell, record)
     if problems:
         where = f"{cell.name} state {record['state']} at {record['temp']:g} C, {record['vdd']:g} V"
         raise RejectedState(f"{where}: " + "; ".join(problems))
@@ -335,12 +449,26 @@ class VectorInfo(ctypes.Structure):
                 ("v_length",   ctypes.c_int)]
 
 
+class VectorValue(ctypes.Structure):
+    _fields_ = [("name",       ctypes.c_char_p),
+                ("creal",      ctypes.c_double),
+                ("cimag",      ctypes.c_double),
+                ("is_scale",   ctypes.c_bool),
+                ("is_complex", ctypes.c_bool)]
+
+
+class VectorValues(ctypes.Structure):
+    _fields_ = [("veccount", ctypes.c_int),
+                ("vecindex", ctypes.c_int),
+                ("vecsa",    ctypes.POINTER(ctypes.POINTER(VectorValue)))]
+
+
 SEND_CHAR       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 SEND_STAT       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
                                    ctypes.c_int, ctypes.c_void_p)
-SEND_DATA       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int,
-                                   ctypes.c_void_p)
+SEND_DATA       = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(VectorValues), ctypes.c_int,
+                                   ctypes.c_int, ctypes.c_void_p)
 SEND_INIT_DATA  = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 BG_RUNNING      = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
@@ -369,9 +497,12 @@ class Ngspice:
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
 
+        self.points = []
+        self.names  = None
+        self.places = {}
         self._callbacks = (SEND_CHAR(self._on_char), SEND_STAT(lambda *a: 0),
-                           CONTROLLED_EXIT(self._on_exit), SEND_DATA(lambda *a: 0),
-                           SEND_INIT_DATA(lambda *a: 0), BG_RUNNING(lambda *a: 0))
+                           CONTROLLED_EXIT(self._on_exit), SEND_DATA(self._on_data),
+                           SEND_INIT_DATA(self._on_init), BG_RUNNING(lambda *a: 0))
 
         # ngspice reads .spiceinit from the folder it starts in.
         here = os.getcwd()
@@ -402,9 +533,51 @@ class Ngspice:
         self.exited = status
         return 0
 
+    # ngspice sends every saved vector of each data point of an analysis, so an
+    # op's probes arrive in one call, with no lookup by name. Every op of one
+    # loaded deck sends the vectors that the deck saves, in the same order, so
+    # their names are read at the first point after each load.
+    def _on_init(self, data, ident, user):
+        return 0
+
+    def _on_data(self, data, count, ident, user):
+        values = data.contents
+        if self.names is None:
+            self.names = [values.vecsa[i].contents.name.decode().lower()
+                          for i in range(values.veccount)]
+        elif values.veccount != len(self.names):
+            self.names = None
+            self.points.append(None)
+            return 0
+        self.points.append([values.vecsa[i].contents.creal for i in range(values.veccount)])
+        return 0
+
     def take_lines(self):
         lines, self.lines = self.lines, []
         return lines
+
+    def take_points(self):
+        points, self.points = self.points, []
+        return points
+
+    def op_values(self, probes):
+        """The probes of the one data point sent since the last take, in their order."""
+        points = self.take_points()
+        if len(points) != 1:
+            raise SimulationError(f"ngspice sent {len(points)} data points, not the one of an "
+                                  "op")
+        if points[0] is None:
+            raise SimulationError("ngspice sent another number of vectors than the deck "
+                                  "saved before")
+        key = tuple(probes)
+        if key not in self.places:
+            index = {name: i for i, name in enumerate(self.names or [])}
+            wanted = [vector_name(probe) for probe in probes]
+            missing = [probe for probe, name in zip(probes, wanted) if name not in index]
+            if missing:
+                raise SimulationError(f"ngspice sent no vector for probes {missing[:3]}")
+            self.places[key] = np.array([index[name] for name in wanted])
+        return np.asarray(points[0], dtype=float)[self.places[key]]
 
     def command(self, text):
         status = self.library.ngSpice_Command(text.encode())
@@ -417,6 +590,7 @@ class Ngspice:
         return lines
 
     def run_op(self):
+        self.points = []
         status = self.library.ngSpice_Command(b"op")
         lines  = self.take_lines()
         return status == 0 and self.exited is None, lines
@@ -424,6 +598,8 @@ class Ngspice:
     def load(self, text):
         if self.loaded:
             self.command("remcirc")
+        self.names  = None
+        self.places = {}
         lines = [line.encode() for line in text.splitlines()] + [None]
         array = (ctypes.c_char_p * len(lines))(*lines)
         status = self.library.ngSpice_Circ(array)
@@ -474,6 +650,16 @@ class Ngspice:
             if match:
                 return match.group(0)
         raise SimulationError("libngspice did not state its version")
+
+
+def vector_name(probe):
+    """The name under which ngspice sends a probe: i(X) as x#branch, v(n) as n."""
+    probe = probe.lower()
+    if probe.startswith("i(") and probe.endswith(")"):
+        return probe[2:-1] + "#branch"
+    if probe.startswith("v(") and probe.endswith(")"):
+        return probe[2:-1]
+    return probe
 
 
 _ENGINE = None
@@ -586,7 +772,7 @@ class Session:
             if not within(temp, point.temp, 0.0, 1e-9):
                 raise SimulationError(f"{self.cell.name}: ngspice solved at {temp:.9g} C, not "
                                       f"{point.temp:.9g} C; the deck and the corner disagree")
-            raw    = {probe: self.ng.vector(probe) for probe in self.probes}
+            raw    = self.ng.op_values(self.probes)
             abstol = self.abstol if self.abstol_read else self.ng.option("abstol")
         finally:
             self._release()

@@ -219,8 +219,8 @@ class SolvingEngine(FailingEngine):
         return True, ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
                       "Using KLU as Direct Linear Solver"]
 
-    def vector(self, name):
-        return 0.0
+    def op_values(self, probes):
+        return [0.0] * len(probes)
 
     def option(self, name):
         return self.abstol

@@ -552,8 +552,10 @@ it. Each limit is a count.
      - one op with abstol 1e-15 A, with each solver
      - first op after a fresh load, with ``abstol`` 1e-15
 
-Batch reference runs use rungs 1, 4, 3 (supply only) and 6 in separate ``ngspice -b`` runs, with
-source stepping switched off.
+Batch reference runs solve rung 1 in one ``ngspice -b`` run for each cell, model section and
+temperature, which steps every supply and state. A state that fails there is run again alone,
+with rung 5 (Sparse 1.3 only), 4, 3 (supply only) and 6, each in a deck of its own. Source
+stepping is switched off in every batch run.
 
 3.2 Simulator facts the method rests on
 ---------------------------------------
@@ -612,11 +614,19 @@ that none does.
    * - ``print`` gives 7 significant digits unless ``numdgt`` is set in the control section
        (``.option numdgt`` sets only the raw file). In state 000 of sg13g2_mux2_1 at -32.5 C,
        0.80 V the PMOS XP2 sees a Vds of about 5 nV, so at 7 digits the drain and source swap
-       of PSP was read wrong and the net residual check rejected the state. Batch decks print
-       15 digits. The shared library reads the saved vectors of the op plot in double
-       precision.
+       of PSP was read wrong and the net residual check rejected the state. Batch decks that
+       print give 15 digits. The sweep decks and the shared library read the saved vectors of
+       the op plot in double precision.
      - ``tests/test_batch.py``: ``test_mux2_state_with_nanovolt_drop_is_accepted`` and
        ``test_mux2_state_printed_with_seven_digits_is_rejected``
+   * - ``print`` or ``write`` of a device quantity such as ``@n.x1.xp0.nsg13_lv_pmos[ids]``
+       looks the device up again for every op. With the 120 probes of sg13g2_nand4_1 this cost
+       more than the op itself. Saved with ``.save``, the quantities are placed in the op plot,
+       and ``write`` appends them to a binary raw file at no measurable cost. The quantities are
+       written as currents, named ``i(@...)``. An op that fails writes no plot, so each plot
+       carries the number of its op.
+     - ``tests/test_batch.py``: ``test_raw_values_match_printed_values``.
+       ``tests/test_raw.py``: the plot, op number and probe checks
    * - PSP reports the avalanche current (iavl) at its own drain, which is the cell's source
        when the device is reversed. At fast_1p65V_m40C the reversed PMOS XP2 of sg13g2_nor4_2
        carries 4.0e-21 A of it in state 1011.

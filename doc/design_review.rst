@@ -48,9 +48,12 @@ The findings are listed in the following table, most severe first.
    * - R3
      - medium
      - One batch run per state would need 16,524 runs on CI's 2 cores.
-     - One ``ngspice -b`` run for each cell, model section and point steps every state with
-       ``alter``. Batch results are cached by deck hash.
-     - CI's own time, given in each closing note.
+     - One ``ngspice -b`` run for each cell, model section and temperature steps every supply
+       and state with ``alter`` and appends the saved probes of each op to a binary raw file,
+       which is read in one pass. A state that fails there is run again alone in decks of its
+       own. Batch results are cached by deck hash.
+     - ``tests/test_batch.py`` and ``tests/test_raw.py``, and CI's own time, given in each
+       closing note.
    * - R4
      - medium
      - The position term counted ON devices towards the rail for PMOS, which reverses the order
@@ -314,8 +317,10 @@ The findings are listed in the following table, most severe first.
      - Every batch reference of sg13g2_mux2_1 was rejected. In state 000 at -32.5 C, 0.80 V the
        PMOS XP2 sees a Vds of about 5 nV, and ``print`` gave 7 digits, so the drain and source
        swap of PSP was read wrong and net6 failed its residual by 2.69 pA.
-     - Batch decks set ``numdgt`` to 15 in their control section.
-     - ``tests/test_batch.py``: the state is accepted at 15 digits and rejected at 7.
+     - Batch decks that print set ``numdgt`` to 15 in their control section. The sweep decks
+       write the probes in double precision to a binary raw file.
+     - ``tests/test_batch.py``: the state is accepted at 15 digits and rejected at 7, and the
+       values of the raw file agree with those printed at 15 digits.
    * - C2
      - medium
      - ngspice ran two OpenMP threads in every run, because it sets its thread count from

@@ -190,16 +190,22 @@ def cmd_batch(args):
     points = model.unseen_points(table.grid, table.corners.values(), args.section)
     run    = Path(args.build) / "run" / f"{cell.name}.{args.section}.batch"
     cached = Path(args.build) / "cache"
-    found, used = {}, []
+    supplies = {}
     for temp, vdd, _ in points:
-        found.update(batch.reference(the_kit, cell, args.section, temp, vdd, cached, run))
-        used.append(cache.path_for(cached,
-                                   decks.batch_deck(the_kit, cell, args.section, temp, vdd).hash))
+        listed = supplies.setdefault(temp, [])
+        if vdd not in listed:
+            listed.append(vdd)
+    found, used = {}, []
+    for temp, listed in supplies.items():
+        found.update(batch.reference(the_kit, cell, args.section, temp, listed, cached, run))
+        deck = decks.sweep_deck(the_kit, cell, args.section, temp, listed)
+        used.append(cache.path_for(cached, deck.hash))
     path = files.batch_path(args.build, args.section, cell.name)
     files.write_json(path, {"cell": cell.name, "section": args.section,
                             "records": {k: files.slim(r) for k, r in found.items()}})
     files.write_depends(path, used)
-    print(f"{cell.name} {args.section}: {len(points)} unseen points, {len(found)} states")
+    print(f"{cell.name} {args.section}: {len(points)} unseen points at {len(supplies)} "
+          f"temperatures, {len(found)} states")
 
 
 # ---- own checks ------------------------------------------------------

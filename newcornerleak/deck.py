@@ -39,6 +39,9 @@ SOLVERS = ("klu", "sparse")
 OPTRAN     = "1e-13 1e-11 0"
 RAMP_STEPS = 10
 
+# Binary raw file to which a sweep deck appends one plot per op.
+SWEEP_RAW  = "sweep.raw"
+
 # ---- device probes ---------------------------------------------------
 
 QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",
@@ -217,3 +220,30 @@ def batch_deck(kit, cell, section, temp, vdd, states=None, solver=SOLVERS[0], ap
                                            probes=probes(cell), optran=OPTRAN)
     return Deck(texts={solver: text}, hash=deck_hash([text], kit, extra_files=[kit.spice]),
                 abstol=abstol_text(abstol))
+
+
+def sweep_ops(cell, supplies):
+    """Ops of a sweep deck in run order, numbered from 1: each state at each supply."""
+    if len(set(supplies)) != len(supplies) or not supplies:
+        raise DeckError(f"{cell.name}: a sweep needs distinct supplies, not {list(supplies)}")
+    pairs = [(vdd, state) for vdd in supplies for state in cell.states()]
+    return [(index, state, vdd) for index, (vdd, state) in enumerate(pairs, 1)]
+
+
+def sweep_deck(kit, cell, section, temp, supplies, solver=SOLVERS[0]):
+    """Deck of ngspice -b at one temperature that steps supplies and states.
+
+    It includes the kit's SPICE file unchanged and appends the saved probes
+    of every op to one binary raw file.
+    """
+    nodes, devices = probe_groups(cell)
+    ops = [{"index": index, "state": state, "vdd": _level(vdd),
+            "levels": [(pin, _level(vdd * bit))
+                       for pin, bit in cell.input_values(state).items()]}
+           for index, state, vdd in sweep_ops(cell, supplies)]
+    text = _template("sweep.sp.j2").render(cell=cell, section=section, temp=_level(temp),
+                                           solver=solver, options=OPTIONS,
+                                           kit_spice=kit.spice, sources=nodes,
+                                           devices=devices, ops=ops, optran=OPTRAN,
+                                           raw=SWEEP_RAW)
+    return Deck(texts={solver: text}, hash=deck_hash([text], kit, extra_files=[kit.spice]))

@@ -52,7 +52,7 @@ def cold_centre(engine, kit, inverter, tmp_path_factory):
     records, failures = session(engine, kit, inverter, -32.5, 0.8).solve_group(
         [simulator.Point(s, -32.5, 0.8) for s in inverter.states()])
     folder = tmp_path_factory.mktemp("rescue_batch")
-    references = batch.reference(kit, inverter, "mos_tt", -32.5, 0.8, folder / "cache",
+    references = batch.reference(kit, inverter, "mos_tt", -32.5, [0.8], folder / "cache",
                                  folder / "run")
     return records, failures, references
 

@@ -64,7 +64,7 @@ def inv8_typical(engine, kit):
 def inv8_batch(kit, tmp_path_factory):
     cell   = netlist.load_cell(kit, "sg13g2_inv_8")
     folder = tmp_path_factory.mktemp("inv8_batch")
-    return batch.reference(kit, cell, "mos_tt", 25, 1.2, folder / "cache", folder / "run")
+    return batch.reference(kit, cell, "mos_tt", 25, [1.2], folder / "cache", folder / "run")
 
 
 # ---- helpers ---------------------------------------------------------

@@ -619,12 +619,13 @@ that none does.
        the op plot in double precision.
      - ``tests/test_batch.py``: ``test_mux2_state_with_nanovolt_drop_is_accepted`` and
        ``test_mux2_state_printed_with_seven_digits_is_rejected``
-   * - ``print`` or ``write`` of a device quantity such as ``@n.x1.xp0.nsg13_lv_pmos[ids]``
-       looks the device up again for every op. With the 120 probes of sg13g2_nand4_1 this cost
-       more than the op itself. Saved with ``.save``, the quantities are placed in the op plot,
-       and ``write`` appends them to a binary raw file at no measurable cost. The quantities are
-       written as currents, named ``i(@...)``. An op that fails writes no plot, so each plot
-       carries the number of its op.
+   * - Reading the 120 probes of sg13g2_nand4_1 after each op costs more than the op when they
+       are named in the command. Over 160 states at -40 C (0.80 to 1.70 V, best of five runs on
+       one core) ``print`` added 5.5 ms to each state and ``write`` of the same list 3.6 ms,
+       against about 4 ms for the op. Saved with ``.save`` and written as the whole op plot,
+       they added no measurable time. ``write`` names the saved device quantities as currents
+       (``i(@...)``), and an op that fails writes no plot, so each plot carries the number of
+       its op.
      - ``tests/test_batch.py``: ``test_raw_values_match_printed_values``.
        ``tests/test_raw.py``: the plot, op number and probe checks
    * - PSP reports the avalanche current (iavl) at its own drain, which is the cell's source

@@ -186,10 +186,11 @@ def read_sweep(cell, lines, raw_path, ops, temp, solver):
         try:
             converged = simulator.convergence_path(notes)
             simulator.check_solver(notes, solver)
-            solved = simulator.analysis_temperature(notes)
-            if not simulator.within(solved, temp, 0.0, 1e-9):
-                raise BatchError(f"{cell.name}: ngspice solved at {solved:.9g} C, not "
-                                 f"{temp:.9g} C; the deck and the point disagree")
+            announced = simulator.analysis_temperature(notes)
+            if not simulator.within(announced, temp, 0.0, 1e-9):
+                raise BatchError(f"{cell.name} in {raw_path.parent}: ngspice solved at "
+                                 f"{announced:.9g} C, not {temp:.9g} C; the deck and the point "
+                                 "disagree")
             if number not in values:
                 raise simulator.RejectedState(f"op {number} wrote no plot to {raw_path}")
             where, named = values[number]

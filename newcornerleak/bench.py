@@ -65,6 +65,16 @@ def per_state(durations, count, solves):
     return sum(durations) / (count * solves)
 
 
+def outside_share(times, op_times):
+    """Share of the shared-library time spent outside ngspice's op commands."""
+    if len(times) != len(op_times) or not times:
+        raise BenchError(f"{len(op_times)} op timings for {len(times)} rounds")
+    total, ops = sum(times), sum(op_times)
+    if not (simulator.finite(total) and simulator.finite(ops) and 0.0 < ops <= total):
+        raise BenchError(f"op time {ops!r} s does not lie within the rounds' {total!r} s")
+    return (total - ops) / total
+
+
 def batch_power(cell, lines, state, temp, vdd):
     """Leakage power of the one state of an ngspice -b output."""
     key = simulator.record_key(state, temp, vdd)
@@ -91,6 +101,7 @@ class Measurement:
     rounds:         int
     load:           float
     shared_times:   list = field(default_factory=list)
+    op_times:       list = field(default_factory=list)
     shared_values:  list = field(default_factory=list)
     batch_times:    dict = field(default_factory=dict)
     batch_values:   dict = field(default_factory=dict)
@@ -125,9 +136,10 @@ def measure(kit, cell, corner, rounds, run_dir):
     # ngspice -b processes, so that the load of other work on the machine
     # falls on both methods alike. Both timings end with an accepted record.
     for number, part in enumerate(_slices(states, rounds), 1):
-        start = time.perf_counter()
+        start, ops = time.perf_counter(), ngspice.op_seconds
         records, failures = simulator.solve_points(session, points)
         found.shared_times.append(time.perf_counter() - start)
+        found.op_times.append(ngspice.op_seconds - ops)
         found.shared_values.append({r["state"]: r["power"] for r in records.values()})
         found.problems += [f"shared library round {number}, {key}: {reason}"
                            for key, reason in sorted(failures.items())]
@@ -162,6 +174,7 @@ def peak_memory():
 @dataclass
 class Summary:
     shared:     float = None
+    outside:    float = None
     batch:      float = None
     ratio:      float = None
     with_load:  float = None
@@ -186,6 +199,7 @@ def evaluate(found):
     else:
         summary.ratio     = summary.batch / summary.shared
         summary.with_load = summary.batch / (summary.shared + load)
+        summary.outside   = outside_share(found.shared_times, found.op_times)
 
     worst = []
     for number, values in enumerate(found.shared_values, 1):
@@ -211,6 +225,7 @@ def report_lines(found, summary, memory, corner):
              ("rounds of the shared library",            f"{found.rounds}"),
              ("shared library, engine and deck load",    _shown(found.load, 1e3, "ms")),
              ("shared library, per state",               _shown(summary.shared, 1e3, "ms", 3)),
+             ("share of that outside the op",            _shown(summary.outside, 100, "%", 1)),
              ("ngspice -b, per state and process",       _shown(summary.batch, 1e3, "ms")),
              ("ratio of times per state",                _shown(summary.ratio, 1, "", 1)),
              ("ratio, load spread over one round",       _shown(summary.with_load, 1, "", 1)),

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shutil
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -118,6 +119,11 @@ class Layout:
         self.outputs = [(pin, net_index[pin]) for pin in cell.outputs]
         self._levels = {}
 
+        # Which net each term of the KCL sums enters: the terminal currents of
+        # every device, row by row, then the source currents.
+        nets = np.concatenate([self.terminal_nets.ravel(), self.source_nets])
+        self.incidence = (nets[None, :] == np.arange(len(self.nets))[:, None]).astype(float)
+
     def output_values(self, state):
         """The switch-level outputs of a state, evaluated once per state."""
         if state not in self._levels:
@@ -164,6 +170,11 @@ def build_record(cell, state, temp, vdd, raw, converged):
     raw holds the values by probe name, or as an array in the order of the
     cell's probes.
     """
+    return record_and_arrays(cell, state, temp, vdd, raw, converged)[0]
+
+
+def record_and_arrays(cell, state, temp, vdd, raw, converged):
+    """A record from probe values, and its values as the checks read them."""
     shape = layout(cell)
     if isinstance(raw, dict):
         missing = [name for name in shape.probes if name not in raw]
@@ -182,20 +193,22 @@ def build_record(cell, state, temp, vdd, raw, converged):
                             "not a finite number")
 
     sources, voltages, currents = _from_probes(shape, values)
-    levels = source_levels(cell, state, vdd)
-    power  = source_power(levels, dict(zip(shape.sources, sources.tolist())))
-    rows   = currents.tolist()
-    return {"state":     state,
-            "temp":      temp,
-            "vdd":       vdd,
-            "outputs":   shape.output_values(state),
-            "converged": converged,
-            "levels":    levels,
-            "sources":   dict(zip(shape.sources, sources.tolist())),
-            "voltages":  dict(zip(shape.nets, voltages.tolist())),
-            "devices":   {name: dict(zip(decks.QUANTITIES, row))
-                          for name, row in zip(shape.devices, rows)},
-            "power":     power}
+    levels  = source_levels(cell, state, vdd)
+    wanted  = np.array([levels[name] for name in shape.sources])
+    drawn   = dict(zip(shape.sources, sources.tolist()))
+    rows    = currents.tolist()
+    record  = {"state":     state,
+               "temp":      temp,
+               "vdd":       vdd,
+               "outputs":   shape.output_values(state),
+               "converged": converged,
+               "levels":    levels,
+               "sources":   drawn,
+               "voltages":  dict(zip(shape.nets, voltages.tolist())),
+               "devices":   {name: dict(zip(decks.QUANTITIES, row))
+                             for name, row in zip(shape.devices, rows)},
+               "power":     source_power(levels, drawn)}
+    return record, Arrays(sources=sources, levels=wanted, voltages=voltages, currents=currents)
 
 
 def arrays(cell, record):
@@ -228,13 +241,10 @@ def device_power(cell, record):
 
 def _net_sums(shape, values):
     """KCL sum and largest term at every net, from terminal and source currents."""
-    terminal = values.currents[:, shape.terminal_columns].ravel()
-    nets     = np.concatenate([shape.terminal_nets.ravel(), shape.source_nets])
-    terms    = np.concatenate([terminal, values.sources])
-    sums     = np.zeros(len(shape.nets))
-    scales   = np.zeros(len(shape.nets))
-    np.add.at(sums, nets, terms)
-    np.maximum.at(scales, nets, np.abs(terms))
+    terms  = np.concatenate([values.currents[:, shape.terminal_columns].ravel(),
+                             values.sources])
+    sums   = shape.incidence @ terms
+    scales = (shape.incidence * np.abs(terms)).max(axis=1)
     return sums, scales
 
 
@@ -291,10 +301,13 @@ def check_record(cell, record):
     return solution_problems(cell, record)
 
 
-def solution_problems(cell, record):
-    """The acceptance checks of a record whose entries are all finite numbers."""
+def solution_problems(cell, record, values=None):
+    """The acceptance checks of a record whose entries are all finite numbers.
+
+    values are the record's arrays where the caller has them already.
+    """
     shape  = layout(cell)
-    values = arrays(cell, record)
+    values = arrays(cell, record) if values is None else values
     vdd, state = record["vdd"], record["state"]
     problems = []
 
@@ -341,9 +354,9 @@ def stored_problems(cell, key, record):
     return problems
 
 
-def accept(cell, record):
+def accept(cell, record, values=None):
     """A record built from probe values, which build_record has checked finite."""
-    problems = solution_problems(cell, record)
+    problems = solution_problems(cell, record, values)
     if problems:
         where = f"{cell.name} state {record['state']} at {record['temp']:g} C, {record['vdd']:g} V"
         raise RejectedState(f"{where}: " + "; ".join(problems))
@@ -500,6 +513,7 @@ class Ngspice:
         self.points = []
         self.names  = None
         self.places = {}
+        self.op_seconds = 0.0
         self._callbacks = (SEND_CHAR(self._on_char), SEND_STAT(lambda *a: 0),
                            CONTROLLED_EXIT(self._on_exit), SEND_DATA(self._on_data),
                            SEND_INIT_DATA(self._on_init), BG_RUNNING(lambda *a: 0))
@@ -591,7 +605,9 @@ class Ngspice:
 
     def run_op(self):
         self.points = []
+        start  = time.perf_counter()
         status = self.library.ngSpice_Command(b"op")
+        self.op_seconds += time.perf_counter() - start
         lines  = self.take_lines()
         return status == 0 and self.exited is None, lines
 
@@ -711,6 +727,7 @@ class Session:
         # change only, because listing the options adds to the time of an op.
         self.abstol_read = False
         self.temp, self.vdd = self.initial
+        self.applied = {pin: _level_text(0.0) for pin in self.cell.inputs}
 
     # ---- settings ----------------------------------------------------
 
@@ -722,9 +739,13 @@ class Session:
             self.ng.command(f"alter VDD dc={vdd:.6g}")
             self.vdd = vdd
 
+    # An input whose source already holds the level is not altered again.
     def _set_inputs(self, levels):
         for pin, level in levels.items():
-            self.ng.command(f"alter VIN_{pin} dc={level:.6g}")
+            text = _level_text(level)
+            if self.applied.get(pin) != text:
+                self.ng.command(f"alter VIN_{pin} dc={text}")
+                self.applied[pin] = text
 
     def _set_state(self, point):
         self._set_corner(point.temp, point.vdd)
@@ -781,11 +802,12 @@ class Session:
                                   f"not the {self.abstol:g} A that the session set")
         self.abstol_read = True
 
-        record = build_record(self.cell, point.state, point.temp, point.vdd, raw, converged)
+        record, values = record_and_arrays(self.cell, point.state, point.temp, point.vdd, raw,
+                                           converged)
         record["start"]  = start
         record["solver"] = self.solver
         record["abstol"] = abstol
-        return accept(self.cell, record)
+        return accept(self.cell, record, values)
 
     def _step(self):
         try:
@@ -910,6 +932,10 @@ class Session:
                 records[point.state] = record
                 del failures[point]
         return records, failures
+
+
+def _level_text(level):
+    return f"{level:.6g}"
 
 
 def _distance(first, second):

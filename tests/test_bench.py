@@ -14,11 +14,13 @@ NAND4 = "sg13g2_nand4_1"
 WATTS = 1e-12
 
 
-def measurement(shared_times, batch_times, shared=None, reference=None, load=0.2):
+def measurement(shared_times, batch_times, shared=None, reference=None, load=0.2,
+                op_times=None):
     states = ["0", "1"]
     values = {"0": WATTS, "1": 2 * WATTS}
     return bench.Measurement(INV8, "standby_cold", states, len(shared_times), load,
                              shared_times=list(shared_times),
+                             op_times=list(op_times or [0.9 * t for t in shared_times]),
                              shared_values=[dict(shared or values) for _ in shared_times],
                              batch_times=dict(zip(states, batch_times)),
                              batch_values=dict(reference or values))
@@ -44,6 +46,26 @@ def test_measurement_gated_on_ratio(batch_ms, passes):
 def test_ratio_with_load_spread_over_one_round():
     summary = bench.evaluate(measurement([2e-3], [0.1, 0.1], load=0.2))
     assert summary.with_load == pytest.approx(0.1 / (1e-3 + 0.1), rel=1e-12, abs=0)
+
+
+# ---- share of time outside the op ------------------------------------
+
+def test_share_outside_the_op_by_hand():
+    summary = bench.evaluate(measurement([0.010, 0.010], [0.5, 0.5],
+                                         op_times=[0.009, 0.0085]))
+    assert summary.problems == []
+    assert summary.outside == pytest.approx(0.125, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("op_times, message", [
+    ([0.009],             "1 op timings for 2 rounds"),
+    ([0.011, 0.009],      "does not lie within"),
+    ([math.nan, 0.009],   "does not lie within"),
+    ([0.0, 0.0],          "does not lie within"),
+])
+def test_wrong_op_timings_fail(op_times, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.outside_share([0.010, 0.010], op_times)
 
 
 # ---- leakage agreement -----------------------------------------------
@@ -164,6 +186,7 @@ def test_real_run_agrees(real_run):
     assert sorted(found.batch_values) == cell.states()
     for value in (found.load, summary.shared, summary.batch):
         assert simulator.finite(value) and value > 0.0
+    assert 0.0 < summary.outside < 1.0
     assert simulator.finite(bench.peak_memory()) and bench.peak_memory() > 0.0
 
 

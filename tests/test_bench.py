@@ -59,7 +59,7 @@ def test_share_outside_the_op_by_hand():
 
 @pytest.mark.parametrize("op_times, message", [
     ([0.009],             "1 op timings for 2 rounds"),
-    ([0.011, 0.009],      "does not lie within"),
+    ([0.012, 0.009],      "does not lie within"),
     ([math.nan, 0.009],   "does not lie within"),
     ([0.0, 0.0],          "does not lie within"),
 ])

@@ -49,6 +49,7 @@ DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.
 .DELETE_ON_ERROR:
 
 all: libs $(WRITTEN) split $(RANKING) reports synth sta
+all: search
 
 # ---- environment -----------------------------------------------------
 
@@ -221,6 +222,78 @@ sta: $(BUILD)/sta/read_libs.txt $(SLEEPING)
 $(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIBS="$(LIBS) $(MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
+
+# ---- standby-vector search ------------------------------------------
+
+# Each design is searched at every standby corner, the built corners that the
+# kit does not ship. One folder build/search/DESIGN/CORNER holds the vector,
+# the reordered netlist, what each check gave and the report, and each step
+# is a product of its own: the programs, the reordering by Yosys, the
+# equivalence proof, OpenSTA's power, the transistor-level op and the report,
+# which fails when any check misses its bound.
+SEARCH_CORNERS := $(filter-out $(KIT_CORNERS),$(CORNERS))
+
+# The files of one step of a design at every standby corner.
+search_files = $(foreach k,$(SEARCH_CORNERS),$(BUILD)/search/$(1)/$(k)/$(2))
+
+SEARCH_LIBS    := $(foreach k,$(SEARCH_CORNERS),$(BUILD)/lib/newcornerleak_$(k).lib)
+SEARCH         := $(VENV)/bin/python -m newcornerleak.search
+SEARCH_DONE    := $(foreach d,$(DESIGNS),$(call search_files,$(d),result.json))
+SEARCH_REPORT  := $(BUILD)/reports/search.md
+
+define search_rules
+$(call search_files,$(1),plan.json): $(BUILD)/search/$(1)/%/plan.json: \
+           $(BUILD)/synth/%/$(1).json $(BUILD)/lib/newcornerleak_%.lib $(SOURCES) $(VENV)/installed
+	$(SEARCH) solve --netlist $(BUILD)/synth/$$*/$(1).json \
+	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --corner $$* --out-dir $$(@D)
+
+$(call search_files,$(1),reordered.json): $(BUILD)/search/$(1)/%/reordered.json: \
+           $(BUILD)/search/$(1)/%/plan.json $(BUILD)/synth/%/$(1).json synth/reorder.tcl $(TOOLS)
+	NCL_JSON=$(BUILD)/synth/$$*/$(1).json NCL_TOP=$(1) NCL_SWAPS=$$(@D)/swaps.txt \
+	NCL_NETLIST=$$(@D)/reordered.v NCL_REORDERED=$$@ \
+	yosys -q -l $$(@D)/reorder.log -c synth/reorder.tcl
+
+$(call search_files,$(1),equiv.json): $(BUILD)/search/$(1)/%/equiv.json: \
+           $(BUILD)/search/$(1)/%/reordered.json $(BUILD)/synth/%/$(1).json \
+           $(BUILD)/lib/newcornerleak_%.lib synth/equiv.tcl $(SOURCES) $(VENV)/installed $(TOOLS)
+	$(SEARCH) equiv --lib $(BUILD)/lib/newcornerleak_$$*.lib \
+	    --gold $(BUILD)/synth/$$*/$(1).v --gate $$(@D)/reordered.v --top $(1) --out $$@
+
+$(call search_files,$(1),sta.txt): $(BUILD)/search/$(1)/%/sta.txt: \
+           $(BUILD)/search/$(1)/%/reordered.json $(BUILD)/lib/newcornerleak_%.lib \
+           sta/standby_power.tcl $(STA_COMMON) $(TOOLS)
+	NCL_LIB=$(BUILD)/lib/newcornerleak_$$*.lib NCL_NETLIST=$$(@D)/reordered.v NCL_TOP=$(1) \
+	NCL_SLEEP=$$(@D)/vector.txt NCL_OUT=$$@ $(STA) sta/standby_power.tcl
+
+$(call search_files,$(1),op.json): $(BUILD)/search/$(1)/%/op.json: \
+           $(BUILD)/search/$(1)/%/reordered.json $(BUILD)/lib/newcornerleak_%.lib \
+           $(SOURCES) $(STAMP) $(VENV)/installed
+	$(SEARCH) op --netlist $$(@D)/reordered.json --vector $$(@D)/vector.txt \
+	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --corner $$* --run-dir $$(@D)/op --out $$@
+
+# The report of one corner also holds every corner's vectors at every standby
+# corner, so it reads the plans and reordered netlists of them all.
+$(call search_files,$(1),result.json): $(BUILD)/search/$(1)/%/result.json: \
+           $(BUILD)/search/$(1)/%/equiv.json $(BUILD)/search/$(1)/%/sta.txt \
+           $(BUILD)/search/$(1)/%/op.json $(call search_files,$(1),plan.json) \
+           $(call search_files,$(1),reordered.json) $(BUILD)/synth/%/$(1).json \
+           $(SEARCH_LIBS) $(SOURCES) $(STAMP) $(VENV)/installed
+	$(SEARCH) report --corner $$* --netlist $(BUILD)/synth/$$*/$(1).json \
+	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --cut $$($(1)_CUT) \
+	    --corner-dirs $(foreach k,$(SEARCH_CORNERS),$(k)=$(BUILD)/search/$(1)/$(k))
+endef
+
+$(foreach d,$(DESIGNS),$(eval $(call search_rules,$(d))))
+
+$(SEARCH_REPORT): $(SEARCH_DONE) $(SOURCES) $(VENV)/installed
+	$(SEARCH) summary --out $@ $(SEARCH_DONE)
+
+# The equivalence proofs alone, which the pin-swap fault of the signoff
+# configuration runs.
+.PHONY: search search-equiv
+search: $(SEARCH_REPORT)
+
+search-equiv: $(foreach d,$(DESIGNS),$(call search_files,$(d),equiv.json))
 
 # ---- tests and sign-off ----------------------------------------------
 

@@ -1,0 +1,438 @@
+# ======================================================================
+# test_search.py  standby-vector search, pin orders and its checks
+# ======================================================================
+
+import copy
+import functools
+import itertools
+import json
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+from scipy.optimize import OptimizeResult
+
+from newcornerleak import batch, corners, pdk, search, standby
+from test_synth import BUILD, CASES, ROOT, STANDBY, built, run_tool
+
+MAPPED    = BUILD / "synth" / "standby_hot" / "sensor_ctrl.json"
+TINY_LIB  = CASES / "standby_tiny.lib"
+PAIR      = CASES / "search_pair.v"
+JSON_TCL  = CASES / "search_json.tcl"
+
+# Leakage of standby_tiny.lib's inverter, in W.
+INVERTER_LOW  = 1.5e-9
+INVERTER_HIGH = 3.5e-9
+
+
+# ---- shared inputs ---------------------------------------------------
+
+def write_json(design, top, lib, path):
+    done = run_tool(["yosys", "-q", "-c", str(JSON_TCL)],
+                    {"NCL_LIB": lib, "NCL_DESIGN": design, "NCL_TOP": top, "NCL_JSON": path})
+    assert done.returncode == 0, done.stderr
+    return path
+
+
+@functools.lru_cache(maxsize=1)
+def sensor_ctrl():
+    return search.load(built(MAPPED), built(STANDBY))
+
+
+def changed_json(tmp_path, change, source=None):
+    data = json.loads(built(source or MAPPED).read_text())
+    top  = next(m for m in data["modules"].values() if m.get("attributes", {}).get("top"))
+    change(top)
+    path = tmp_path / "changed.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def first_of(top, cell):
+    return next(name for name, c in top["cells"].items() if c["type"] == cell)
+
+
+# ---- the program against exhaustive search ---------------------------
+
+def every_vector(width, chunk=1 << 17):
+    """Every vector of `width` bits in blocks, the first input bit highest."""
+    shifts = np.arange(width - 1, -1, -1, dtype=np.int64)
+    for start in range(0, 1 << width, chunk):
+        numbers = np.arange(start, min(start + chunk, 1 << width), dtype=np.int64)
+        yield ((numbers[:, None] >> shifts) & 1).astype(np.uint8)
+
+
+@pytest.mark.parametrize("reordered", [False, True], ids=["mapped", "least_order"])
+def test_program_equals_exhaustive_search_on_sensor_ctrl(reordered):
+    design = sensor_ctrl()
+    assert len(design.inputs) == 21
+    least = min(float(np.min(search.evaluate(design, block, reordered)))
+                for block in every_vector(len(design.inputs)))
+    solution = search.program(design, reordered)
+    assert solution.watts == pytest.approx(least, rel=0, abs=search.SOLVER_GAP)
+
+
+def test_evaluation_equals_the_hand_sum():
+    design  = sensor_ctrl()
+    vectors = np.random.default_rng(7).integers(0, 2, size=(20, len(design.inputs)),
+                                                 dtype=np.uint8)
+    figures = search.evaluate(design, vectors)
+    for vector, figure in zip(vectors, figures):
+        sleep = search.sleep_of_netlist(design.netlist, vector, "test vector")
+        _, total = standby.hand_sum(design.netlist, design.cells, sleep)
+        assert figure == pytest.approx(total, rel=1e-12, abs=0)
+
+
+def test_descent_never_ends_below_the_program():
+    design = sensor_ctrl()
+    for reordered in (False, True):
+        solution = search.program(design, reordered)
+        descent  = search.descend(design, reordered)
+        assert descent.watts >= solution.watts - search.SOLVER_GAP
+        assert descent.least <= descent.mean <= descent.largest
+
+
+# ---- least vector in both orders -------------------------------------
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["low_leaks_less", "high_leaks_less"])
+def test_least_vector_of_two_unequal_vectors(tmp_path, swapped):
+    lib = tmp_path / "pair.lib"
+    text = TINY_LIB.read_text()
+    if swapped:
+        text = text.replace("value : 1.5;", "value : @;").replace("value : 3.5;", "value : 1.5;")
+        text = text.replace("value : @;", "value : 3.5;")
+    lib.write_text(text)
+    design = search.load(write_json(PAIR, "search_pair", lib, tmp_path / "pair.json"), lib)
+
+    for reordered in (False, True):
+        solution = search.program(design, reordered)
+        descent  = search.descend(design, reordered, count=4)
+        assert list(solution.vector) == [1 if swapped else 0]
+        assert solution.watts == pytest.approx(INVERTER_LOW, rel=1e-12, abs=0)
+        assert descent.watts == pytest.approx(INVERTER_LOW, rel=1e-12, abs=0)
+
+
+# ---- faulty inputs ---------------------------------------------------
+
+def test_garbled_json_netlist_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"modules": {"sensor_ctrl": ')
+    with pytest.raises(search.SearchError, match=rf"{re.escape(str(path))}: is no JSON"):
+        search.load(path, built(STANDBY))
+
+
+def test_cell_missing_from_the_library_fails(tmp_path):
+    def retyped(top):
+        top["cells"][first_of(top, "sg13g2_mux2_1")]["type"] = "sg13g2_nand3b_1"
+    path = changed_json(tmp_path, retyped)
+    with pytest.raises(search.SearchError,
+                       match=rf"{re.escape(str(path))}: instance \S+: cell sg13g2_nand3b_1 of "
+                             r"\S+ is not in the library"):
+        search.load(path, built(STANDBY))
+
+
+def test_undriven_net_fails(tmp_path):
+    def undriven(top):
+        top["cells"][first_of(top, "sg13g2_nand2_1")]["connections"]["B"] = [9999]
+    path = changed_json(tmp_path, undriven)
+    with pytest.raises(search.SearchError,
+                       match=rf"{re.escape(str(path))}: instance \S+: net net9999 has no driver"):
+        search.load(path, built(STANDBY))
+
+
+def test_cell_without_every_state_fails(tmp_path):
+    lib  = tmp_path / "gap.lib"
+    text = TINY_LIB.read_text()
+    group = '    leakage_power () {\n      when : "A&B";\n      value : 0.53;\n    }\n'
+    assert text.count(group) == 1
+    lib.write_text(text.replace(group, ""))
+    with pytest.raises(search.SearchError,
+                       match=rf"{re.escape(str(lib))}: cell sg13g2_nand2_1 has no leakage_power "
+                             r"value for state A&B"):
+        search.gate_of(lib, standby.read_library(lib)["sg13g2_nand2_1"])
+
+
+@pytest.mark.parametrize("status, message", [
+    (1, "Iteration or time limit reached."),
+    (2, "The problem is infeasible."),
+    (3, "The problem is unbounded."),
+    (4, "Serious numerical difficulties encountered."),
+])
+def test_solver_status_other_than_optimal_fails(monkeypatch, status, message):
+    def stopped(*args, **options):
+        return OptimizeResult(status=status, message=message, success=False, x=None,
+                              fun=None, mip_node_count=0, mip_gap=None)
+    monkeypatch.setattr(search, "milp", stopped)
+    with pytest.raises(search.SearchError,
+                       match=rf"{re.escape(str(MAPPED))} on {re.escape(str(STANDBY))}: the "
+                             rf"integer program without reordering ended with status {status} "
+                             rf"\({re.escape(message)}\), not optimal"):
+        search.program(sensor_ctrl())
+
+
+def test_solver_binary_off_its_level_fails(monkeypatch):
+    real = search.milp
+
+    def blurred(*args, **options):
+        result = real(*args, **options)
+        result.x = result.x.copy()
+        result.x[0] = 0.5
+        return result
+    monkeypatch.setattr(search, "milp", blurred)
+    with pytest.raises(search.SearchError, match="set a binary to 0.5"):
+        search.program(sensor_ctrl())
+
+
+def test_command_names_the_garbled_netlist(tmp_path, capsys):
+    path = tmp_path / "garbled.json"
+    path.write_text("[1, 2]")
+    assert search.main(["solve", "--netlist", str(path), "--lib", str(built(STANDBY)),
+                        "--corner", "standby_hot", "--out-dir", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"FAIL search solve: {path}: holds no Yosys modules")
+    assert "Traceback" not in error and not (tmp_path / "out").exists()
+
+
+# ---- pin orders ------------------------------------------------------
+
+@pytest.mark.parametrize("cell, count", [
+    ("sg13g2_nand4_1", 24), ("sg13g2_nor4_2", 24), ("sg13g2_a22oi_1", 8),
+    ("sg13g2_nand2_1", 2), ("sg13g2_nor2_1", 2), ("sg13g2_xor2_1", 2),
+    ("sg13g2_mux2_1", 1), ("sg13g2_nand2b_1", 1), ("sg13g2_a221oi_1", 8),
+    ("sg13g2_o21ai_1", 2), ("sg13g2_nor3_1", 6),
+])
+def test_pin_orders_that_keep_the_function(cell, count):
+    gate = search.gate_of(STANDBY, standby.read_library(built(STANDBY))[cell])
+    assert len(gate.orders) == count
+    assert gate.orders[0] == tuple(range(len(gate.inputs)))
+
+
+def test_a22oi_orders_swap_within_and_between_its_products():
+    gate = search.gate_of(STANDBY, standby.read_library(built(STANDBY))["sg13g2_a22oi_1"])
+    named = {tuple(gate.inputs[target] for target in order) for order in gate.orders}
+    assert ("A2", "A1", "B1", "B2") in named and ("B1", "B2", "A1", "A2") in named
+    assert ("A1", "B1", "A2", "B2") not in named
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["mapped_leaks_more", "moved_leaks_more"])
+def test_least_order_of_a_nand2_in_both_orders(tmp_path, swapped):
+    lib = tmp_path / "nand2.lib"
+    text = TINY_LIB.read_text()
+    if swapped:
+        text = text.replace("value : 0.23;", "value : @;").replace("value : 0.37;",
+                                                                    "value : 0.23;")
+        text = text.replace("value : @;", "value : 0.37;")
+    lib.write_text(text)
+    gate = search.gate_of(lib, standby.read_library(lib)["sg13g2_nand2_1"])
+
+    # State 10 is A high and B low; the swap moves it to 01 (0.23 nW, or 0.37 swapped).
+    assert gate.least[0b10] == pytest.approx(0.23e-9, rel=1e-12, abs=0)
+    assert gate.orders[gate.chosen[0b10]] == ((0, 1) if swapped else (1, 0))
+    assert gate.orders[gate.chosen[0b01]] == ((1, 0) if swapped else (0, 1))
+    assert gate.orders[gate.chosen[0b11]] == (0, 1)
+
+
+# ---- bounds of the checks --------------------------------------------
+
+REFERENCE = 1.234e-9
+
+
+@pytest.mark.parametrize("bound", [search.STA_AGREEMENT, search.OP_AGREEMENT],
+                         ids=["opensta", "op"])
+@pytest.mark.parametrize("offset", [1.01e-3, -1.01e-3])
+def test_figure_just_past_the_bound_fails(bound, offset):
+    problems = search.agreement_problems("a check", REFERENCE * (1.0 + offset), REFERENCE,
+                                         bound)
+    assert len(problems) == 1 and problems[0].startswith("a check gives")
+
+
+@pytest.mark.parametrize("bound", [search.STA_AGREEMENT, search.OP_AGREEMENT],
+                         ids=["opensta", "op"])
+@pytest.mark.parametrize("offset", [0.99e-3, -0.99e-3])
+def test_figure_just_inside_the_bound_passes(bound, offset):
+    assert search.agreement_problems("a check", REFERENCE * (1.0 + offset), REFERENCE,
+                                     bound) == []
+
+
+@pytest.mark.parametrize("figure", [math.nan, math.inf])
+def test_figure_that_is_not_finite_fails(figure):
+    assert search.agreement_problems("a check", figure, REFERENCE, search.OP_AGREEMENT)
+
+
+def test_bounds_are_those_of_the_design():
+    assert search.STA_AGREEMENT == 1e-3 and search.OP_AGREEMENT == 1e-3
+
+
+@pytest.mark.parametrize("descent, problems", [
+    (REFERENCE - 2 * search.SOLVER_GAP, 1), (REFERENCE, 0), (REFERENCE * 1.5, 0)])
+def test_descent_below_the_optimum_fails(descent, problems):
+    assert len(search.descent_problems(REFERENCE, descent, "a search")) == problems
+
+
+# ---- reordering by Yosys and the equivalence proof --------------------
+
+def reorder(tmp_path, lines, source=None):
+    swaps = tmp_path / "swaps.txt"
+    swaps.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "reordered.json"
+    done = run_tool(["yosys", "-q", "-c", str(ROOT / "synth" / "reorder.tcl")],
+                    {"NCL_JSON": built(source or MAPPED), "NCL_TOP": "sensor_ctrl",
+                     "NCL_SWAPS": swaps, "NCL_NETLIST": tmp_path / "reordered.v",
+                     "NCL_REORDERED": out}, term=None)
+    return done, out
+
+
+def test_reordered_netlist_holds_the_planned_swaps(tmp_path):
+    design   = sensor_ctrl()
+    solution = search.program(design, True)
+    swaps    = search.swaps_of(design, solution.vector)
+    assert swaps
+    done, out = reorder(tmp_path, search.connections(design, swaps))
+    assert done.returncode == 0, done.stderr
+    reordered = standby.read_json(out)
+    assert search.reorder_problems(design.netlist, reordered, swaps) == []
+
+    sleep = search.sleep_of_netlist(reordered, solution.vector, "solution")
+    _, total = standby.hand_sum(reordered, design.cells, sleep)
+    assert total == pytest.approx(solution.watts, rel=1e-12, abs=0)
+
+    # A plan that differs from what Yosys wrote is named.
+    wrong = [search.Swap(s.instance, s.cell, s.state, {pin: pin for pin in s.pins}, s.before,
+                         s.after) for s in swaps]
+    assert search.reorder_problems(design.netlist, reordered, wrong)
+
+
+def test_swaps_line_that_is_garbled_fails(tmp_path):
+    done, out = reorder(tmp_path, ["_24_ A"])
+    assert done.returncode != 0
+    assert "swaps.txt line 1: '_24_ A' is not an instance, a pin and a net" in done.stderr
+    assert not out.exists()
+
+
+def mux_swapped(tmp_path):
+    """sensor_ctrl with one mux2's A0 and S nets traded, as Yosys writes it."""
+    mux = next(i for i in sensor_ctrl().netlist.instances if i.cell == "sg13g2_mux2_1")
+    done, _ = reorder(tmp_path, [f"{mux.name}  A0  {mux.pins['S']}",
+                                 f"{mux.name}  S  {mux.pins['A0']}"])
+    assert done.returncode == 0, done.stderr
+    return tmp_path / "reordered.v"
+
+
+def test_equal_netlists_are_proven_equal(tmp_path):
+    done, _ = reorder(tmp_path, [])
+    assert done.returncode == 0, done.stderr
+    result = search.equivalence(built(STANDBY), MAPPED.with_suffix(".v"),
+                                tmp_path / "reordered.v", "sensor_ctrl", tmp_path)
+    assert result["equal"] is True and result["ports"] == 8
+
+
+def test_mux2_with_a0_and_s_traded_is_caught_on_a_value(tmp_path):
+    gate = mux_swapped(tmp_path)
+    with pytest.raises(search.SearchError,
+                       match=r"the reordered netlist differs from the mapped one .* at the "
+                             r"inputs .*sel_alt=[01]"):
+        search.equivalence(built(STANDBY), MAPPED.with_suffix(".v"), gate, "sensor_ctrl",
+                           tmp_path)
+
+
+def test_equivalence_that_cannot_run_fails(tmp_path):
+    with pytest.raises(search.SearchError, match="the equivalence check did not run"):
+        search.equivalence(built(STANDBY), MAPPED.with_suffix(".v"), tmp_path / "none.v",
+                           "sensor_ctrl", tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"signal": [{"name": "in_a", "wave": "x"}]}', "has the wave 'x'"),
+    ('{"signal": [{"name": "in_a"}]}', "cannot be read"),
+    ("{", "cannot be read"),
+])
+def test_garbled_counterexample_fails(tmp_path, text, message):
+    path = tmp_path / "counterexample.json"
+    path.write_text(text)
+    with pytest.raises(search.SearchError, match=re.escape(message)):
+        search.counterexample(path)
+
+
+# ---- transistor-level op ---------------------------------------------
+
+def op_lines(values, notes=("Using KLU as Direct Linear Solver",), temp="85.000000"):
+    return (["Note: No compatibility mode selected!", f"Circuit: * newcornerleak search",
+             f"{search.MARK} op", f"Doing analysis at TEMP = {temp} and TNOM = 27.000000"]
+            + list(notes) + ["No. of Data Rows : 1"]
+            + [f"{name} = {value}" for name, value in values.items()]
+            + [f"{search.MARK} end", f"{search.MARK} done"])
+
+
+HOT     = corners.load(ROOT / "corners.toml").corner("standby_hot")
+SUPPLY  = {"VDD": 0.9, "VSS": 0.0, "VIN_a": 0.9, "VIN_b": 0.0}
+PRINTED = {"i(vdd)": "-2.000000000000000e-09", "i(vss)": "2.100000000000000e-09",
+           "i(vin_a)": "-1.000000000000000e-10", "i(vin_b)": "0.000000000000000e+00"}
+
+
+def test_op_power_is_delivered_by_every_source():
+    result = search.read_op(op_lines(PRINTED), SUPPLY, HOT, "klu")
+    assert result["watts"] == pytest.approx(0.9 * 2.1e-9, rel=1e-12, abs=0)
+    assert result["converged"] == "direct" and result["solver"] == "klu"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"i(vin_a)": "nan"}, "which is not finite"),
+    ({"i(vin_a)": "1.0e-1O"}, "which is no number"),
+    ({"i(vin_b)": None}, r"no value for \['i\(vin_b\)'\]"),
+])
+def test_op_value_that_is_garbled_fails(change, message):
+    values = dict(PRINTED, **change)
+    values = {name: value for name, value in values.items() if value is not None}
+    with pytest.raises(search.SearchError, match=message):
+        search.read_op(op_lines(values), SUPPLY, HOT, "klu")
+
+
+@pytest.mark.parametrize("notes, temp, message", [
+    (["Using KLU as Direct Linear Solver", "Transient op started"], "85.000000",
+     "transient op"),
+    (["Using KLU as Direct Linear Solver", "Error: singular matrix"], "85.000000",
+     "Error: singular matrix"),
+    (["Using SPARSE 1.3 as Direct Linear Solver"], "85.000000", "not klu"),
+    (["Using KLU as Direct Linear Solver"], "25.000000", "not 85 C"),
+])
+def test_op_that_cannot_be_trusted_fails(notes, temp, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.read_op(op_lines(PRINTED, notes, temp), SUPPLY, HOT, "klu")
+
+
+def test_op_block_missing_fails():
+    with pytest.raises(search.SearchError, match="no block for the op"):
+        search.read_op(["Note: No compatibility mode selected!"], SUPPLY, HOT, "klu")
+
+
+@pytest.mark.ngspice
+def test_op_of_one_inverter_agrees_with_the_library(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lib = built(STANDBY)
+    netlist = write_json(PAIR, "search_pair", lib, tmp_path / "pair.json")
+    vector = tmp_path / "vector.txt"
+    vector.write_text("a  1\n")
+    result = search.transistor_op(pdk.locate(), HOT, netlist, vector, lib, tmp_path / "run")
+    _, total = standby.hand_sum(standby.read_json(netlist), standby.read_library(lib),
+                                standby.read_sleep(vector))
+    assert result["watts"] == pytest.approx(total, rel=search.OP_AGREEMENT, abs=0)
+    deck = (tmp_path / "run" / "klu" / "batch.sp").read_text()
+    assert f".include {pdk.locate().spice}" in deck and ".temp 85" in deck
+    assert re.search(r"^Xu1 +n_y n_a VDD VSS +sg13g2_inv_8$", deck, re.MULTILINE)
+    assert re.search(r"^VIN_a +n_a +0 +0\.9$", deck, re.MULTILINE)
+
+
+def test_op_deck_holds_every_instance_and_input():
+    design = sensor_ctrl()
+    sleep  = search.sleep_of_netlist(design.netlist, np.zeros(len(design.inputs)), "zero")
+    levels = search.net_levels(design.netlist, design.cells, sleep)
+    text, supplies = search.op_deck(pdk.locate(), HOT, design.netlist, sleep, levels)
+    assert text.startswith("* newcornerleak search sensor_ctrl standby_hot mos_tt 85 C 0.9 V")
+    assert len(re.findall(r"^X\S+ .* sg13g2_\w+$", text, re.MULTILINE)) == \
+        len(design.netlist.instances)
+    assert set(supplies) == {"VDD", "VSS"} | {f"VIN_{re.sub(r'[^A-Za-z0-9_]', '_', name)}"
+                                              for name in design.inputs}
+    assert "set num_threads=1" in text and "klu" in text

@@ -59,6 +59,27 @@ given as `make sta DESIGN=my_block.v DESIGN_TOP=my_block SLEEP=my_block_sleep.tx
 for a design with flip-flops. The products are named after the top module and the corner
 (build/sta/TOP_CORNER.md), and are made again when the design or the vector changes.
 
+`make search`, a step of `make`, finds for each design at each standby corner the sleep vector
+of least leakage and the pin order of least leakage of every gate, with
+`python -m newcornerleak.search`. The integer program is solved with scipy's milp (HiGHS), once
+in the mapped pin orders and once with every gate in its least order, and single-bit descent
+from 1000 random vectors (seed 1) runs beside it. Yosys writes the reordered netlist, proves it
+equal to the mapped one (`miter -equiv`, `sat -prove`), OpenSTA's report_power must agree with
+the search's sum within 1e-3, and one `ngspice -b` op of the whole design, every instance a
+subcircuit of the kit's SPICE file, within 0.1 %. The products of a design and corner are
+listed in the following table.
+
+| file in build/search/DESIGN/CORNER/ | content |
+|---|---|
+| vector.txt | the vector of the reordered netlist, one "port level" line per input bit |
+| reordered.v, reordered.json | the reordered netlist, written by Yosys |
+| report.md | the figures, the checks, the programs and each corner's vectors at every standby corner |
+| plan.json, equiv.json, sta.txt, op.json, result.json | what each step gave, read by the next |
+
+build/reports/search.md gathers every design and corner, and doc/search.md is a committed summary
+of one run. `make search-equiv` runs the equivalence proofs alone. A design of the user's own
+(`DESIGN_TOP=...`) is searched like the others.
+
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of
 them changes, so a new kit or simulator rebuilds the libraries, while the cache in build/cache

@@ -223,7 +223,7 @@ $(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(
 	@mkdir -p $(@D)
 	NCL_LIBS="$(LIBS) $(MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
 
-# ---- standby-vector search ------------------------------------------
+# ---- standby-vector search -------------------------------------------
 
 # Each design is searched at every standby corner, the built corners that the
 # kit does not ship. One folder build/search/DESIGN/CORNER holds the vector,

@@ -4,21 +4,21 @@
 .temp {{ temp }}
 .option numdgt=12 {{ solver }} {{ options }}
 
-* ---- supplies and inputs at the vector --------------------------------
+* ---- supplies and inputs at the vector -------------------------------
 VDD  VDD  0  {{ vdd }}
 VSS  VSS  0  0
 {% for source in sources -%}
 {{ source.name }}  {{ source.node }}  0  {{ source.level }}
 {% endfor %}
-* ---- instances of the netlist, each a subcircuit of the kit -------------
+* ---- instances of the netlist, each a subcircuit of the kit ----------
 {% for instance in instances -%}
 {{ instance.name }}  {{ instance.nodes | join(" ") }}  {{ instance.cell }}
 {% endfor %}
-* ---- starting levels, released before the op ends -----------------------
+* ---- starting levels, released before the op ends --------------------
 {% for start in starts -%}
 .nodeset v({{ start.node }})={{ start.level }}
 {% endfor %}
-* ---- one operating point of the whole design ---------------------------
+* ---- one operating point of the whole design -------------------------
 * print gives 15 digits. ngspice sets its OpenMP threads from num_threads at
 * every circuit setup, so OMP_NUM_THREADS alone does not hold it to one.
 .control

@@ -66,9 +66,7 @@ class SearchError(Exception):
     pass
 
 
-# ======================================================================
-# cells
-# ======================================================================
+# ---- cells -----------------------------------------------------------
 
 @dataclass
 class Gate:
@@ -134,9 +132,7 @@ def gate_of(path, cell):
     return Gate(cell.name, tuple(cell.inputs), tables, leakage, orders, least, chosen)
 
 
-# ======================================================================
-# design
-# ======================================================================
+# ---- design ----------------------------------------------------------
 
 @dataclass
 class Step:
@@ -237,9 +233,7 @@ def _column(design, net):
     return design.columns[net]
 
 
-# ======================================================================
-# evaluation
-# ======================================================================
+# ---- evaluation ------------------------------------------------------
 
 def _levels(design, vectors):
     vectors = np.asarray(vectors, dtype=np.uint8)
@@ -283,9 +277,7 @@ def states(design, vector):
     return found
 
 
-# ======================================================================
-# integer program
-# ======================================================================
+# ---- integer program -------------------------------------------------
 
 @dataclass
 class Solution:
@@ -379,9 +371,7 @@ def program(design, reordered=False, solve=None):
                     float(gap) if gap is not None else math.nan, *seconds)
 
 
-# ======================================================================
-# random vectors and single-bit descent
-# ======================================================================
+# ---- random vectors and single-bit descent ---------------------------
 
 @dataclass
 class Descent:
@@ -425,9 +415,7 @@ def descent_problems(optimum, descent, what):
     return []
 
 
-# ======================================================================
-# pin reordering
-# ======================================================================
+# ---- pin reordering --------------------------------------------------
 
 @dataclass
 class Swap:
@@ -503,9 +491,7 @@ def reorder_problems(mapped, reordered, swaps):
     return problems
 
 
-# ======================================================================
-# solve command
-# ======================================================================
+# ---- solve command ---------------------------------------------------
 
 def bits_text(vector):
     return "".join(str(int(level)) for level in vector)
@@ -579,9 +565,7 @@ def _command(name, argv):
     return f"python -m newcornerleak.search {name} " + " ".join(shlex.quote(a) for a in argv)
 
 
-# ======================================================================
-# equivalence
-# ======================================================================
+# ---- equivalence -----------------------------------------------------
 
 def _tool(command, variables, cwd=None):
     if shutil.which(command[0]) is None:
@@ -647,9 +631,7 @@ def cmd_equiv(args):
           f"({result['ports']} input ports)")
 
 
-# ======================================================================
-# transistor-level operating point
-# ======================================================================
+# ---- transistor-level operating point --------------------------------
 
 def _node_names(names, prefix, taken=()):
     """SPICE names of the netlist's names, letters, digits and underscores only."""
@@ -801,7 +783,7 @@ def transistor_op(kit, corner, netlist_path, vector_path, library_path, run_dir)
             lines  = batch.run_deck(kit, text, Path(run_dir) / solver)
             result = read_op(lines, levels, corner, solver)
         except (batch.BatchError, SearchError) as error:
-            attempts.append(f"{solver}: {error}")
+            attempts.append(f"{solver} ({Path(run_dir) / solver / 'batch.out'}): {error}")
             continue
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         result.update({"seconds": time.perf_counter() - started, "abstol": OP_ABSTOL,
@@ -828,9 +810,7 @@ def cmd_op(args):
           f"by {result['converged']} with {result['solver']} in {result['seconds']:.2f} s")
 
 
-# ======================================================================
-# checks and report of one design at one corner
-# ======================================================================
+# ---- checks and report of one design at one corner -------------------
 
 def agreement_problems(what, figure, reference, bound):
     """A figure against the search's sum, within a relative bound."""
@@ -1126,9 +1106,7 @@ def cmd_report(args):
           f"{folder / 'report.md'}")
 
 
-# ======================================================================
-# study report
-# ======================================================================
+# ---- study report ----------------------------------------------------
 
 def cmd_summary(args):
     results = {}
@@ -1138,8 +1116,10 @@ def cmd_summary(args):
             results.setdefault(result["design"], {})[result["corner"]] = result
         except (KeyError, TypeError):
             raise SearchError(f"{path}: names no design and corner") from None
+    kit   = pdk.locate(corners.load(args.table).kit)
     lines = ["# Standby-vector search", "",
              f"Made by `{_command('summary', args.argv)}` at commit {provenance.commit()}.",
+             "", *[f"- {line}" for line in provenance.lines(kit)],
              "", "Each design was searched at each standby corner, and every answer passed the "
              "equivalence, OpenSTA and transistor-level checks of its report "
              "(build/search/DESIGN/CORNER/report.md)."]
@@ -1177,9 +1157,7 @@ def cmd_summary(args):
     print(f"PASS search summary: {len(args.results)} searches, report {args.out}")
 
 
-# ======================================================================
-# command line
-# ======================================================================
+# ---- command line ----------------------------------------------------
 
 def parser():
     top = argparse.ArgumentParser(

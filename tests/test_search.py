@@ -436,3 +436,31 @@ def test_op_deck_holds_every_instance_and_input():
     assert set(supplies) == {"VDD", "VSS"} | {f"VIN_{re.sub(r'[^A-Za-z0-9_]', '_', name)}"
                                               for name in design.inputs}
     assert "set num_threads=1" in text and "klu" in text
+
+
+# ---- report ----------------------------------------------------------
+
+@pytest.mark.parametrize("cut", [0, 1])
+def test_limits_name_the_flip_flops_the_cut_and_the_timing(cut):
+    text = " ".join(search.limits(cut))
+    assert "leakage of flip-flops is left out" in text
+    assert ("the sleep entry can load the flip-flops" in text) == bool(cut)
+    assert "timing of the reordered netlist is not checked" in text
+
+
+def test_table_without_a_corner_fails():
+    figures = {"mapped": 1e-9, "reordered": 1e-9}
+    table = {"standby_typ": {"standby_typ": figures, "standby_hot": figures},
+             "standby_hot": {"standby_hot": figures}}
+    with pytest.raises(search.SearchError,
+                       match="the vector of standby_hot has no figure at standby_typ"):
+        search.table_lines(table, "mapped", "mapped netlist's")
+
+
+@pytest.mark.parametrize("mapped, moved, least, largest",
+                         [(2.0, 1.0, 0.5, 0.875), (1.0, 2.0, -1.0, 0.75)])
+def test_reductions_in_both_orders(mapped, moved, least, largest):
+    found = search.reductions(
+        {"watts": mapped, "random_mean": 4.0, "random_largest": 8.0},
+        {"watts": moved, "random_mean": 3.0, "random_largest": 6.0})
+    assert found == {"least": least, "mean": 0.25, "largest": largest}

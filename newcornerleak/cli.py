@@ -93,7 +93,11 @@ def cmd_characterise(args):
 
 
 def cmd_floor(args):
-    """Every state of one cell at one corner solved again with abstol ten times smaller."""
+    """Every state of one cell at one corner solved again with abstol ten times smaller.
+
+    A state that finds no solution there is written with ngspice's reason
+    and keeps the acceptance bound as its floor. Any other error fails.
+    """
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     cell   = netlist.load_cell(the_kit, args.cell)
@@ -103,19 +107,21 @@ def cmd_floor(args):
     records = files.load_records(args.build, corner, cell)
     run     = Path(args.build) / "run" / f"{cell.name}.{corner.name}.floor"
     cached  = Path(args.build) / "cache"
-    found, hashes, failures = floor.resolve(the_kit, cell, corner, records, run, cached)
-    if failures:
-        _fail_states(f"{cell.name} at {corner.name} with abstol ten times smaller", failures)
-    floors = floor.cell_floors(cell, records, found)
+    found, hashes, unsolved = floor.resolve(the_kit, cell, corner, records, run, cached)
+    floors = floor.cell_floors(cell, records, found, unsolved)
 
+    # A deck whose every state found no solution has no cache file to depend on.
+    read = [cache.path_for(cached, h) for h in hashes.values()]
     files.write_json(path, {"cell": cell.name, "corner": corner.name, "deck_hashes": hashes,
-                            "records": {state: found[state] for state in cell.states()}})
-    files.write_depends(path, [cache.path_for(cached, h) for h in hashes.values()])
+                            "records": found, "unsolved": unsolved})
+    files.write_depends(path, [p for p in read if p.exists()])
     below = sum(abs(part["value"]) < part["floor"]
                 for row in floors.values() for part in row.values())
-    print(f"{cell.name} at {corner.name}: {len(found)} states solved again at abstol "
-          f"{', '.join(sorted(hashes))} A, {below} of {len(floor.PARTS) * len(found)} parts "
-          f"below their floor, {path}")
+    print(f"{cell.name} at {corner.name}: {len(found)} of {len(records)} states solved again "
+          f"at abstol {', '.join(sorted(hashes))} A, {below} of "
+          f"{len(floor.PARTS) * len(records)} parts below their floor, {path}")
+    for state, reason in sorted(unsolved.items()):
+        print(f"  {state} not solved again, keeps the acceptance bound: {reason}")
 
 
 def cmd_liberty(args):

@@ -39,6 +39,10 @@ SOLVERS = ("klu", "sparse")
 OPTRAN     = "1e-13 1e-11 0"
 RAMP_STEPS = 10
 
+# A zero step turns the transient op off. The setting is global to
+# libngspice, so every session sets its own after each load.
+NO_OPTRAN  = "0 1e-11 0"
+
 # ---- device probes ---------------------------------------------------
 
 QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import functools
+from dataclasses import dataclass
 
 from . import cache, simulator, split
 from . import deck as decks
@@ -48,8 +49,9 @@ def groups(records):
 def solve(the_kit, cell, deck, points, run_dir, cache_dir):
     """Records of the points at the deck's abstol, from the cache where it holds them.
 
-    The session has no last rung, so a point that meets only a coarser
-    abstol fails instead of being solved there.
+    Returns the records by key and the reason of each point that found no
+    solution. The session never loosens abstol, so a point that meets only
+    a coarser abstol is one of them.
     """
     check    = functools.partial(simulator.stored_problems, cell)
     found    = cache.load(cache_dir, deck.hash, check)
@@ -58,8 +60,8 @@ def solve(the_kit, cell, deck, points, run_dir, cache_dir):
     failures = {}
     if missing:
         ngspice = simulator.engine(run_dir, the_kit)
-        session = simulator.Session(ngspice, cell, deck, missing[0].temp, missing[0].vdd,
-                                    last_rung=False)
+        session = simulator.ResolveSession(ngspice, cell, deck, missing[0].temp,
+                                           missing[0].vdd)
         records, failures = simulator.solve_points(session, missing)
         if records:
             found = cache.store(cache_dir, deck.hash, deck.text, records, check)
@@ -70,19 +72,19 @@ def resolve(the_kit, cell, corner, records, run_dir, cache_dir):
     """Every state solved again at its record's abstol over ten.
 
     Returns the re-solved records by state, the deck hash of each abstol and
-    the reasons of the points that failed.
+    the reason of each state that found no solution, by state.
     """
-    resolved, hashes, failures = {}, {}, {}
+    resolved, hashes, unsolved = {}, {}, {}
     for abstol, states in groups(records).items():
         deck   = decks.cell_deck(the_kit, cell, corner.models, corner.temp, corner.vdd,
                                  f"{corner.name} floor", abstol=abstol)
         points = [simulator.Point(s, corner.temp, corner.vdd) for s in states]
         found, failed = solve(the_kit, cell, deck, points, run_dir, cache_dir)
         hashes[abstol] = deck.hash
-        failures.update(failed)
         for point in points:
             key = simulator.record_key(point.state, point.temp, point.vdd)
             if key in failed:
+                unsolved[point.state] = failed.pop(key)
                 continue
             if key not in found:
                 raise FloorError(f"{cell.name} state {point.state}: the re-solve gave neither "
@@ -91,18 +93,37 @@ def resolve(the_kit, cell, corner, records, run_dir, cache_dir):
                 raise FloorError(f"{cell.name} state {point.state}: the re-solve holds abstol "
                                  f"{found[key].get('abstol')!r}, not {abstol}")
             resolved[point.state] = found[key]
-    return resolved, hashes, failures
+        if failed:
+            raise FloorError(f"{cell.name}: the re-solve failed points {sorted(failed)} that "
+                             "it was not asked for")
+    return resolved, hashes, unsolved
 
 
 # ---- floor files -----------------------------------------------------
 
 def load_floor(build, corner, cell):
-    """The re-solved records of a cell at a corner, each passing its checks again."""
+    """Re-solved records of a cell at a corner and the reasons of the rest.
+
+    Every record passes its checks again, and every state of the cell is
+    either re-solved or named with the reason that it found no solution.
+    """
+    path = files.floor_path(build, corner.name, cell.name)
     try:
-        return files.load_checked(files.floor_path(build, corner.name, cell.name), corner, cell,
-                                  "floor records")
+        data = files.read_json(path, f"floor records of {cell.name} at {corner.name}")
+        unsolved = data.get("unsolved") if isinstance(data, dict) else None
+        if not isinstance(unsolved, dict):
+            raise FloorError(f"{path}: holds no table of the states not solved again")
+        for state, reason in unsolved.items():
+            if state not in cell.states():
+                raise FloorError(f"{path}: {state!r} is not a state of {cell.name}")
+            if not isinstance(reason, str) or not reason.strip():
+                raise FloorError(f"{path}: state {state} was not solved again and gives no "
+                                 "reason")
+        records = files.checked(path, data, corner, cell, "floor records",
+                                [s for s in cell.states() if s not in unsolved])
     except files.RecordsError as error:
         raise FloorError(str(error)) from None
+    return records, unsolved
 
 
 # ---- part floors -----------------------------------------------------
@@ -142,12 +163,57 @@ def part_floors(cell, record, resolved):
     return floors
 
 
-def cell_floors(cell, records, resolved):
-    """Part floors of every state of a cell; both tables must hold exactly its states."""
-    for what, table in (("records", records), ("re-solved records", resolved)):
-        if not isinstance(table, dict) or sorted(table) != cell.states():
-            held = sorted(table) if isinstance(table, dict) else table
-            raise FloorError(f"{cell.name}: the {what} hold states {held}, not its "
-                             f"{len(cell.states())} states")
-    return {state: part_floors(cell, records[state], resolved[state])
+def bound_floors(cell, record):
+    """Value and acceptance bound of each part of a state that was not solved again."""
+    problems = simulator.check_record(cell, record)
+    if problems:
+        raise FloorError(f"{cell.name} state {record.get('state')}: the record fails its "
+                         "checks (" + "; ".join(problems[:3]) + ")")
+    parted = split.parts(cell, record)
+    bound  = split.acceptance_floor(record["power"])
+    return {part: {"value": parted[part], "change": None, "floor": bound} for part in PARTS}
+
+
+def cell_floors(cell, records, resolved, unsolved=None):
+    """Part floors of every state of a cell.
+
+    The records must hold exactly its states, and each state is either
+    re-solved or not solved again with a reason, never both.
+    """
+    unsolved = unsolved or {}
+    if not isinstance(records, dict) or sorted(records) != cell.states():
+        held = sorted(records) if isinstance(records, dict) else records
+        raise FloorError(f"{cell.name}: the records hold states {held}, not its "
+                         f"{len(cell.states())} states")
+    if not isinstance(resolved, dict) or sorted(set(resolved) | set(unsolved)) != \
+            cell.states() or set(resolved) & set(unsolved):
+        held = sorted(resolved) if isinstance(resolved, dict) else resolved
+        raise FloorError(f"{cell.name}: the re-solved records hold states {held} and "
+                         f"{sorted(unsolved)} were not solved again, which is not each of "
+                         f"its {len(cell.states())} states once")
+    return {state: bound_floors(cell, records[state]) if state in unsolved
+            else part_floors(cell, records[state], resolved[state])
             for state in cell.states()}
+
+
+@dataclass(frozen=True)
+class Floors:
+    """Resolution floors of the states of one cell at one corner."""
+
+    parts:    dict
+    abstols:  dict
+    unsolved: dict
+
+
+def state_floors(build, corner, cell, records):
+    """Floor of each part of each state in watts, from the cell's floor file.
+
+    abstols holds the abstol of each re-solve, and unsolved the reason of
+    each state that keeps the acceptance bound because it found no solution.
+    """
+    resolved, unsolved = load_floor(build, corner, cell)
+    floors = cell_floors(cell, records, resolved, unsolved)
+    return Floors(parts={state: {part: row[part]["floor"] for part in PARTS}
+                         for state, row in floors.items()},
+                  abstols={state: record["abstol"] for state, record in resolved.items()},
+                  unsolved=dict(unsolved))

@@ -90,13 +90,20 @@ def load_records(build, corner, cell):
 def load_checked(path, corner, cell, what):
     """Records of every state of a cell at a corner from one file, each checked again."""
     data = read_json(path, f"{what} of {cell.name} at {corner.name}")
+    return checked(path, data, corner, cell, what, cell.states())
+
+
+def checked(path, data, corner, cell, what, states):
+    """The records of a parsed file: exactly the given states, each checked again."""
     records = data.get("records") if isinstance(data, dict) else None
     if not isinstance(records, dict) or (data.get("cell"), data.get("corner")) != \
             (cell.name, corner.name):
         raise RecordsError(f"{path}: not the {what} file of {cell.name} at {corner.name}")
-    if sorted(records) != cell.states():
-        raise RecordsError(f"{path}: holds states {sorted(records)}, not the "
-                           f"{len(cell.states())} states of {cell.name}")
+    if sorted(records) != sorted(states):
+        asked = (f"{len(states)} states" if sorted(states) == cell.states()
+                 else f"states {sorted(states)}")
+        raise RecordsError(f"{path}: holds states {sorted(records)}, not the {asked} of "
+                           f"{cell.name}")
     for state, record in records.items():
         key = simulator.record_key(state, corner.temp, corner.vdd)
         problems = simulator.stored_problems(cell, key, record)

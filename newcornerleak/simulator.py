@@ -324,6 +324,22 @@ def check_solver(lines, solver):
         raise RejectedState(f"ngspice solved with {used or 'no named solver'}, not {solver}")
 
 
+UNCONVERGED_ROW = re.compile(r"(\S+)\s+\S+\s+\S+\s+\*")
+
+
+def op_failure(lines):
+    """What ngspice gave as the reason of an op that found no solution, or None."""
+    if not any("could not be simulated successfully" in line for line in lines):
+        return None
+    said  = [line.split(": ", 1)[1] for line in lines
+             if re.fullmatch(r"Warning: .* failed", line)]
+    said += [line.split(": ", 1)[1] for line in lines if line.startswith("doAnalyses: ")]
+    rows  = [m.group(1) for line in lines for m in [UNCONVERGED_ROW.fullmatch(line)] if m]
+    if rows:
+        said.append("not converged at " + ", ".join(rows))
+    return ", ".join(said) or "no operating point"
+
+
 # ---- libngspice binding ----------------------------------------------
 
 class VectorInfo(ctypes.Structure):
@@ -504,20 +520,24 @@ class Point:
 class Session:
     """One cell deck; states, temperatures and supplies set by alter."""
 
+    optran    = decks.OPTRAN
+    reset_low = False
+
     def __init__(self, ngspice, cell, deck, temp, vdd, last_rung=True):
-        self.ng        = ngspice
-        self.cell      = cell
-        self.deck      = deck
-        self.initial   = (temp, vdd)
-        self.probes    = decks.probes(cell)
-        self.restores  = 0
-        self.stepped   = False
-        self.last_rung = last_rung
+        self.ng         = ngspice
+        self.cell       = cell
+        self.deck       = deck
+        self.initial    = (temp, vdd)
+        self.probes     = decks.probes(cell)
+        self.restores   = 0
+        self.stepped    = False
+        self.last_rung  = last_rung
+        self.last_lines = []
         self._load(decks.SOLVERS[0])
 
     def _load(self, solver):
         self.ng.load(self.deck.texts[solver])
-        self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
+        self.ng.command(f"optran 1 1 1 {self.optran}")
         self.solver = solver
         self.abstol = float(self.deck.abstol)
 
@@ -549,7 +569,8 @@ class Session:
 
     def _op(self):
         done, lines = self.ng.run_op()
-        self.stepped = any("Starting source stepping" in line for line in lines)
+        self.last_lines = lines
+        self.stepped    = any("Starting source stepping" in line for line in lines)
         if not done:
             raise RejectedState("op failed: " + " | ".join(lines[-4:]))
         return lines
@@ -563,11 +584,16 @@ class Session:
         self.ng.command("destroy all")
         if not self.stepped:
             return
-        self.ng.command(f"optran 0 1 0 {decks.OPTRAN}")
+        # At a point that needed source stepping the reset op mostly fails, and
+        # a transient op after it took from 1 s to over 8 min. At the all-low
+        # state the reset op converges in milliseconds.
+        if self.reset_low:
+            self._set_inputs({pin: 0.0 for pin in self.cell.inputs})
+        self.ng.command(f"optran 0 1 0 {self.optran}")
         try:
             _, lines = self.ng.run_op()
         finally:
-            self.ng.command(f"optran 1 1 1 {decks.OPTRAN}")
+            self.ng.command(f"optran 1 1 1 {self.optran}")
             self.ng.command("destroy all")
         where = f"{self.cell.name} at {self.temp:g} C, {self.vdd:g} V"
         if self.ng.exited is not None:
@@ -724,6 +750,51 @@ class Session:
                 records[point.state] = record
                 del failures[point]
         return records, failures
+
+
+class ResolveSession(Session):
+    """A session that solves existing records again, at a finer abstol.
+
+    A re-solve measures a record that already exists, so its ladder is
+    short: the op from the previous solution with KLU, then the first op
+    after a fresh load with Sparse 1.3. ngspice's transient op is off, no
+    input or corner is ramped and abstol is never loosened, so each point
+    ends within the iteration counts of two ops and their resets. Where the
+    full ladder ended on the corner states, it solved no state at the finer
+    abstol that these two rungs leave unsolved.
+    """
+
+    optran    = decks.NO_OPTRAN
+    reset_low = True
+
+    def __init__(self, ngspice, cell, deck, temp, vdd):
+        super().__init__(ngspice, cell, deck, temp, vdd, last_rung=False)
+
+    def solve_group(self, points):
+        """Records of the points that solve, and the reasons of those that do not."""
+        records, failures = {}, {}
+        for point in points:
+            try:
+                records[point.state] = self.solve(point)
+            except RejectedState as error:
+                failures[point] = [self._reason("KLU from the previous solution", error)]
+
+        if failures:
+            self._load(decks.SOLVERS[1])
+            try:
+                for point in list(failures):
+                    try:
+                        records[point.state] = self._fresh(point)
+                    except RejectedState as error:
+                        failures[point].append(self._reason("Sparse after a fresh load", error))
+                    else:
+                        del failures[point]
+            finally:
+                self._load(decks.SOLVERS[0])
+        return records, {point: "; ".join(reasons) for point, reasons in failures.items()}
+
+    def _reason(self, rung, error):
+        return f"{rung}: {op_failure(self.last_lines) or error}"
 
 
 def _distance(first, second):

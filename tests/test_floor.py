@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from newcornerleak import cli, floor, simulator
+from newcornerleak import cache, cli, floor, simulator, split
 from newcornerleak import deck as decks
 from newcornerleak import records as files
 
@@ -72,18 +72,27 @@ def with_channel_change(cell, record, watts):
     return again
 
 
-def fake_solve(abstol_of_record=None):
-    """Stand-in for floor.solve that answers every point from the records it is given."""
-    asked = []
+def fake_solve(abstol_of_record=None, fails=None):
+    """Stand-in for floor.solve that answers every point from the records it is given.
+
+    fails holds the reason of each state that finds no solution. Like the
+    real solve, it stores the records that it gives in the deck's cache file.
+    """
+    asked, fails = [], fails or {}
 
     def solve(the_kit, cell, deck, points, run_dir, cache_dir):
         asked.append((deck, [p.state for p in points]))
-        found = {}
+        found, failed = {}, {}
         for point in points:
-            record = resolved_copy(solve.records[point.state],
-                                   abstol_of_record or float(deck.abstol))
-            found[simulator.record_key(point.state, point.temp, point.vdd)] = record
-        return found, {}
+            key = simulator.record_key(point.state, point.temp, point.vdd)
+            if point.state in fails:
+                failed[key] = fails[point.state]
+                continue
+            found[key] = resolved_copy(solve.records[point.state],
+                                       abstol_of_record or float(deck.abstol))
+        if found:
+            cache.store(cache_dir, deck.hash, deck.text, found)
+        return found, failed
 
     solve.asked = asked
     return solve
@@ -233,6 +242,102 @@ def test_session_refuses_an_op_at_another_abstol_than_its_deck(kit, inverter):
         session.solve(simulator.Point("1", 25, 0.9))
 
 
+# ---- short ladder of a re-solve --------------------------------------
+
+# What ngspice 45 printed for sg13g2_nor4_2 state 1011 at standby_typ with
+# abstol 1e-17 and the transient op off, its node table cut to two rows.
+FAILED_OP = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000",
+             "Using KLU as Direct Linear Solver",
+             "Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+             "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+             "Note: Starting source stepping", "Warning: source stepping failed",
+             "Error: The operating point could not be simulated successfully.",
+             "Any of the following steps may fail.!", "DC solution failed -",
+             "Last Node Voltages", "------------------",
+             "Node                                   Last Voltage        Previous Iter",
+             "----                                   ------------        -------------",
+             "a                                          0.197644             0.197645",
+             "vin_a#branch                           -1.95278e-14         -1.95408e-14 *",
+             "doAnalyses: Too many iterations without convergence",
+             "op simulation(s) aborted"]
+RESET_OP  = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000",
+             "Using KLU as Direct Linear Solver",
+             "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+NGSPICE_REASON = ("Dynamic gmin stepping failed, True gmin stepping failed, source stepping "
+                  "failed, Too many iterations without convergence, not converged at "
+                  "vin_a#branch")
+OP_LIMIT = 20
+
+
+class SteppingEngine:
+    """An engine whose every op fails after source stepping and whose reset op converges.
+
+    It refuses more than OP_LIMIT ops, so a ladder without an end fails fast.
+    """
+
+    exited = None
+
+    def __init__(self):
+        self.commands, self.ops = [], []
+
+    def load(self, text):
+        self.commands.append("load")
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+    def run_op(self):
+        last = [c for c in self.commands if c.startswith("optran ")][-1]
+        self.ops.append("reset" if last.startswith("optran 0 1 0 ") else "op")
+        self.commands.append("op")
+        if len(self.ops) > OP_LIMIT:
+            raise AssertionError(f"the re-solve ran more than {OP_LIMIT} ops")
+        return True, RESET_OP if self.ops[-1] == "reset" else FAILED_OP
+
+
+def test_re_solve_that_cannot_converge_ends_within_its_counts(kit, inverter, table,
+                                                              monkeypatch, tmp_path):
+    engine = SteppingEngine()
+    monkeypatch.setattr(simulator, "engine", lambda run_dir, the_kit: engine)
+    resolved, _, unsolved = floor.resolve(kit, inverter, table.corner(HOT),
+                                          case(INV8, HOT)["records"], tmp_path / "run",
+                                          tmp_path / "cache")
+    assert resolved == {}
+    assert unsolved == {state: f"KLU from the previous solution: {NGSPICE_REASON}; "
+                               f"Sparse after a fresh load: {NGSPICE_REASON}"
+                        for state in ("0", "1")}
+
+    # Each state takes its own op and one after a fresh load, each with its reset.
+    assert engine.ops == ["op", "reset"] * 4
+
+
+def test_re_solve_runs_no_transient_op_and_never_loosens_abstol(kit, inverter, monkeypatch):
+    engine  = SteppingEngine()
+    deck    = decks.cell_deck(kit, inverter, "mos_tt", 85, 0.9, "test", abstol="1e-17")
+    session = simulator.ResolveSession(engine, inverter, deck, 85, 0.9)
+    session.solve_group([simulator.Point(s, 85, 0.9) for s in inverter.states()])
+    optrans = [c.split() for c in engine.commands if c.startswith("optran ")]
+    assert optrans and all(words[4] == "0" for words in optrans)
+    assert not any("abstol" in c for c in engine.commands)
+
+
+def test_re_solve_resets_the_diagonal_gmin_at_the_all_low_state(kit, inverter):
+    engine  = SteppingEngine()
+    deck    = decks.cell_deck(kit, inverter, "mos_tt", 85, 0.9, "test", abstol="1e-17")
+    session = simulator.ResolveSession(engine, inverter, deck, 85, 0.9)
+    session.solve_group([simulator.Point("1", 85, 0.9)])
+    resets = [i for i, c in enumerate(engine.commands) if c.startswith("optran 0 1 0 ")]
+    assert len(resets) == 2 and session.restores == 2
+    for index in resets:
+        before = [c for c in engine.commands[:index] if c.startswith("alter VIN_A")]
+        assert before[-1] == "alter VIN_A dc=0"
+
+
+def test_op_failure_is_none_for_an_op_that_converged():
+    assert simulator.op_failure(RESET_OP) is None
+
+
 # ---- part floors -----------------------------------------------------
 
 def test_unchanged_re_solve_leaves_the_acceptance_bound(buffer):
@@ -337,32 +442,93 @@ def buffer_floor(tmp_path, monkeypatch):
 def test_command_writes_re_solves_and_their_cache_files(tmp_path, capsys, buffer, table,
                                                         buffer_floor):
     build, path, data = buffer_floor
-    assert set(data) == {"cell", "corner", "deck_hashes", "records"}
-    assert list(data["deck_hashes"]) == ["1e-17"]
-    assert floor.load_floor(build, table.corner(COLD), buffer) == data["records"]
+    assert set(data) == {"cell", "corner", "deck_hashes", "records", "unsolved"}
+    assert list(data["deck_hashes"]) == ["1e-17"] and data["unsolved"] == {}
+    assert floor.load_floor(build, table.corner(COLD), buffer) == (data["records"], {})
     depends = path.with_suffix(".d").read_text().split()
     assert depends[1] == f"{tmp_path / 'cache' / data['deck_hashes']['1e-17']}.json"
-    assert f"{BUF1} at {COLD}: 2 states solved again at abstol 1e-17 A" in \
+    assert f"{BUF1} at {COLD}: 2 of 2 states solved again at abstol 1e-17 A" in \
         capsys.readouterr().out
 
 
-def test_failed_re_solve_fails_the_command_and_names_the_state(tmp_path, monkeypatch, capsys):
+REASON = "KLU from the previous solution: source stepping failed"
+
+
+@pytest.fixture
+def inverter_unsolved(tmp_path, monkeypatch, capsys):
+    """The floor file of sg13g2_inv_8 at standby_hot whose state 1 found no solution,
+    and what the command printed."""
+    build = build_with(tmp_path, INV8, HOT)
+    stale = files.floor_path(build, HOT, INV8)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    solve = fake_solve(fails={"1": REASON})
+    solve.records = case(INV8, HOT)["records"]
+    monkeypatch.setattr(floor, "solve", solve)
+    assert run_floor(build, INV8, HOT) == 0
+    return build, json.loads(stale.read_text()), capsys.readouterr().out
+
+
+def test_state_without_solution_is_written_with_its_reason(inverter_unsolved, inverter,
+                                                            table):
+    build, data, printed = inverter_unsolved
+    assert data["unsolved"] == {"1": REASON} and sorted(data["records"]) == ["0"]
+    assert f"1 not solved again, keeps the acceptance bound: {REASON}" in printed
+    assert floor.load_floor(build, table.corner(HOT), inverter)[1] == {"1": REASON}
+
+
+def test_state_without_solution_keeps_the_acceptance_bound(inverter_unsolved, inverter,
+                                                           table):
+    build, _, _ = inverter_unsolved
+    records = case(INV8, HOT)["records"]
+    floors  = floor.state_floors(build, table.corner(HOT), inverter, records)
+    assert floors.unsolved == {"1": REASON} and floors.abstols == {"0": 1e-17}
+
+    # State 1 holds 3666.4 pW, so its bound is 1e-3 of that, not the 10 fW.
+    assert records["1"]["power"] == pytest.approx(3.66639e-9, rel=1e-5, abs=0)
+    assert floors.parts["1"] == {part: pytest.approx(3.66639e-12, rel=1e-5, abs=0)
+                                 for part in floor.PARTS}
+
+
+def test_deck_whose_every_state_failed_adds_no_cache_dependency(tmp_path, monkeypatch):
+    build = build_with(tmp_path, INV8, HOT)
+    solve = fake_solve(fails={"0": REASON, "1": REASON})
+    solve.records = case(INV8, HOT)["records"]
+    monkeypatch.setattr(floor, "solve", solve)
+    assert run_floor(build, INV8, HOT) == 0
+    path = files.floor_path(build, HOT, INV8)
+    assert path.with_suffix(".d").read_text().split()[:1] == [f"{path}:"]
+    assert path.with_suffix(".d").read_text().split()[1:] == []
+
+
+def test_other_error_of_a_re_solve_fails_the_command(tmp_path, monkeypatch, capsys):
     build = build_with(tmp_path, INV8, HOT)
     stale = files.floor_path(build, HOT, INV8)
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
 
-    def fails(the_kit, cell, deck, points, run_dir, cache_dir):
-        found = {simulator.record_key(p.state, p.temp, p.vdd):
-                 resolved_copy(case(INV8, HOT)["records"][p.state], 1e-17)
-                 for p in points if p.state == "0"}
-        return found, {simulator.record_key("1", 85, 0.9): "op failed: test"}
+    def breaks(the_kit, cell, deck, points, run_dir, cache_dir):
+        raise simulator.SimulationError(f"{cell.name} at 85 C, 0.9 V: the op that resets the "
+                                        "diagonal gmin after source stepping failed")
 
-    monkeypatch.setattr(floor, "solve", fails)
+    monkeypatch.setattr(floor, "solve", breaks)
     assert run_floor(build, INV8, HOT) == 1
-    error = capsys.readouterr().err
-    assert "1 points have no record" in error and "1 85 0.9: op failed: test" in error
+    assert "resets the diagonal gmin" in capsys.readouterr().err
     assert not stale.exists()
+
+
+def test_failure_of_a_point_not_asked_for_fails(kit, inverter, table, monkeypatch, tmp_path):
+    records = case(INV8, HOT)["records"]
+
+    def stray(the_kit, cell, deck, points, run_dir, cache_dir):
+        found = {simulator.record_key(p.state, p.temp, p.vdd):
+                 resolved_copy(records[p.state], 1e-17) for p in points}
+        return found, {simulator.record_key("1", 25, 0.9): REASON}
+
+    monkeypatch.setattr(floor, "solve", stray)
+    with pytest.raises(floor.FloorError, match="not asked for"):
+        floor.resolve(kit, inverter, table.corner(HOT), records, tmp_path / "run",
+                      tmp_path / "cache")
 
 
 def test_nan_in_a_re_solve_fails_the_command(tmp_path, monkeypatch, capsys):
@@ -376,20 +542,47 @@ def test_nan_in_a_re_solve_fails_the_command(tmp_path, monkeypatch, capsys):
     assert not files.floor_path(build, HOT, INV8).exists()
 
 
-@pytest.mark.parametrize("damage, message", [("cell", "not the floor records file"),
-                                             ("state", "holds states"),
-                                             ("power", "fails its checks")])
+@pytest.mark.parametrize("damage, message", [
+    ("cell", "not the floor records file"),
+    ("state", "holds states"),
+    ("power", "fails its checks"),
+    ("no_table", "no table of the states not solved again"),
+    ("unknown", "'2' is not a state"),
+    ("empty_reason", "gives no reason"),
+    ("reason_not_text", "gives no reason"),
+    ("both", "holds states")])
 def test_damaged_floor_file_is_refused(buffer, table, damage, message, buffer_floor):
     build, path, data = buffer_floor
     if damage == "cell":
         data["cell"] = INV8
     elif damage == "state":
         del data["records"]["1"]
-    else:
+    elif damage == "power":
         data["records"]["0"]["power"] *= 2.0
+    elif damage == "no_table":
+        del data["unsolved"]
+    elif damage == "unknown":
+        data["unsolved"]["2"] = REASON
+    elif damage == "empty_reason":
+        data["unsolved"]["1"] = " "
+        del data["records"]["1"]
+    elif damage == "reason_not_text":
+        data["unsolved"]["1"] = 1.0
+        del data["records"]["1"]
+    else:
+        data["unsolved"]["1"] = REASON
     path.write_text(json.dumps(data))
     with pytest.raises(floor.FloorError, match=message):
         floor.load_floor(build, table.corner(COLD), buffer)
+
+
+@pytest.mark.parametrize("resolved, unsolved", [(["0"], {}), (["0", "1"], {"1": REASON}),
+                                                ([], {"0": REASON})])
+def test_cell_floors_need_each_state_once(buffer, resolved, unsolved):
+    records = case(BUF1, COLD)["records"]
+    again   = {state: resolved_copy(records[state], 1e-17) for state in resolved}
+    with pytest.raises(floor.FloorError, match="each of its 2 states once"):
+        floor.cell_floors(buffer, records, again, unsolved)
 
 
 # ---- re-solves with libngspice ---------------------------------------
@@ -415,3 +608,43 @@ def test_inverter_re_solve_gives_finite_changes(engine, kit, inverter, table, tm
     for state, row in floor.cell_floors(inverter, records, resolved).items():
         for part, entry in row.items():
             assert all(math.isfinite(entry[k]) for k in ("value", "change", "floor")), part
+
+
+A22OI = "sg13g2_a22oi_1"
+TYP12 = "typ_1p20V_25C"
+
+
+@pytest.mark.ngspice
+def test_state_without_solution_at_abstol_1e17_ends_within_its_counts(engine, kit, cell, table,
+                                                                       monkeypatch, tmp_path):
+    """sg13g2_a22oi_1 state 1101 at typ_1p20V_25C finds no solution at 1e-17 A."""
+    a22oi  = cell(A22OI)
+    corner = table.corner(TYP12)
+    path   = files.records_path(Path(__file__).resolve().parent.parent / "build", TYP12, A22OI)
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make before the tests")
+    record = files.load_records(path.parent.parent.parent, corner, a22oi)["1101"]
+
+    real, printed = engine.run_op, []
+
+    def counted():
+        done, lines = real()
+        printed.append(lines)
+        if len(printed) > OP_LIMIT:
+            raise AssertionError(f"the re-solve ran more than {OP_LIMIT} ops")
+        return done, lines
+
+    monkeypatch.setattr(engine, "run_op", counted)
+    resolved, _, unsolved = floor.resolve(kit, a22oi, corner, {"1101": record},
+                                          tmp_path / "run", tmp_path / "cache")
+    assert resolved == {} and list(unsolved) == ["1101"]
+    assert len(printed) == 4
+    assert not any("Transient op started" in line for lines in printed for line in lines)
+    for rung in ("KLU from the previous solution: ", "; Sparse after a fresh load: "):
+        assert f"{rung}Dynamic gmin stepping failed, True gmin stepping failed, source " \
+               "stepping failed, Too many iterations without convergence" in unsolved["1101"]
+
+    bound = split.acceptance_floor(record["power"])
+    assert bound > 10e-15
+    assert {part: row["floor"] for part, row in floor.bound_floors(a22oi, record).items()} == \
+        {"channel": bound, "gate": bound, "other": bound}

@@ -32,6 +32,7 @@ LIBS     := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/lib/$(k)/$(c).l
 MERGED   := $(foreach k,$(CORNERS),$(BUILD)/lib/newcornerleak_$(k).lib)
 WRITTEN  := $(foreach k,$(CORNERS),$(BUILD)/reports/written_$(k).md)
 SPLITS   := $(foreach k,$(CORNERS),$(BUILD)/reports/split_$(k).md)
+CHECKED  := $(SPLITS:.md=.checked)
 EXTREMES := $(BUILD)/reports/extremes.md
 RANKING  := $(BUILD)/reports/ranking.md
 GRIDS    := $(foreach s,$(SECTIONS),$(foreach c,$(CELLS),$(BUILD)/grid/$(s)/$(c).json))
@@ -88,13 +89,21 @@ $(WRITTEN): $(BUILD)/reports/written_%.md: $(BUILD)/lib/newcornerleak_%.lib \
 
 # ---- leakage split ---------------------------------------------------
 
-split: $(SPLITS) $(EXTREMES)
+split: $(SPLITS) $(CHECKED) $(EXTREMES)
 
-$(SPLITS): $(BUILD)/reports/split_%.md: $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json) \
+$(SPLITS): $(BUILD)/reports/split_%.md: \
+           $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json $$(BUILD)/floor/$$*/$$(c).json) \
            $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) split --corner $* --cells $(CELLS)
 
-$(EXTREMES): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
+# The read-back is a product of its own, so a report edited by hand is
+# newer than it and is read back, and fails, at every later make.
+$(CHECKED): $(BUILD)/reports/split_%.checked: $(BUILD)/reports/split_%.md \
+           $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json $$(BUILD)/floor/$$*/$$(c).json) \
+           $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) split-check --corner $* --cells $(CELLS)
+
+$(EXTREMES): $(RECORDS) $(FLOORS) $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) extremes --corners $(CORNERS) --cells $(CELLS) --out $@
 
 # ---- state ranking ---------------------------------------------------
@@ -104,8 +113,9 @@ $(EXTREMES): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
 $(RANKING): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) ranking --corners $(CORNERS) --cells $(CELLS) --out $@
 
-# The re-solve at abstol ten times smaller is not a step of all: some states
-# find no solution there, and signoff/pending gives the figures.
+# Every corner state solved again at abstol ten times smaller, for the
+# floors of the split reports. A state that finds no solution there is
+# written with its reason and keeps the acceptance bound.
 floors: $(FLOORS)
 
 $(FLOORS): $(BUILD)/floor/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAMP) $(VENV)/installed

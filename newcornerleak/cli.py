@@ -314,32 +314,50 @@ def cmd_bench(args):
 # ---- leakage split ---------------------------------------------------
 
 def _split_inputs(args, corner):
+    """Records and floors of every cell at one corner."""
     cells = []
     for name in args.cells:
         cell    = netlist.load_cell(args.kit, name)
         records = files.load_records(args.build, corner, cell)
-        floors  = {state: {part: split.acceptance_floor(records[state]["power"])
-                           for part in ("channel", "gate", "other")}
-                   for state in cell.states()}
-        cells.append((cell, records, floors))
+        cells.append((cell, records, floor.state_floors(args.build, corner, cell, records)))
     return cells
 
 
+def split_path(build, corner):
+    return Path(build) / "reports" / f"split_{corner.name}.md"
+
+
 def cmd_split(args):
-    """Split report of one corner, read back and compared with its records."""
+    """Split report of one corner, from its records and floor files."""
     table, args.kit = _setup(args)
     corner = table.corner(args.corner)
     cells  = [(cell, records, floors, stacks.table(cell, records))
               for cell, records, floors in _split_inputs(args, corner)]
-    path = Path(args.build) / "reports" / f"split_{corner.name}.md"
-    report.split_report(path, args.kit, corner, cells)
-    problems = report.check_split(path, [(cell, records) for cell, records, _, _ in cells])
+    path = report.split_report(split_path(args.build, corner), args.kit, corner, cells)
+    print(f"split report {corner.name}: {len(cells)} cells, {path}")
+
+
+def cmd_split_check(args):
+    """A written split report read back against the records and floor files it was made from.
+
+    A report that disagrees is left in place, so every later make reads it
+    back again until it is made anew.
+    """
+    table, args.kit = _setup(args)
+    corner = table.corner(args.corner)
+    path   = split_path(args.build, corner)
+    out    = path.with_suffix(".checked")
+    out.unlink(missing_ok=True)
+    cells  = _split_inputs(args, corner)
+    problems = report.check_split(path, [(cell, records) for cell, records, _ in cells],
+                                  {cell.name: floors.unsolved for cell, _, floors in cells})
     if problems:
-        path.unlink(missing_ok=True)
         raise StepError(f"the split report disagrees with its records in {len(problems)} "
                         "places:\n  " + "\n  ".join(problems))
+    states = sum(len(cell.states()) for cell, _, _ in cells)
+    report.split_read_back(out, args.kit, path, len(cells), states)
     print(f"PASS split report {corner.name}: {len(cells)} cells agree with their records, "
-          f"report {path}")
+          f"read back into {out}")
 
 
 def cmd_extremes(args):
@@ -418,7 +436,11 @@ COMMANDS = [
       ("--rounds", {"type": int, "default": bench.ROUNDS,
                     "help": f"rounds of every state with the shared library "
                             f"(default: {bench.ROUNDS})"})]),
-    ("split", cmd_split, "write the leakage split of one corner and read it back",
+    ("split", cmd_split, "write the leakage split of one corner",
+     [("--corner", {"required": True, "help": "corner name of the corner table"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells of the report"})]),
+    ("split-check", cmd_split_check, "read the split report of one corner back against its "
+                                     "records and floor files",
      [("--corner", {"required": True, "help": "corner name of the corner table"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the report"})]),
     ("extremes", cmd_extremes, "list the least and greatest leakage states of every cell",

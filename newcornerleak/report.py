@@ -168,10 +168,10 @@ def total_text(watts):
 
 
 def split_report(path, the_kit, corner, cells):
-    """Split of every state into parts, stack nodes, gate currents and thesis categories.
+    """Split of every state into parts, floors, stack nodes, gate currents and categories.
 
-    cells holds, for each cell, its records, the floor of each part of each
-    state, and the category of each stack in each state.
+    cells holds, for each cell, its records, its floors (floor.Floors) and
+    the category of each stack in each state.
     """
     lines = preamble(f"Leakage split at {corner.name}", the_kit)
     lines += [f"Every input state of each cell was solved with libngspice at {corner.vdd:g} V "
@@ -180,9 +180,11 @@ def split_report(path, the_kit, corner, cells):
               "Vds), the gate part (Igs, Igd and Igb times the gate's drop to each) and the "
               "junction and other part, which is the rest. The parts of all devices add up to "
               "the total. A part smaller than its floor is printed as below resolution with the "
-              "floor. The floor printed here is the acceptance bound of the records (10 fW, or "
-              "1e-3 of the total). The re-solve with abstol ten times smaller that may raise "
-              "it is not a step of make, and signoff/pending gives the reason.", ""]
+              "floor. The floor of a part is the larger of the acceptance bound of the records "
+              "(10 fW, or 1e-3 of the total) and the change of the part when the state was "
+              "solved again with abstol ten times smaller (newcornerleak floor). A state that "
+              "found no solution there keeps the acceptance bound, and ngspice's reason is "
+              "listed after the floors of its cell.", ""]
     for cell, records, floors, categories in cells:
         powers = {state: records[state]["power"] for state in cell.states()}
         least, greatest = split.extremes(powers)
@@ -203,10 +205,11 @@ def split_report(path, the_kit, corner, cells):
                   "|---|---|---|" + "---|" * len(PARTS)]
         for state in cell.states():
             outputs = " ".join(f"{k}={v}" for k, v in records[state]["outputs"].items())
-            shown = [split.shown(parted[state][name], floors[state][name])
+            shown = [split.shown(parted[state][name], floors.parts[state][name])
                      for name, _ in PARTS]
             lines.append(f"| {state} | {outputs} | {total_text(powers[state])} | "
                          + " | ".join(shown) + " |")
+        lines += floor_tables(cell, floors)
 
         nets = list(cell.internal_nets)
         lines += ["", f"The voltages of the internal nodes (V) and the gate-terminal current of "
@@ -235,6 +238,32 @@ def split_report(path, the_kit, corner, cells):
     return _write(path, lines)
 
 
+def floor_tables(cell, floors):
+    """The floor of each part of every state, and the states not solved again."""
+    lines = ["", f"The floor of each part of every state of {cell.name} is listed in the "
+             "following table, in pW, with the abstol of the re-solve.", "",
+             "| state | re-solved at (A) | " + " | ".join(title for _, title in PARTS) + " |",
+             "|---|---|" + "---|" * len(PARTS)]
+    for state in cell.states():
+        solved = f"{floors.abstols[state]:g}" if state in floors.abstols else "not solved again"
+        lines.append(f"| {state} | {solved} | "
+                     + " | ".join(f"{floors.parts[state][name] * 1e12:.4g}" for name, _ in PARTS)
+                     + " |")
+    if floors.unsolved:
+        lines += ["", f"The states of {cell.name} that found no solution with abstol ten times "
+                  "smaller are listed in the following table with the reason that ngspice gave "
+                  "for each rung of the re-solve. Their floors are the acceptance bound.", "",
+                  "| state | reason |", "|---|---|"]
+        lines += [f"| {state} | {_cell_text(floors.unsolved[state])} |"
+                  for state in sorted(floors.unsolved)]
+    return lines
+
+
+def _cell_text(text):
+    """Text that fits in one cell of a Markdown table."""
+    return " ".join(text.replace("|", "/").split())
+
+
 def _finite(value, name, state):
     if value is None or not simulator.finite(value):
         raise split.SplitError(f"state {state}: {name} is {value!r}, not a finite number")
@@ -243,8 +272,12 @@ def _finite(value, name, state):
 
 # ---- split report read back ------------------------------------------
 
-def check_split(path, cells):
-    """Problems of a written split report against the records it was made from."""
+def check_split(path, cells, unsolved=None):
+    """Problems of a written split report against the records it was made from.
+
+    unsolved, when given, holds for each cell name the states that its floor
+    file names as not solved again, and the report must name exactly those.
+    """
     path = Path(path)
     if not path.is_file():
         return [f"{path}: the split report is missing"]
@@ -253,7 +286,8 @@ def check_split(path, cells):
         fields = [f.strip() for f in line.strip().strip("|").split("|")]
         if line.startswith("## "):
             name, table = line[3:].strip(), None
-            sections[name] = {"least": [], "greatest": [], "states": {}, "twice": []}
+            sections[name] = {"least": [], "greatest": [], "states": {}, "twice": [],
+                              "unsolved": []}
         elif not line.startswith("|"):
             table = None
         elif name is None or set(line) <= set("|-"):
@@ -266,6 +300,8 @@ def check_split(path, cells):
             if fields[0] in sections[name]["states"]:
                 sections[name]["twice"].append(fields[0])
             sections[name]["states"][fields[0]] = (fields[2], number)
+        elif table == ["state", "reason"]:
+            sections[name]["unsolved"].append(fields[0])
 
     problems = []
     for cell, records in cells:
@@ -296,7 +332,21 @@ def check_split(path, cells):
             for state, text, number in found[kind]:
                 if state in powers:
                     problems += _agrees(path, number, cell.name, state, text, powers[state])
+        if unsolved is not None and found["unsolved"] != sorted(unsolved.get(cell.name, {})):
+            problems.append(f"{path}: {cell.name} names states {found['unsolved']} as not "
+                            f"solved again, its floor file "
+                            f"{sorted(unsolved.get(cell.name, {}))}")
     return problems
+
+
+def split_read_back(path, the_kit, report_path, cells, states):
+    """The product of a split report that was read back and agreed."""
+    lines = preamble(f"Read-back of {Path(report_path).name}", the_kit)
+    lines += [f"{report_path} was read back against the records and floor files of {cells} "
+              f"cells ({states} states). Every total agreed within {READ_BACK:g} relative, the "
+              "least and greatest states were those of the records, and the states named as "
+              "not solved again were those of the floor files."]
+    return _write(path, lines)
 
 
 def _agrees(path, number, cell, state, text, power):
@@ -319,14 +369,17 @@ def _dominant(parted):
 def extremes_summary(path, the_kit, corners):
     """Least and greatest states of every cell at every corner, and the split at standby.
 
-    corners holds, for each corner, a list of (cell, records, floors).
+    corners holds, for each corner, a list of (cell, records, floors), the
+    floors being a floor.Floors.
     """
     lines = preamble("Least and greatest leakage states", the_kit)
-    lines += ["This summary was written from the records of every cell at every corner, as "
-              "read from the build folder named in the command. Each floor is the acceptance "
-              "bound of the records (10 fW, or 1e-3 of the total). The least and greatest "
-              "states of each cell are chosen by newcornerleak.split.extremes and listed in the "
-              "following table, totals in pW.",
+    lines += ["This summary was written from the records and floor files of every cell at "
+              "every corner, as read from the build folder named in the command. Each floor is "
+              "the larger of the acceptance bound of the records (10 fW, or 1e-3 of the total) "
+              "and the part's change when the state was solved again with abstol ten times "
+              "smaller. A state that found no solution there keeps the acceptance bound. The "
+              "least and greatest states of each cell are chosen by "
+              "newcornerleak.split.extremes and listed in the following table, totals in pW.",
               "", "| corner | cell | least | total | greatest | total | ratio |",
               "|---|---|---|---|---|---|---|"]
     standby = []
@@ -343,14 +396,17 @@ def extremes_summary(path, the_kit, corners):
     lines += ["", "The split of the least and greatest states at the standby corners is listed "
               "in the following table, in pW.", "",
               "| corner | cell | state | total | "
-              + " | ".join(title for _, title in PARTS) + " |",
-              "|---|---|---|---|" + "---|" * len(PARTS)]
+              + " | ".join(title for _, title in PARTS) + " | re-solved at (A) |",
+              "|---|---|---|---|" + "---|" * len(PARTS) + "---|"]
     for corner, cell, records, floors, states in standby:
         for state in states:
             parted = split.parts(cell, records[state])
-            shown  = [split.shown(parted[name], floors[state][name]) for name, _ in PARTS]
+            shown  = [split.shown(parted[name], floors.parts[state][name]) for name, _ in PARTS]
+            solved = (f"{floors.abstols[state]:g}" if state in floors.abstols
+                      else "not solved again")
             lines.append(f"| {corner.name} | {cell.name} | {state} | "
-                         f"{pw(records[state]['power'])} | " + " | ".join(shown) + " |")
+                         f"{pw(records[state]['power'])} | " + " | ".join(shown)
+                         + f" | {solved} |")
 
     lines += ["", "The part that is largest in each state, counted over every state of every "
               "cell, and the gate power of the PMOS devices as a share of each state's total are "

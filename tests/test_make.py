@@ -134,3 +134,32 @@ def test_changed_cache_file_remakes_and_fails_its_records(project, kit):
     assert code != 0 and "fails its checks" in output and cache_file.name in output, output
     cache_file.unlink()
     assert make(project, kit.pdk_root, LIB)[0] == 0
+
+
+# ---- split report read back ------------------------------------------
+
+ONE_SPLIT = ("CELLS=sg13g2_inv_8", "CORNERS=standby_hot")
+SPLIT     = "build/reports/split_standby_hot.md"
+
+
+def test_split_report_edited_by_hand_is_read_back_and_fails(project, kit):
+    code, output = make(project, kit.pdk_root, "split", *ONE_SPLIT)
+    assert code == 0, output
+    assert "PASS split report standby_hot" in output, output
+
+    # The least state is named as the greatest, its row showing that state's own total.
+    path  = project / SPLIT
+    lines = path.read_text().splitlines()
+    least = next(i for i, line in enumerate(lines) if line.startswith("| least |"))
+    most  = next(i for i, line in enumerate(lines) if line.startswith("| greatest |"))
+    lines[least] = lines[most].replace("| greatest |", "| least |")
+    path.write_text("\n".join(lines) + "\n")
+
+    for _ in range(2):
+        code, output = make(project, kit.pdk_root, "split", *ONE_SPLIT)
+        assert code != 0 and "the split report disagrees with its records" in output, output
+        assert "sg13g2_inv_8 least state is" in output, output
+
+    path.unlink()
+    code, output = make(project, kit.pdk_root, "split", *ONE_SPLIT)
+    assert code == 0 and "PASS split report standby_hot" in output, output

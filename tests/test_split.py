@@ -10,10 +10,13 @@ from pathlib import Path
 import pytest
 
 from helpers import make_list
-from newcornerleak import report, split
+from newcornerleak import cli, floor, report, split
+from newcornerleak import records as files
 
 ROOT  = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases"
+HOT   = "standby_hot"
 INV8  = "sg13g2_inv_8"
 NAND4 = "sg13g2_nand4_1"
 
@@ -103,12 +106,21 @@ def test_record_with_nan_voltage_fails(cell):
 
 # ---- split report ----------------------------------------------------
 
-def write_report(path, kit, table, cell, records):
-    floors = {s: {"channel": 10e-15, "gate": 10e-15, "other": 10e-15} for s in cell.states()}
+def bound_floors(cell, records, unsolved=None):
+    """Floors of the acceptance bound, every state re-solved at 1e-17 A but the unsolved."""
+    unsolved = unsolved or {}
+    return floor.Floors(parts={s: {part: split.acceptance_floor(records[s]["power"])
+                                   for part in floor.PARTS} for s in cell.states()},
+                        abstols={s: 1e-17 for s in cell.states() if s not in unsolved},
+                        unsolved=unsolved)
+
+
+def write_report(path, kit, table, cell, records, unsolved=None):
     categories = {s: {"Y NMOS": "conducting", "Y PMOS": "no stack effect"}
                   for s in cell.states()}
     return report.split_report(path, kit, table.corner("standby_hot"),
-                               [(cell, records, floors, categories)])
+                               [(cell, records, bound_floors(cell, records, unsolved),
+                                 categories)])
 
 
 @pytest.fixture
@@ -152,6 +164,20 @@ def test_report_total_just_inside_and_past_the_read_back_bound(tmp_path, kit, ta
     assert (problems == []) is agrees
 
 
+def test_report_whose_least_state_was_edited_with_its_row_fails(nand4_report):
+    path, nand4, records = nand4_report
+    least, greatest = split.extremes({s: r["power"] for s, r in records.items()})
+    text = path.read_text()
+    row  = next(line for line in text.splitlines() if line.startswith("| least |"))
+    path.write_text(text.replace(row, f"| least | {greatest[0]} | "
+                                      f"{report.total_text(records[greatest[0]]['power'])} |"))
+    problems = report.check_split(path, [(nand4, records)])
+    assert problems == [f"{path}: {NAND4} least state is {greatest} in the report, {least} by "
+                        f"the records ("
+                        + ", ".join(f"{s} {report.total_text(records[s]['power'])} pW"
+                                    for s in sorted(least + greatest)) + ")"]
+
+
 def test_report_row_missing_fails(nand4_report):
     path, nand4, records = nand4_report
     path.write_text("\n".join(line for line in path.read_text().splitlines()
@@ -185,15 +211,105 @@ def test_report_of_a_record_missing_a_gate_current_fails(tmp_path, kit, table, c
         write_report(tmp_path / "split.md", kit, table, inv, records)
 
 
+# ---- states not solved again -----------------------------------------
+
+REASON = "KLU from the previous solution: source stepping failed"
+
+
+def test_report_names_the_states_not_solved_again_with_their_reason(tmp_path, kit, table,
+                                                                     cell):
+    nand4   = cell(NAND4)
+    records = built_records("standby_hot", NAND4)
+    path    = write_report(tmp_path / "split.md", kit, table, nand4, records,
+                           {"1101": REASON})
+    lines = path.read_text().splitlines()
+    assert f"| 1101 | {REASON} |" in lines
+    assert any(line.startswith("| 1101 | not solved again | ") for line in lines)
+    assert any(line.startswith("| 1100 | 1e-17 | ") for line in lines)
+    assert report.check_split(path, [(nand4, records)], {NAND4: {"1101": REASON}}) == []
+
+
+@pytest.mark.parametrize("in_report, in_file", [({"1101": REASON}, {}),
+                                                ({}, {"1101": REASON}),
+                                                ({"1101": REASON}, {"1110": REASON})])
+def test_report_and_floor_file_naming_other_states_fails(tmp_path, kit, table, cell,
+                                                         in_report, in_file):
+    nand4   = cell(NAND4)
+    records = built_records("standby_hot", NAND4)
+    path    = write_report(tmp_path / "split.md", kit, table, nand4, records, in_report)
+    problems = report.check_split(path, [(nand4, records)], {NAND4: in_file})
+    assert problems == [f"{path}: {NAND4} names states {sorted(in_report)} as not solved "
+                        f"again, its floor file {sorted(in_file)}"]
+
+
+def test_reason_with_a_bar_stays_in_its_cell(tmp_path, kit, table, cell):
+    nand4   = cell(NAND4)
+    records = built_records("standby_hot", NAND4)
+    path    = write_report(tmp_path / "split.md", kit, table, nand4, records,
+                           {"1101": "ngspice printed a | b"})
+    assert "| 1101 | ngspice printed a / b |" in path.read_text().splitlines()
+
+
+# ---- split commands --------------------------------------------------
+
+@pytest.fixture
+def case_build(tmp_path):
+    """A build folder with the records of sg13g2_inv_8 at standby_hot and a floor file
+    whose re-solves at 1e-17 A changed nothing."""
+    data = json.loads((CASES / f"records_{INV8}_{HOT}.json").read_text())
+    files.write_json(files.records_path(tmp_path, HOT, INV8), data)
+    files.write_json(files.floor_path(tmp_path, HOT, INV8),
+                     {"cell": INV8, "corner": HOT, "deck_hashes": {},
+                      "records": {s: dict(r, abstol=1e-17) for s, r in data["records"].items()},
+                      "unsolved": {}})
+    return tmp_path
+
+
+def run_split(build, command):
+    return cli.main(["--build", str(build), command, "--corner", HOT, "--cells", INV8])
+
+
+def test_read_back_of_a_missing_report_fails(case_build, capsys):
+    assert run_split(case_build, "split-check") == 1
+    assert "the split report is missing" in capsys.readouterr().err
+
+
+def test_read_back_product_is_written_only_for_an_agreeing_report(case_build, capsys):
+    assert run_split(case_build, "split") == 0
+    assert run_split(case_build, "split-check") == 0
+    path    = case_build / "reports" / f"split_{HOT}.md"
+    checked = path.with_suffix(".checked")
+    assert checked.is_file() and path.name in checked.read_text()
+
+    text = path.read_text().replace("| least |", "| swap |").replace("| greatest |", "| least |")
+    path.write_text(text.replace("| swap |", "| greatest |"))
+    assert run_split(case_build, "split-check") == 1
+    assert "the split report disagrees with its records" in capsys.readouterr().err
+    assert path.is_file() and not checked.exists()
+
+
+@pytest.mark.parametrize("command", ["split", "split-check"])
+def test_split_without_its_floor_file_fails(case_build, capsys, command):
+    assert run_split(case_build, "split") == 0
+    files.floor_path(case_build, HOT, INV8).unlink()
+    assert run_split(case_build, command) == 1
+    assert f"floor records of {INV8} at {HOT} is missing" in capsys.readouterr().err
+
+
+def test_split_with_a_garbled_floor_file_fails(case_build, capsys):
+    files.floor_path(case_build, HOT, INV8).write_text('{"cell": "sg13g2_inv_8", "rec')
+    assert run_split(case_build, "split") == 1
+    assert "does not parse" in capsys.readouterr().err
+
+
 # ---- summary ---------------------------------------------------------
 
 def test_summary_lists_least_and_greatest_and_the_pmos_gate_share(tmp_path, kit, table, cell):
     inv     = cell(INV8)
     records = built_records("standby_hot", INV8)
-    floors  = {s: {part: split.acceptance_floor(records[s]["power"])
-                   for part in ("channel", "gate", "other")} for s in inv.states()}
     path = report.extremes_summary(tmp_path / "extremes.md", kit,
-                                   [(table.corner("standby_hot"), [(inv, records, floors)])])
+                                   [(table.corner("standby_hot"),
+                                     [(inv, records, bound_floors(inv, records))])])
     text = path.read_text()
     least, greatest = split.extremes({s: r["power"] for s, r in records.items()})
     assert f"| standby_hot | {INV8} | {least[0]} | " in text
@@ -213,9 +329,7 @@ def test_committed_summary_is_the_one_the_build_gives(tmp_path, kit, table, cell
         rows = []
         for c in cells:
             records = built_records(name, c.name)
-            floors  = {s: {part: split.acceptance_floor(records[s]["power"])
-                           for part in ("channel", "gate", "other")} for s in c.states()}
-            rows.append((c, records, floors))
+            rows.append((c, records, floor.state_floors(BUILD, table.corner(name), c, records)))
         found.append((table.corner(name), rows))
     made = report.extremes_summary(tmp_path / "extremes.md", kit, found)
 

@@ -772,6 +772,8 @@ class ResolveSession(Session):
 
     def solve_group(self, points):
         """Records of the points that solve, and the reasons of those that do not."""
+        if self.solver != decks.SOLVERS[0]:
+            self._load(decks.SOLVERS[0])
         records, failures = {}, {}
         for point in points:
             try:
@@ -779,18 +781,16 @@ class ResolveSession(Session):
             except RejectedState as error:
                 failures[point] = [self._reason("KLU from the previous solution", error)]
 
-        if failures:
+        # Each load parses the model library again (0.3 s), so the deck stays
+        # loaded for Sparse 1.3 until a next group needs KLU.
+        for point in list(failures):
             self._load(decks.SOLVERS[1])
             try:
-                for point in list(failures):
-                    try:
-                        records[point.state] = self._fresh(point)
-                    except RejectedState as error:
-                        failures[point].append(self._reason("Sparse after a fresh load", error))
-                    else:
-                        del failures[point]
-            finally:
-                self._load(decks.SOLVERS[0])
+                records[point.state] = self._fresh(point)
+            except RejectedState as error:
+                failures[point].append(self._reason("Sparse after a fresh load", error))
+            else:
+                del failures[point]
         return records, {point: "; ".join(reasons) for point, reasons in failures.items()}
 
     def _reason(self, rung, error):

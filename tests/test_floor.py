@@ -310,6 +310,8 @@ def test_re_solve_that_cannot_converge_ends_within_its_counts(kit, inverter, tab
 
     # Each state takes its own op and one after a fresh load, each with its reset.
     assert engine.ops == ["op", "reset"] * 4
+    assert [c for c in engine.commands if c in ("load", "op")] == \
+        ["load"] + ["op"] * 4 + (["load"] + ["op"] * 2) * 2
 
 
 def test_re_solve_runs_no_transient_op_and_never_loosens_abstol(kit, inverter, monkeypatch):

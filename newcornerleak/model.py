@@ -5,8 +5,6 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from .simulator import record_key
 
 KELVIN       = 273.15
@@ -24,6 +22,11 @@ class StateModel:
     """Bicubic spline of ln(I) over 1/T and VDD, through every grid node."""
 
     def __init__(self, temps, supplies, currents):
+        # numpy and scipy are imported on first use, so steps that fit nothing
+        # (every floor re-solve among them) start faster.
+        import numpy as np
+        from scipy.interpolate import RectBivariateSpline
+
         temps    = np.asarray(temps, dtype=float)
         supplies = np.asarray(supplies, dtype=float)
         currents = np.asarray(currents, dtype=float)
@@ -34,9 +37,6 @@ class StateModel:
             raise ModelError("every grid current must be finite and positive")
         if len(temps) < 4 or len(supplies) < 4:
             raise ModelError("a bicubic fit needs four knots in each axis")
-
-        # scipy is imported on first use, so steps that fit nothing start faster.
-        from scipy.interpolate import RectBivariateSpline
 
         # 1/T falls as T rises, so the temperature axis is reversed.
         self.temps    = temps
@@ -62,6 +62,8 @@ def inside(grid, temp, vdd):
 
 def fit(cell, records, temps, supplies):
     """One model per state from grid records keyed as the simulator keys them."""
+    import numpy as np
+
     models = {}
     for state in cell.states():
         table = np.empty((len(temps), len(supplies)))

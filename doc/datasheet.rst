@@ -52,9 +52,8 @@ cells have 68 input states in all.
      - X = A
 
 The written libraries are build/lib/newcornerleak_CORNER.lib, one for each corner, and one file
-for each cell and corner under build/lib/CORNER/. The re-solve behind the resolution floor, the
-speed of the shared library and the studies of a later release stand on signoff/pending with
-their reasons.
+for each cell and corner under build/lib/CORNER/. The speed of the shared library and the studies
+of a later release stand on signoff/pending with their reasons.
 
 2 Measured accuracy
 ===================
@@ -175,10 +174,13 @@ and 80,260 kB of resident memory.
 ``make split`` writes the split of every state into its channel, gate and junction parts, the
 voltages of the stack nodes, the gate-terminal current of every device and the thesis category
 of every stack (the leakage thesis, section 4.1.2) to build/reports/split_CORNER.md, one file for
-each corner. It reads each file back and compares every total and the least and greatest states
-with the records. doc/min_max_states.md lists the least and greatest states of every cell at
-every corner, and the split of those states at the standby corners. It was made by
-``newcornerleak extremes`` from the records of the run named below.
+each corner, together with the floor of each part. ``newcornerleak split-check`` reads each file
+back as a make step of its own (build/reports/split_CORNER.checked) and compares every total, the
+least and greatest states and the states not solved again with the records and floor files, so a
+report edited by hand fails the next ``make``. doc/min_max_states.md lists the least and greatest
+states of every cell at every corner, and the split of those states at the standby corners. It
+was made by ``newcornerleak extremes`` at commit f5670f8, from the same records as the run named
+below and from the floor files of ``make floors`` at that commit.
 
 The following table counts, over the 68 states of the eight cells, the states in which each part
 is the largest, and gives the gate power of the PMOS devices as a share of the state's total. The
@@ -222,14 +224,62 @@ devices as negligible. This kit does not bear that out at low temperature. In st
 sg13g2_nand4_1 at standby_cold, the three ON PMOS devices hold their gates at 0 V with their
 channels at VDD, and their gate power is 99.2 % of the cell's 11.9 pW.
 
-The floor printed in the split reports is the acceptance bound of the records (10 fW, or 1e-3
-of the total). The re-solve of every state with abstol ten times smaller (``make floors``) is not
-a step of ``make``. It was run with ``newcornerleak floor`` on all 680 corner states of the code
-of commit 52b7b63. 628 states were solved again, and no part moved by more than 4.2e-6 of its
-state's total, so no floor rose above the acceptance bound. 12 states of sg13g2_nor4_2,
-sg13g2_mux2_1 and sg13g2_a22oi_1 found no solution at abstol ten times smaller, and 3 pairs of
-cell and corner ran for over 20 min without ending. signoff/pending lists the re-solve for that
-reason.
+The floor of each part in the split reports is the larger of the acceptance bound of the records
+(10 fW, or 1e-3 of the total) and the change of the part when the state is solved again with
+abstol ten times smaller. The re-solve is ``make floors``, a step of ``make``. Because it measures
+records that already exist, it takes a short ladder: the op from the previous solution with KLU,
+then the first op after a fresh load with Sparse 1.3, with ngspice's transient op off and the op
+that resets the diagonal gmin run at the all-low state. Every op is bounded by its iteration
+counts, so the run ends on every pair. It was run on all 680 corner states at commit f5670f8. 658
+states were solved again at 1e-17 A, no part moved by more than 4.2e-6 of its state's total, and
+no floor rose above the acceptance bound. The whole run took 43.8 to 54.7 s on two cores with
+an empty cache (four runs), and the slowest pairs were sg13g2_nor4_2 at standby_cold (7.3 s) and
+sg13g2_mux2_1 at slow_1p08V_125C (6.5 s).
+
+The 22 states of the following table found no solution with abstol ten times smaller. For each
+of them ngspice reported that dynamic gmin, true gmin and source stepping failed after too many
+iterations, and the values that did not converge were the currents of input sources. These states
+keep the acceptance bound as their floor, and the floor files and split reports give the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - cell
+     - corner
+     - states
+   * - sg13g2_nor4_2
+     - standby_typ
+     - 1011
+   * - sg13g2_mux2_1
+     - standby_typ
+     - 111
+   * - sg13g2_nor4_2
+     - standby_hot
+     - 0101, 0110, 1110, 1111
+   * - sg13g2_nor4_2
+     - standby_cold
+     - 0101, 1101, 1110, 1111
+   * - sg13g2_nor4_2
+     - typ_1p20V_25C
+     - 1011, 1101
+   * - sg13g2_a22oi_1
+     - typ_1p20V_25C
+     - 1101, 1110
+   * - sg13g2_nor4_2
+     - slow_1p08V_125C
+     - 1010 (record at 1e-15 A, re-solve at 1e-16 A)
+   * - sg13g2_mux2_1
+     - slow_1p08V_125C
+     - 001, 011, 101, 111
+   * - sg13g2_a22oi_1
+     - slow_1p35V_125C
+     - 0011, 0111, 1011
+
+The characterisation ladder, run on the same states, spent most of its time in the op that
+resets the diagonal gmin after source stepping. Run at the stepped point, that op failed, and the
+transient op after it took from 1 s to over 13 min (sg13g2_nor4_2 at standby_cold, state 1110).
+On the pairs where that ladder ended, it left the same states without a solution.
 
 2.4 Netlist-only state ranking
 ------------------------------

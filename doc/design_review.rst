@@ -118,10 +118,10 @@ The findings are listed in the following table, most severe first.
        as "below resolution" with the floor.
      - ``tests/test_written.py`` and ``tests/test_floor.py``: the floor at the acceptance bound,
        a larger re-solve change, and parts just below and just above the floor. The re-solve
-       with abstol ten times smaller is ``make floors``, which is not a step of ``make``, because
-       12 of the 680 corner states find no solution there (pending row
-       ``plan:study:resolution_floor``). The split reports print the acceptance bound as the
-       floor.
+       with abstol ten times smaller is ``make floors``, a step of ``make``, whose short ladder
+       ends within its iteration counts. The 22 of the 680 corner states that find no solution
+       there keep the acceptance bound, and their floor files and split reports give ngspice's
+       reason (``tests/test_floor.py``, a real one in sg13g2_a22oi_1 at typ_1p20V_25C).
    * - R12
      - low
      - State, op and point counts did not match the cells and the grid.

@@ -22,14 +22,17 @@ fitted model at unseen points) are steps of `make`, which the fault entries of t
 configuration run alone. `make synth` maps the design tests/cases/sensor_ctrl.v onto every merged
 library with Yosys, and `make sta` reads every written library in one OpenSTA run and compares
 the standby leakage that OpenSTA reports for the mapped design with the library's own values.
-`make split` writes the leakage split of every state at every corner (build/reports/split_CORNER.md,
-read back against the records) and the least and greatest states of every cell
-(build/reports/extremes.md, of which doc/min_max_states.md is a committed copy). `make` also
-ranks the states of every cell from its netlist alone (build/reports/ranking.md) and prints each
-cell whose predicted minimum misses the simulated one. `make bench`
-times the shared library against one `ngspice -b` process per state, and `make floors` solves
-every corner state again with abstol ten times smaller. Neither is a step of `make`: the first
-measures time, and the second finds no solution for some states (signoff/pending).
+`make floors` solves every corner state again with abstol ten times smaller
+(build/floor/CORNER/CELL.json), which gives the resolution floor of each part. A state that finds
+no solution there keeps the acceptance bound, and its floor file says why. `make split` writes the
+leakage split of every state at every corner with those floors (build/reports/split_CORNER.md),
+reads each report back against its records and floor files as a step of its own
+(build/reports/split_CORNER.checked), so a report edited by hand fails the next `make`, and writes
+the least and greatest states of every cell (build/reports/extremes.md, of which
+doc/min_max_states.md is a committed copy). `make` also ranks the states of every cell from its
+netlist alone (build/reports/ranking.md) and prints each cell whose predicted minimum misses the
+simulated one. `make bench` times the shared library against one `ngspice -b` process per state.
+It is not a step of `make`, because it measures time.
 
 The cells, corners and model sections that are built are chosen by the variables `CELLS`,
 `CORNERS`, `KIT_CORNERS` and `SECTIONS` at the top of the Makefile. The corners themselves and

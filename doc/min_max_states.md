@@ -1,8 +1,8 @@
 # Least and greatest leakage states
 
-Made by `newcornerleak --build build extremes --corners standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C --cells sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1 --out build/reports/extremes.md` at commit 52b7b63f3c0a, from kit ihp-sg13g2, fingerprint b348efe859cd545e with simulator ngspice-45.
+Made by `newcornerleak --build build extremes --corners standby_typ standby_hot standby_cold standby_worst typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C --cells sg13g2_inv_8 sg13g2_nand4_1 sg13g2_nor4_2 sg13g2_a22oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nand2_1 sg13g2_buf_1 --out build/reports/extremes.md` at commit f5670f81b3f2, from kit ihp-sg13g2, fingerprint b348efe859cd545e with simulator ngspice-45.
 
-This summary was written from the records of every cell at every corner, as read from the build folder named in the command. Each floor is the acceptance bound of the records (10 fW, or 1e-3 of the total). The least and greatest states of each cell are chosen by newcornerleak.split.extremes and listed in the following table, totals in pW.
+This summary was written from the records and floor files of every cell at every corner, as read from the build folder named in the command. Each floor is the larger of the acceptance bound of the records (10 fW, or 1e-3 of the total) and the part's change when the state was solved again with abstol ten times smaller. A state that found no solution there keeps the acceptance bound. The least and greatest states of each cell are chosen by newcornerleak.split.extremes and listed in the following table, totals in pW.
 
 | corner | cell | least | total | greatest | total | ratio |
 |---|---|---|---|---|---|---|
@@ -89,72 +89,72 @@ This summary was written from the records of every cell at every corner, as read
 
 The split of the least and greatest states at the standby corners is listed in the following table, in pW.
 
-| corner | cell | state | total | channel | gate | junction and other |
-|---|---|---|---|---|---|---|
-| standby_typ | sg13g2_inv_8 | 0 | 137.9 | 90.46 | 47.43 | below resolution (0.138 pW) |
-| standby_typ | sg13g2_inv_8 | 1 | 271.8 | 244.4 | 27.21 | below resolution (0.272 pW) |
-| standby_typ | sg13g2_nand4_1 | 1100 | 14.45 | 2.686 | 11.76 | below resolution (0.0144 pW) |
-| standby_typ | sg13g2_nand4_1 | 1111 | 135.6 | 122.2 | 13.34 | below resolution (0.136 pW) |
-| standby_typ | sg13g2_nor4_2 | 1110 | 29.48 | 11.33 | 18.08 | 0.07433 |
-| standby_typ | sg13g2_nor4_2 | 0000 | 138.3 | 90.46 | 47.86 | below resolution (0.138 pW) |
-| standby_typ | sg13g2_a22oi_1 | 0000 | 29.24 | 5.485 | 23.75 | below resolution (0.0292 pW) |
-| standby_typ | sg13g2_a22oi_1 | 0011 | 79.45 | 61.11 | 18.31 | below resolution (0.0794 pW) |
-| standby_typ | sg13g2_mux2_1 | 000 | 78.79 | 52.34 | 26.43 | below resolution (0.0788 pW) |
-| standby_typ | sg13g2_mux2_1 | 011 | 108 | 88.08 | 19.82 | below resolution (0.108 pW) |
-| standby_typ | sg13g2_xor2_1 | 10 | 64.16 | 47.01 | 17.11 | below resolution (0.0642 pW) |
-| standby_typ | sg13g2_xor2_1 | 00 | 71.62 | 46.02 | 25.58 | below resolution (0.0716 pW) |
-| standby_typ | sg13g2_nand2_1 | 00 | 14.62 | 2.743 | 11.87 | below resolution (0.0146 pW) |
-| standby_typ | sg13g2_nand2_1 | 11 | 67.81 | 61.11 | 6.671 | below resolution (0.0678 pW) |
-| standby_typ | sg13g2_buf_1 | 1 | 44.02 | 35.72 | 8.289 | below resolution (0.044 pW) |
-| standby_typ | sg13g2_buf_1 | 0 | 46.02 | 38.29 | 7.716 | below resolution (0.046 pW) |
-| standby_hot | sg13g2_inv_8 | 0 | 1496 | 1432 | 64.31 | below resolution (1.5 pW) |
-| standby_hot | sg13g2_inv_8 | 1 | 3666 | 3591 | 37.05 | 38.6 |
-| standby_hot | sg13g2_nand4_1 | 1000 | 49.98 | 26.22 | 23.65 | 0.1074 |
-| standby_hot | sg13g2_nand4_1 | 1111 | 1833 | 1795 | 18.18 | 19.3 |
-| standby_hot | sg13g2_nor4_2 | 1111 | 176.1 | 133.8 | 32.5 | 9.836 |
-| standby_hot | sg13g2_nor4_2 | 0000 | 1497 | 1432 | 64.84 | below resolution (1.5 pW) |
-| standby_hot | sg13g2_a22oi_1 | 0000 | 124.1 | 92.05 | 31.99 | below resolution (0.124 pW) |
-| standby_hot | sg13g2_a22oi_1 | 0011 | 932 | 897.6 | 24.7 | 9.651 |
-| standby_hot | sg13g2_mux2_1 | 000 | 838.6 | 797.9 | 35.77 | 4.937 |
-| standby_hot | sg13g2_mux2_1 | 011 | 1343 | 1298 | 26.83 | 18.17 |
-| standby_hot | sg13g2_xor2_1 | 00 | 736.3 | 696.9 | 34.51 | 4.888 |
-| standby_hot | sg13g2_xor2_1 | 11 | 952.6 | 919.9 | 14.16 | 18.57 |
-| standby_hot | sg13g2_nand2_1 | 00 | 62.06 | 46.02 | 16 | below resolution (0.0621 pW) |
-| standby_hot | sg13g2_nand2_1 | 11 | 916.4 | 897.7 | 9.092 | 9.651 |
-| standby_hot | sg13g2_buf_1 | 1 | 544.1 | 529.2 | 11.26 | 3.626 |
-| standby_hot | sg13g2_buf_1 | 0 | 588.2 | 572.9 | 10.5 | 4.857 |
-| standby_cold | sg13g2_inv_8 | 1 | 23.15 | 5.272 | 17.88 | below resolution (0.0232 pW) |
-| standby_cold | sg13g2_inv_8 | 0 | 33.24 | 1.664 | 31.58 | below resolution (0.0332 pW) |
-| standby_cold | sg13g2_nand4_1 | 1110 | 4.159 | 0.1886 | 3.97 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_nand4_1 | 0000 | 15.83 | 0.01849 | 15.81 | below resolution (0.0158 pW) |
-| standby_cold | sg13g2_nor4_2 | 1000 | 5.323 | 1.082 | 4.24 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_nor4_2 | 0000 | 33.56 | 1.664 | 31.89 | below resolution (0.0336 pW) |
-| standby_cold | sg13g2_a22oi_1 | 1100 | 5.33 | 1.162 | 4.167 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_a22oi_1 | 0000 | 16.02 | 0.09326 | 15.93 | below resolution (0.016 pW) |
-| standby_cold | sg13g2_mux2_1 | 101 | 14.26 | 1.612 | 12.64 | below resolution (0.0143 pW) |
-| standby_cold | sg13g2_mux2_1 | 000 | 18.66 | 1.054 | 17.6 | below resolution (0.0187 pW) |
-| standby_cold | sg13g2_xor2_1 | 11 | 8.229 | 1.328 | 6.899 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_xor2_1 | 00 | 18.06 | 0.9392 | 17.11 | below resolution (0.0181 pW) |
-| standby_cold | sg13g2_nand2_1 | 10 | 4.173 | 0.1939 | 3.979 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_nand2_1 | 00 | 8.011 | 0.04663 | 7.964 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_buf_1 | 0 | 5.899 | 0.7991 | 5.098 | below resolution (0.01 pW) |
-| standby_cold | sg13g2_buf_1 | 1 | 6.259 | 0.7588 | 5.498 | below resolution (0.01 pW) |
-| standby_worst | sg13g2_inv_8 | 0 | 3.347e+04 | 3.307e+04 | 402.3 | below resolution (33.5 pW) |
-| standby_worst | sg13g2_inv_8 | 1 | 1.046e+05 | 1.033e+05 | 346.5 | 963.6 |
-| standby_worst | sg13g2_nand4_1 | 0000 | 626.8 | 431.5 | 194.8 | below resolution (0.627 pW) |
-| standby_worst | sg13g2_nand4_1 | 1111 | 5.23e+04 | 5.165e+04 | 169.6 | 481.5 |
-| standby_worst | sg13g2_nor4_2 | 1111 | 4479 | 3916 | 317.6 | 245.8 |
-| standby_worst | sg13g2_nor4_2 | 0000 | 3.347e+04 | 3.306e+04 | 405.2 | below resolution (33.5 pW) |
-| standby_worst | sg13g2_a22oi_1 | 0000 | 2334 | 2135 | 198.1 | below resolution (2.33 pW) |
-| standby_worst | sg13g2_a22oi_1 | 0011 | 2.624e+04 | 2.582e+04 | 180.7 | 240.9 |
-| standby_worst | sg13g2_mux2_1 | 000 | 2.15e+04 | 2.112e+04 | 251.4 | 121.9 |
-| standby_worst | sg13g2_mux2_1 | 011 | 3.725e+04 | 3.659e+04 | 204.3 | 452.7 |
-| standby_worst | sg13g2_xor2_1 | 10 | 1.918e+04 | 1.876e+04 | 168 | 256.5 |
-| standby_worst | sg13g2_xor2_1 | 11 | 2.723e+04 | 2.664e+04 | 135.3 | 462.5 |
-| standby_worst | sg13g2_nand2_1 | 00 | 1167 | 1068 | 99.05 | below resolution (1.17 pW) |
-| standby_worst | sg13g2_nand2_1 | 11 | 2.616e+04 | 2.583e+04 | 84.89 | 240.9 |
-| standby_worst | sg13g2_buf_1 | 1 | 1.451e+04 | 1.434e+04 | 79.61 | 90.01 |
-| standby_worst | sg13g2_buf_1 | 0 | 1.612e+04 | 1.592e+04 | 79.79 | 120.9 |
+| corner | cell | state | total | channel | gate | junction and other | re-solved at (A) |
+|---|---|---|---|---|---|---|---|
+| standby_typ | sg13g2_inv_8 | 0 | 137.9 | 90.46 | 47.43 | below resolution (0.138 pW) | 1e-17 |
+| standby_typ | sg13g2_inv_8 | 1 | 271.8 | 244.4 | 27.21 | below resolution (0.272 pW) | 1e-17 |
+| standby_typ | sg13g2_nand4_1 | 1100 | 14.45 | 2.686 | 11.76 | below resolution (0.0144 pW) | 1e-17 |
+| standby_typ | sg13g2_nand4_1 | 1111 | 135.6 | 122.2 | 13.34 | below resolution (0.136 pW) | 1e-17 |
+| standby_typ | sg13g2_nor4_2 | 1110 | 29.48 | 11.33 | 18.08 | 0.07433 | 1e-17 |
+| standby_typ | sg13g2_nor4_2 | 0000 | 138.3 | 90.46 | 47.86 | below resolution (0.138 pW) | 1e-17 |
+| standby_typ | sg13g2_a22oi_1 | 0000 | 29.24 | 5.485 | 23.75 | below resolution (0.0292 pW) | 1e-17 |
+| standby_typ | sg13g2_a22oi_1 | 0011 | 79.45 | 61.11 | 18.31 | below resolution (0.0794 pW) | 1e-17 |
+| standby_typ | sg13g2_mux2_1 | 000 | 78.79 | 52.34 | 26.43 | below resolution (0.0788 pW) | 1e-17 |
+| standby_typ | sg13g2_mux2_1 | 011 | 108 | 88.08 | 19.82 | below resolution (0.108 pW) | 1e-17 |
+| standby_typ | sg13g2_xor2_1 | 10 | 64.16 | 47.01 | 17.11 | below resolution (0.0642 pW) | 1e-17 |
+| standby_typ | sg13g2_xor2_1 | 00 | 71.62 | 46.02 | 25.58 | below resolution (0.0716 pW) | 1e-17 |
+| standby_typ | sg13g2_nand2_1 | 00 | 14.62 | 2.743 | 11.87 | below resolution (0.0146 pW) | 1e-17 |
+| standby_typ | sg13g2_nand2_1 | 11 | 67.81 | 61.11 | 6.671 | below resolution (0.0678 pW) | 1e-17 |
+| standby_typ | sg13g2_buf_1 | 1 | 44.02 | 35.72 | 8.289 | below resolution (0.044 pW) | 1e-17 |
+| standby_typ | sg13g2_buf_1 | 0 | 46.02 | 38.29 | 7.716 | below resolution (0.046 pW) | 1e-17 |
+| standby_hot | sg13g2_inv_8 | 0 | 1496 | 1432 | 64.31 | below resolution (1.5 pW) | 1e-17 |
+| standby_hot | sg13g2_inv_8 | 1 | 3666 | 3591 | 37.05 | 38.6 | 1e-17 |
+| standby_hot | sg13g2_nand4_1 | 1000 | 49.98 | 26.22 | 23.65 | 0.1074 | 1e-17 |
+| standby_hot | sg13g2_nand4_1 | 1111 | 1833 | 1795 | 18.18 | 19.3 | 1e-17 |
+| standby_hot | sg13g2_nor4_2 | 1111 | 176.1 | 133.8 | 32.5 | 9.836 | not solved again |
+| standby_hot | sg13g2_nor4_2 | 0000 | 1497 | 1432 | 64.84 | below resolution (1.5 pW) | 1e-17 |
+| standby_hot | sg13g2_a22oi_1 | 0000 | 124.1 | 92.05 | 31.99 | below resolution (0.124 pW) | 1e-17 |
+| standby_hot | sg13g2_a22oi_1 | 0011 | 932 | 897.6 | 24.7 | 9.651 | 1e-17 |
+| standby_hot | sg13g2_mux2_1 | 000 | 838.6 | 797.9 | 35.77 | 4.937 | 1e-17 |
+| standby_hot | sg13g2_mux2_1 | 011 | 1343 | 1298 | 26.83 | 18.17 | 1e-17 |
+| standby_hot | sg13g2_xor2_1 | 00 | 736.3 | 696.9 | 34.51 | 4.888 | 1e-17 |
+| standby_hot | sg13g2_xor2_1 | 11 | 952.6 | 919.9 | 14.16 | 18.57 | 1e-17 |
+| standby_hot | sg13g2_nand2_1 | 00 | 62.06 | 46.02 | 16 | below resolution (0.0621 pW) | 1e-17 |
+| standby_hot | sg13g2_nand2_1 | 11 | 916.4 | 897.7 | 9.092 | 9.651 | 1e-17 |
+| standby_hot | sg13g2_buf_1 | 1 | 544.1 | 529.2 | 11.26 | 3.626 | 1e-17 |
+| standby_hot | sg13g2_buf_1 | 0 | 588.2 | 572.9 | 10.5 | 4.857 | 1e-17 |
+| standby_cold | sg13g2_inv_8 | 1 | 23.15 | 5.272 | 17.88 | below resolution (0.0232 pW) | 1e-17 |
+| standby_cold | sg13g2_inv_8 | 0 | 33.24 | 1.664 | 31.58 | below resolution (0.0332 pW) | 1e-17 |
+| standby_cold | sg13g2_nand4_1 | 1110 | 4.159 | 0.1886 | 3.97 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_nand4_1 | 0000 | 15.83 | 0.01849 | 15.81 | below resolution (0.0158 pW) | 1e-17 |
+| standby_cold | sg13g2_nor4_2 | 1000 | 5.323 | 1.082 | 4.24 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_nor4_2 | 0000 | 33.56 | 1.664 | 31.89 | below resolution (0.0336 pW) | 1e-17 |
+| standby_cold | sg13g2_a22oi_1 | 1100 | 5.33 | 1.162 | 4.167 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_a22oi_1 | 0000 | 16.02 | 0.09326 | 15.93 | below resolution (0.016 pW) | 1e-17 |
+| standby_cold | sg13g2_mux2_1 | 101 | 14.26 | 1.612 | 12.64 | below resolution (0.0143 pW) | 1e-17 |
+| standby_cold | sg13g2_mux2_1 | 000 | 18.66 | 1.054 | 17.6 | below resolution (0.0187 pW) | 1e-17 |
+| standby_cold | sg13g2_xor2_1 | 11 | 8.229 | 1.328 | 6.899 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_xor2_1 | 00 | 18.06 | 0.9392 | 17.11 | below resolution (0.0181 pW) | 1e-17 |
+| standby_cold | sg13g2_nand2_1 | 10 | 4.173 | 0.1939 | 3.979 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_nand2_1 | 00 | 8.011 | 0.04663 | 7.964 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_buf_1 | 0 | 5.899 | 0.7991 | 5.098 | below resolution (0.01 pW) | 1e-17 |
+| standby_cold | sg13g2_buf_1 | 1 | 6.259 | 0.7588 | 5.498 | below resolution (0.01 pW) | 1e-17 |
+| standby_worst | sg13g2_inv_8 | 0 | 3.347e+04 | 3.307e+04 | 402.3 | below resolution (33.5 pW) | 1e-17 |
+| standby_worst | sg13g2_inv_8 | 1 | 1.046e+05 | 1.033e+05 | 346.5 | 963.6 | 1e-17 |
+| standby_worst | sg13g2_nand4_1 | 0000 | 626.8 | 431.5 | 194.8 | below resolution (0.627 pW) | 1e-17 |
+| standby_worst | sg13g2_nand4_1 | 1111 | 5.23e+04 | 5.165e+04 | 169.6 | 481.5 | 1e-17 |
+| standby_worst | sg13g2_nor4_2 | 1111 | 4479 | 3916 | 317.6 | 245.8 | 1e-17 |
+| standby_worst | sg13g2_nor4_2 | 0000 | 3.347e+04 | 3.306e+04 | 405.2 | below resolution (33.5 pW) | 1e-17 |
+| standby_worst | sg13g2_a22oi_1 | 0000 | 2334 | 2135 | 198.1 | below resolution (2.33 pW) | 1e-17 |
+| standby_worst | sg13g2_a22oi_1 | 0011 | 2.624e+04 | 2.582e+04 | 180.7 | 240.9 | 1e-17 |
+| standby_worst | sg13g2_mux2_1 | 000 | 2.15e+04 | 2.112e+04 | 251.4 | 121.9 | 1e-17 |
+| standby_worst | sg13g2_mux2_1 | 011 | 3.725e+04 | 3.659e+04 | 204.3 | 452.7 | 1e-17 |
+| standby_worst | sg13g2_xor2_1 | 10 | 1.918e+04 | 1.876e+04 | 168 | 256.5 | 1e-17 |
+| standby_worst | sg13g2_xor2_1 | 11 | 2.723e+04 | 2.664e+04 | 135.3 | 462.5 | 1e-17 |
+| standby_worst | sg13g2_nand2_1 | 00 | 1167 | 1068 | 99.05 | below resolution (1.17 pW) | 1e-17 |
+| standby_worst | sg13g2_nand2_1 | 11 | 2.616e+04 | 2.583e+04 | 84.89 | 240.9 | 1e-17 |
+| standby_worst | sg13g2_buf_1 | 1 | 1.451e+04 | 1.434e+04 | 79.61 | 90.01 | 1e-17 |
+| standby_worst | sg13g2_buf_1 | 0 | 1.612e+04 | 1.592e+04 | 79.79 | 120.9 | 1e-17 |
 
 The part that is largest in each state, counted over every state of every cell, and the gate power of the PMOS devices as a share of each state's total are listed in the following table for the standby corners.
 

@@ -196,6 +196,8 @@ def cell_floors(cell, records, resolved, unsolved=None):
             for state in cell.states()}
 
 
+# ---- floors of the split reports -------------------------------------
+
 @dataclass(frozen=True)
 class Floors:
     """Resolution floors of the states of one cell at one corner."""

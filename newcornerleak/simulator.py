@@ -324,6 +324,7 @@ def check_solver(lines, solver):
         raise RejectedState(f"ngspice solved with {used or 'no named solver'}, not {solver}")
 
 
+# A row of the last node table that ngspice marks as not converged
 UNCONVERGED_ROW = re.compile(r"(\S+)\s+\S+\s+\S+\s+\*")
 
 

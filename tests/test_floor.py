@@ -14,6 +14,7 @@ from newcornerleak import deck as decks
 from newcornerleak import records as files
 
 CASES = Path(__file__).resolve().parent / "cases"
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 INV8   = "sg13g2_inv_8"
 BUF1   = "sg13g2_buf_1"
@@ -622,10 +623,10 @@ def test_state_without_solution_at_abstol_1e17_ends_within_its_counts(engine, ki
     """sg13g2_a22oi_1 state 1101 at typ_1p20V_25C finds no solution at 1e-17 A."""
     a22oi  = cell(A22OI)
     corner = table.corner(TYP12)
-    path   = files.records_path(Path(__file__).resolve().parent.parent / "build", TYP12, A22OI)
-    if not path.exists():
-        pytest.fail(f"{path} is missing; run make before the tests")
-    record = files.load_records(path.parent.parent.parent, corner, a22oi)["1101"]
+    if not files.records_path(BUILD, TYP12, A22OI).exists():
+        pytest.fail(f"{files.records_path(BUILD, TYP12, A22OI)} is missing; run make before "
+                    "the tests")
+    record = files.load_records(BUILD, corner, a22oi)["1101"]
 
     real, printed = engine.run_op, []
 

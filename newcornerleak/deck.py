@@ -42,6 +42,10 @@ RAMP_STEPS = 10
 # Binary raw file to which a sweep deck appends one plot per op.
 SWEEP_RAW  = "sweep.raw"
 
+# A zero step turns the transient op off. The setting is global to
+# libngspice, so every session sets its own after each load.
+NO_OPTRAN  = "0 1e-11 0"
+
 # ---- device probes ---------------------------------------------------
 
 QUANTITIES = ("ide", "ige", "ise", "ibe", "ids", "igs", "igd", "igb",

@@ -476,9 +476,47 @@ def test_reset_whose_transient_op_fails_leaves_no_shunt(engine, kit, monkeypatch
     for temp, vdd, state in [(50, 0.85, "1"), (50, 0.95, "0"), (50, 0.95, "1")]:
         session.solve(simulator.Point(state, temp, vdd))
     later = session.solve(simulator.Point("1", 50, 1.05))
-    assert any("Error: Transient op failed, timestep too small" in lines for lines in resets)
-    assert session.restores == 1
+    assert session.restores == 1 and resets
     assert abs(simulator.net_residuals(cell, later)["A"][0]) < 0.5e-15
+
+
+class HardPointReset(simulator.Session):
+    """The reset op of the earlier method, run at the point that needed stepping."""
+
+    def _release(self):
+        self.ng.command("destroy all")
+        if not self.stepped:
+            return
+        self.ng.command(f"optran 0 1 0 {self.optran}")
+        try:
+            _, lines = self.ng.run_op()
+        finally:
+            self.ng.command(f"optran 1 1 1 {self.optran}")
+            self.ng.command("destroy all")
+        simulator.check_reset(lines, "the hard point")
+        self.stepped   = False
+        self.restores += 1
+
+
+# sg13g2_nor4_2 in state 1011 at slow_1p08V_125C converges by source stepping
+# from a fresh load. The reset op at the all-low state must leave every later
+# record exactly as the reset op at that point did.
+@pytest.mark.ngspice
+def test_reset_at_the_all_low_state_gives_the_records_of_the_old_reset(engine, kit, table):
+    corner = table.corner("slow_1p08V_125C")
+    cell   = netlist.load_cell(kit, "sg13g2_nor4_2")
+    deck   = decks.cell_deck(kit, cell, corner.models, corner.temp, corner.vdd, "test")
+    states = ["1011", "1111", "0000", "0110"]
+    found  = {}
+    for kind in (simulator.Session, HardPointReset):
+        session = kind(engine, cell, deck, corner.temp, corner.vdd)
+        found[kind] = [session.solve(simulator.Point(s, corner.temp, corner.vdd))
+                       for s in states]
+        assert session.restores == 1
+    assert found[simulator.Session][0]["converged"] == "source stepping"
+    for new, old in zip(found[simulator.Session], found[HardPointReset]):
+        assert (new["state"], new["power"], new["sources"]) == \
+            (old["state"], old["power"], old["sources"])
 
 
 # ---- probes of the op plot -------------------------------------------

@@ -8,8 +8,9 @@ newcornerleak design review findings
 This table holds the findings of the review of the architecture (R1 to R12), of the second
 review of the plan (S1), of the runs of the first cells with bad data (B1 to B9), of the runs of
 the first cells as a new user (U1 to U8), of the first runs of all cells at all corners (C1 to
-C6), of the review of the plan for the second release (V4) and of the ranking run on the
-documents' worked examples (D1 to D5). Each row gives its failing case, its severity, the fix
+C6), of the same runs as a new user would make them (A1 to A7), of the review of the plan for
+the second release (V1, V3 and V4) and of the ranking run on the documents' worked examples (D1
+to D5). Each row gives its failing case, its severity, the fix
 made or the reason for none, and the test or run that covers it. A row whose cover comes with
 a later part of the project names that part, and the part stands on signoff/pending until it is
 built.
@@ -358,6 +359,119 @@ The findings are listed in the following table, most severe first.
      - synth/map.tcl gives every run its own TMPDIR.
      - ``tests/test_synth.py``: ``test_library_rewritten_in_place_is_read_again``.
 
+   * - A1
+     - high
+     - ``env -i PATH="$PATH" HOME=$(mktemp -d) ./.ci/run`` never ended. Two
+       ``yosys -c synth/map.tcl`` runs waited forever on their yosys-abc children. Yosys 0.69
+       keeps one yosys-abc process and waits for its prompt after each script line, and
+       readline scrolls a line of more than 80 columns sideways where TERM is unset or dumb, so
+       the prompt never came once the scratch path was about 40 characters long.
+     - synth/map.tcl gives its child processes TERM=xterm, with a comment that says why.
+     - ``tests/test_synth.py``: ``test_design_maps_without_a_terminal`` maps sensor_ctrl with
+       TERM unset and with TERM=dumb through a scratch path of more than 80 characters.
+   * - A2
+     - high
+     - ``make floors`` ran for more than 20 minutes on three cell-corner pairs without ending,
+       and twelve states found no solution at abstol ten times smaller. Almost all the time went
+       into the reset op after source stepping, which ran at the hard point, mostly failed there,
+       and handed over to ngspice's transient op (one of them was still running after about 13
+       min).
+     - The re-solve of a floor takes a short ladder bounded by counts: the op from the previous
+       solution with KLU, then a fresh load with Sparse 1.3, with the transient op off and
+       abstol never loosened. The reset op runs at the all-low input state in every session. A
+       state with no solution keeps the acceptance bound as its floor, and its floor file and
+       the split report give ngspice's reason. The re-solve is a step of ``make``.
+     - ``tests/test_floor.py``: a re-solve that cannot converge ends within its op counts, no
+       transient op runs and abstol is never loosened, the reset runs at the all-low state, and
+       a real unsolvable state keeps the bound with its reason. ``tests/test_simulator.py``:
+       the records after a stepped point equal those of the reset at the hard point.
+   * - A3
+     - medium
+     - The standby products were named after the corner alone. ``make sta`` with another design,
+       then a plain ``make sta``, left the other design's figure standing as sensor_ctrl's, and
+       ``make sta SLEEP=other.txt`` with a vector file older than the product ran nothing.
+     - The products are named after the top module and the corner (build/sta/TOP_CORNER.md).
+       Each depends on a settings file that holds the paths and SHA-256 of the design and the
+       vector and the chosen top and corner, rewritten only when they change.
+     - ``tests/test_make.py``:
+       ``test_standby_products_follow_the_design_and_the_vector``.
+   * - A4
+     - medium
+     - A split report edited by hand (its least state changed, with the row to match) was never
+       read back. ``make split`` and ``make`` ran nothing and exited 0, because the read-back
+       ran only when the report was written.
+     - The read-back is a step of its own (``newcornerleak split-check``, which writes
+       build/reports/split_CORNER.checked) that depends on the report, so an edited report is
+       read back and fails at every later ``make``.
+     - ``tests/test_make.py``:
+       ``test_split_report_edited_by_hand_is_read_back_and_fails``.
+   * - A5
+     - medium
+     - Adding a corner and a cell built everything, but ten tests failed, because the cells and
+       corners were listed by hand in the Makefile, corners.toml, the signoff configuration and
+       the tests. Run alone, signoff judged the new cell as unchecked and never saw the new
+       corner.
+     - The ``[build]`` table of corners.toml names the built cells, the fitted cells and the
+       built corners. make includes the lists that ``newcornerleak.lists`` writes from it, and
+       the signoff configuration includes signoff/built.toml, which ``make lists`` writes and
+       which is committed. The tests take the lists from the table. The README says how to add
+       a corner or a cell.
+     - ``tests/test_project.py``: the committed signoff lists equal fresh ones.
+       ``tests/test_make.py``:
+       ``test_a_corner_and_a_cell_added_to_the_table_are_built_and_checked`` adds standby_warm
+       and sg13g2_or2_1 to a copy, runs ``make lists``, the project tests and
+       ``signoff validate``, and builds and checks the new corner's library.
+       ``tests/test_lists.py`` and ``tests/test_corners.py``.
+   * - A6
+     - low
+     - A ``when`` that names an unknown pin (``A&!Q``) made ``merge``, ``written`` and
+       ``newcornerleak.standby`` print "cannot read literal '!Q'" with no file or cell.
+     - The message names the file, the cell, the place of the leakage_power group and the pin,
+       and lists the cell's inputs. liberty-parser keeps no line numbers, so the group is named
+       by its place instead of its line.
+     - ``tests/test_liberty.py``, ``tests/test_merge.py``, ``tests/test_commands.py`` and
+       ``tests/test_sta.py``.
+   * - A7
+     - low
+     - synth/map.tcl answered a flip-flop with "Assertion failed: selection is not empty" and a
+       design of wires alone with "selection contains 0 elements", and left its scratch folder.
+       A sleep vector naming ``arming`` for ``arm`` was refused without naming ``arming``.
+       ``extremes --out build`` ended in a traceback, and ``split --cells X X`` wrote one
+       section twice.
+     - map.tcl names each flip-flop or latch by its output net, type and source line and says
+       that the library holds no sequential cell, names a design of wires alone and each
+       instance of a cell that neither the library nor the design defines, and removes its
+       scratch folder on every exit. The sleep readers of Python and OpenSTA name the unknown
+       port with its line before the inputs it leaves without a level. An output that is a
+       folder or lies under a file is refused with its path, and a repeated cell or corner is
+       refused.
+     - ``tests/test_synth.py`` (two_flops.v, wires_only.v, sensor_ctrl_foreign.v),
+       ``tests/test_sta.py`` and ``tests/test_commands.py``.
+   * - V1
+     - high
+     - The kit comparison could not run for two added cells. sg13g2_nor3_1 has 7 ``when``
+       groups for 8 states, one of them "B&C", and sg13g2_a221oi_1 has 27 groups for 32 states,
+       one a sum of four products. The kit reader stopped at every shipped corner, so the 40 %
+       gate could not run.
+     - A shipped ``when`` is read as any Boolean expression over the pins, with an output pin at
+       its level in each state, and expanded to the states it covers. Each of those states is
+       compared with the group's value. A state covered by no group, or by two groups of
+       different value, is an error that names the cell, and a group that covers no state is an
+       error that names the group.
+     - ``tests/test_kit.py``: a group covering two states, a state covered twice with different
+       values and a state covered by none (each in both orders of the groups), an output
+       literal that fits no state, the kit's "B&C" of sg13g2_nor3_1 and the sum of products of
+       sg13g2_a221oi_1. The kit gate at every shipped corner with all nineteen cells.
+   * - V3
+     - medium
+     - The budgets did not add up. The eleven mapping cells took 10 to 13 s a corner (about 1 s a
+       command), the reset op at hard points cost about 101 s of a 126 s command, and the batch
+       references took 908 process-s, half of CI spent where nothing is learned.
+     - The reset op runs at the all-low input state, the batch references run one
+       ``ngspice -b`` process per cell, section and temperature and read a binary raw file in
+       one pass, and each record is built and checked on arrays. The data sheet's budget table
+       gives each step of CI as measured.
+     - CI's own time, given in the closing note, and the budget table of the data sheet.
    * - V4
      - medium
      - The ranking's caveat named only -40 C and 1.2 to 1.5 V. At standby_typ the depth term

@@ -169,7 +169,7 @@ cache at commit f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 pe
 and 80,260 kB of resident memory.
 
 2.3 Leakage split at the standby corners
----------------------------------------
+----------------------------------------
 
 ``make split`` writes the split of every state into its channel, gate and junction parts, the
 voltages of the stack nodes, the gate-terminal current of every device and the thesis category

@@ -5,10 +5,13 @@ newcornerleak data sheet
 1 Contents of this release
 ==========================
 
-This release characterises the eight cells of the following table at all ten corners of
-corners.toml, and fits their leakage over temperature and supply for the mos_tt and mos_ff
-sections. It reports the split of every state and ranks the states from the netlist alone. The
-cells have 68 input states in all.
+This release characterises the nineteen cells of the following table at all ten corners of
+corners.toml. The first eight also have a fitted model of their leakage over temperature and
+supply for the mos_tt and mos_ff sections. The last eleven are the small cells that mapped
+control blocks are mostly made of, which the standby-vector search needs. The release reports
+the split of every state, ranks the states from the netlist alone, searches the least-leakage
+sleep vector of two mapped designs, and compares every written state with the kit's leakage
+table at the six shipped corners. The cells have 154 input states in all.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +53,50 @@ cells have 68 input states in all.
      - A
      - 2
      - X = A
+   * - sg13g2_inv_1
+     - A
+     - 2
+     - Y = !A
+   * - sg13g2_nand2b_1
+     - A_N B
+     - 4
+     - Y = !B | A_N
+   * - sg13g2_nand3_1
+     - A B C
+     - 8
+     - Y = !C | !B | !A
+   * - sg13g2_nor2_1
+     - A B
+     - 4
+     - Y = (!A&!B)
+   * - sg13g2_nor2b_1
+     - A B_N
+     - 4
+     - Y = (!A&B_N)
+   * - sg13g2_nor3_1
+     - A B C
+     - 8
+     - Y = (!A&!B&!C)
+   * - sg13g2_and2_1
+     - A B
+     - 4
+     - X = (A&B)
+   * - sg13g2_a21oi_1
+     - A1 A2 B1
+     - 8
+     - Y = (!A2&!B1) | (!A1&!B1)
+   * - sg13g2_o21ai_1
+     - A1 A2 B1
+     - 8
+     - Y = !B1 | (!A1&!A2)
+   * - sg13g2_a221oi_1
+     - A1 A2 B1 B2 C1
+     - 32
+     - Y = (!A2&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C1) | (!A1&!B1&!C1)
+   * - sg13g2_xnor2_1
+     - A B
+     - 4
+     - Y = (!A&!B) | (A&B)
 
 The written libraries are build/lib/newcornerleak_CORNER.lib, one for each corner, and one file
 for each cell and corner under build/lib/CORNER/. The speed of the shared library and the studies

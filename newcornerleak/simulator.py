@@ -117,18 +117,28 @@ class Layout:
             raise SimulationError(f"{cell.name}: sources {missing} drive no net of the cell")
         self.source_nets = np.array([net_index[name] for name in self.sources])
         self.outputs = [(pin, net_index[pin]) for pin in cell.outputs]
-        self._levels = {}
+        self._levels  = {}
+        self._outputs = {}
 
         # Which net each term of the KCL sums enters: the terminal currents of
         # every device, row by row, then the source currents.
         nets = np.concatenate([self.terminal_nets.ravel(), self.source_nets])
         self.incidence = (nets[None, :] == np.arange(len(self.nets))[:, None]).astype(float)
 
+    def levels(self, state, vdd):
+        """The source levels of a state by name and in source order, made once each."""
+        key = (state, vdd)
+        if key not in self._levels:
+            levels = source_levels(self.cell, state, vdd)
+            self._levels[key] = (levels, np.array([levels[name] for name in self.sources]))
+        levels, ordered = self._levels[key]
+        return dict(levels), ordered
+
     def output_values(self, state):
         """The switch-level outputs of a state, evaluated once per state."""
-        if state not in self._levels:
-            self._levels[state] = netlist.output_values(self.cell, state)
-        return dict(self._levels[state])
+        if state not in self._outputs:
+            self._outputs[state] = netlist.output_values(self.cell, state)
+        return dict(self._outputs[state])
 
 
 _LAYOUTS = {}
@@ -186,15 +196,14 @@ def record_and_arrays(cell, state, temp, vdd, raw, converged):
         if values.shape != (len(shape.probes),):
             raise SimulationError(f"{cell.name} {state}: {values.size} probe values for "
                                   f"{len(shape.probes)} probes")
-    bad = np.flatnonzero(~np.isfinite(values))
-    if bad.size:
+    if not np.isfinite(values).all():
+        bad  = np.flatnonzero(~np.isfinite(values))
         name = shape.probes[bad[0]]
         raise RejectedState(f"{cell.name} {state}: probe {name} is {values[bad[0]]!r}, "
                             "not a finite number")
 
     sources, voltages, currents = _from_probes(shape, values)
-    levels  = source_levels(cell, state, vdd)
-    wanted  = np.array([levels[name] for name in shape.sources])
+    levels, wanted = shape.levels(state, vdd)
     drawn   = dict(zip(shape.sources, sources.tolist()))
     rows    = currents.tolist()
     record  = {"state":     state,
@@ -321,8 +330,7 @@ def solution_problems(cell, record, values=None):
             problems.append(f"output {pin} at {seen:.4g} V is not within 10 % of the {rail:g} V "
                             "rail")
 
-    levels = source_levels(cell, state, vdd)
-    wanted = np.array([levels[name] for name in shape.sources])
+    _, wanted = shape.levels(state, vdd)
     if not np.all(np.abs(values.levels - wanted) <= 1e-12):
         problems.append(f"source levels {record['levels']} are not those of state {state} "
                         f"at {vdd:g} V")
@@ -333,8 +341,8 @@ def solution_problems(cell, record, values=None):
                         "source currents deliver")
 
     sums, scales = _net_sums(shape, values)
-    for index in np.flatnonzero(~(np.abs(sums) <= np.maximum(REL_BOUND * scales,
-                                                              CURRENT_FLOOR))):
+    outside = ~(np.abs(sums) <= np.maximum(REL_BOUND * scales, CURRENT_FLOOR))
+    for index in np.flatnonzero(outside) if outside.any() else ():
         problems.append(f"currents at net {shape.nets[index]} sum to {sums[index]:.3e} A "
                         f"against a largest term of {scales[index]:.3e} A")
 

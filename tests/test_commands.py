@@ -20,7 +20,7 @@ CELLS = ["sg13g2_inv_8", "sg13g2_nand4_1"]
 
 @pytest.fixture
 def build_copy(tmp_path):
-    for folder in ("records", "lib"):
+    for folder in ("records", "lib", "floor"):
         if not (BUILD / folder).is_dir():
             pytest.fail(f"build/{folder} is missing; run make before the tests")
         shutil.copytree(BUILD / folder, tmp_path / folder)

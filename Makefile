@@ -79,7 +79,15 @@ libs: $(MERGED)
 $(RECORDS): $(BUILD)/records/%.json: $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) characterise --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
-$(LIBS): $(BUILD)/lib/%.lib: $(BUILD)/records/%.json $(SOURCES) $(STAMP) $(VENV)/installed
+# The shipped header and functions are read once, because liberty-parser
+# takes about 1.3 s to import.
+FACTS    := $(BUILD)/kit/facts.json
+
+$(FACTS): $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) kitfacts --cells $(CELLS) --out $@
+
+$(LIBS): $(BUILD)/lib/%.lib: $(BUILD)/records/%.json $(FACTS) $(SOURCES) $(STAMP) \
+         $(VENV)/installed
 	$(NCL) liberty --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 $(MERGED): $(BUILD)/lib/newcornerleak_%.lib: $$(foreach c,$$(CELLS),$$(BUILD)/lib/$$*/$$(c).lib) \

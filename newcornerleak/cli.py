@@ -4,6 +4,7 @@
 
 import argparse
 import functools
+import json
 import sys
 from pathlib import Path
 
@@ -124,13 +125,22 @@ def cmd_floor(args):
         print(f"  {state} not solved again, keeps the acceptance bound: {reason}")
 
 
+def cmd_kitfacts(args):
+    """The shipped header and functions that every per-cell library step reads."""
+    _, the_kit = _setup(args)
+    facts = liberty.kit_facts(the_kit, args.cells)
+    files.write_text(Path(args.out), json.dumps(facts, indent=1, sort_keys=True) + "\n")
+    print(f"shipped header and functions of {len(args.cells)} cells, {args.out}")
+
+
 def cmd_liberty(args):
     table, the_kit = _setup(args)
     corner  = table.corner(args.corner)
     cell    = netlist.load_cell(the_kit, args.cell)
     records = files.load_records(args.build, corner, cell)
+    header, shipped = liberty.load_facts(files.facts_path(args.build), cell.name)
     path = liberty.write(files.lib_path(args.build, corner.name, cell.name), the_kit, cell,
-                         corner, records)
+                         corner, records, header, shipped)
     print(f"{cell.name} at {corner.name}: {path}")
 
 
@@ -412,6 +422,9 @@ COMMANDS = [
     ("floor", cmd_floor, "solve every state of one cell at one corner again, abstol / 10",
      [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_nand4_1"}),
       ("--corner", {"required": True, "help": "corner name of the corner table"})]),
+    ("kitfacts", cmd_kitfacts, "read the shipped header and the cells' shipped functions once",
+     [("--cells", {"nargs": "+", "required": True, "help": "cells whose functions are read"}),
+      ("--out", {"required": True, "help": "facts file, such as build/kit/facts.json"})]),
     ("liberty", cmd_liberty, "write the library of one cell at one corner from its records",
      [("--cell", {"required": True, "help": "kit cell name"}),
       ("--corner", {"required": True, "help": "corner name of the corner table"})]),

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import itertools
+import json
 import math
 import re
 from pathlib import Path
@@ -326,20 +327,71 @@ def derive_function(cell, output):
     return text, table
 
 
-def check_function(kit, cell, output, table):
-    shipped = shipped_cell(kit, cell.name)
-    for pin in shipped.get_groups("pin"):
-        if unquote(pin.args[0]) == output:
+def shipped_functions(kit, cell_name):
+    """The function of every output pin of a shipped cell."""
+    functions = {}
+    for pin in shipped_cell(kit, cell_name).get_groups("pin"):
+        if unquote(pin["direction"]) == "output":
             function = pin["function"]
             if function is None:
-                raise LibertyError(f"shipped {cell.name}/{output} has no function")
-            expected = truth_table(parse_function(function), cell.inputs)
-            if expected != table:
-                raise LibertyError(f"{cell.name}: the netlist gives {output} a truth table "
-                                   f"{table}, the shipped function {unquote(function)} "
-                                   f"gives {expected}")
-            return unquote(function)
-    raise LibertyError(f"shipped {cell.name} has no pin {output}")
+                raise LibertyError(f"shipped {cell_name}/{unquote(pin.args[0])} has no "
+                                   "function")
+            functions[unquote(pin.args[0])] = unquote(function)
+    return functions
+
+
+def check_function(kit, cell, output, table, shipped=None):
+    """The shipped function of an output, which must have the netlist's truth table.
+
+    shipped holds the shipped functions of the cell where they were read before.
+    """
+    functions = shipped_functions(kit, cell.name) if shipped is None else shipped
+    if output not in functions:
+        raise LibertyError(f"shipped {cell.name} has no pin {output}")
+    function = functions[output]
+    expected = truth_table(parse_function(function), cell.inputs)
+    if expected != table:
+        raise LibertyError(f"{cell.name}: the netlist gives {output} a truth table "
+                           f"{table}, the shipped function {function} gives {expected}")
+    return function
+
+
+# ---- kit facts -------------------------------------------------------
+
+# liberty-parser imports sympy, which takes about 1.3 s, so the shipped header
+# and functions are read once into a file that each per-cell step reads.
+def kit_facts(kit, cell_names):
+    """The shipped typical header and the shipped functions of the named cells."""
+    header = dict(shipped_header(kit))
+    header = {key: (list(value) if key == "capacitive_load_unit" else str(value))
+              for key, value in header.items()}
+    return {"header": header,
+            "functions": {name: shipped_functions(kit, name) for name in cell_names}}
+
+
+def load_facts(path, cell_name):
+    """The header and the shipped functions of one cell, from a kit facts file."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: kit facts are missing; run make") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibertyError(f"{path}: kit facts cannot be read ({error})") from None
+    header    = data.get("header") if isinstance(data, dict) else None
+    functions = data.get("functions") if isinstance(data, dict) else None
+    keys = ["delay_model", "capacitive_load_unit"] + list(UNIT_KEYS + THRESHOLD_KEYS)
+    if not isinstance(header, dict) or any(not header.get(key) for key in keys):
+        raise LibertyError(f"{path}: the header lacks one of {keys}")
+    load = header["capacitive_load_unit"]
+    if not (isinstance(load, list) and len(load) == 2 and isinstance(load[1], str)
+            and isinstance(load[0], (int, float)) and math.isfinite(load[0]) and load[0] > 0):
+        raise LibertyError(f"{path}: capacitive_load_unit {load!r} is not a positive number "
+                           "and a unit")
+    if not isinstance(functions, dict) or not isinstance(functions.get(cell_name), dict):
+        raise LibertyError(f"{path}: holds no shipped functions of {cell_name}")
+    header = dict(header, capacitive_load_unit=(float(load[0]), load[1]))
+    return header, functions[cell_name]
 
 
 # ---- when strings ----------------------------------------------------
@@ -409,8 +461,12 @@ def _number(value):
     return f"{value:.7g}"
 
 
-def write(path, kit, cell, corner, records, header=None):
-    """One whole library for one cell at one corner."""
+def write(path, kit, cell, corner, records, header=None, shipped=None):
+    """One whole library for one cell at one corner.
+
+    header and shipped (the cell's shipped functions) come from the kit facts
+    where the caller has them; otherwise they are read from the kit.
+    """
     header = header or shipped_header(kit)
     scale  = power_scale(header["leakage_power_unit"])
     states = cell.states()
@@ -421,7 +477,7 @@ def write(path, kit, cell, corner, records, header=None):
     functions = {}
     for output in cell.outputs:
         text, table = derive_function(cell, output)
-        check_function(kit, cell, output, table)
+        check_function(kit, cell, output, table, shipped)
         functions[output] = text
 
     values = {}

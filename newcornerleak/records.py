@@ -26,6 +26,10 @@ def lib_path(build, corner, cell):
     return Path(build) / "lib" / corner / f"{cell}.lib"
 
 
+def facts_path(build):
+    return Path(build) / "kit" / "facts.json"
+
+
 def merged_path(build, corner):
     return Path(build) / "lib" / f"newcornerleak_{corner}.lib"
 

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import itertools
+import json
 import re
 from pathlib import Path
 
@@ -200,3 +201,42 @@ def test_power_scale(unit, scale):
 def test_garbled_power_unit(unit):
     with pytest.raises(liberty.LibertyError, match="not a power unit"):
         liberty.power_scale(unit)
+
+
+# ---- kit facts -------------------------------------------------------
+
+def test_kit_facts_give_the_library_of_the_kit_read(kit, cell, table, tmp_path):
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(liberty.kit_facts(kit, [INV8])))
+    header, shipped = liberty.load_facts(facts, INV8)
+    assert shipped == {"Y": "!(A)"}
+    direct = tmp_path / "direct.lib"
+    cached = tmp_path / "cached.lib"
+    liberty.write(direct, kit, cell(INV8), table.corner(CORNER), INV8_RECORDS)
+    liberty.write(cached, kit, cell(INV8), table.corner(CORNER), INV8_RECORDS, header, shipped)
+    assert cached.read_text() == direct.read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.clear(),                                     "the header lacks"),
+    (lambda d: d["header"].pop("time_unit"),                  "the header lacks"),
+    (lambda d: d["header"].update(capacitive_load_unit=[float("nan"), "pf"]),
+     "is not a positive number"),
+    (lambda d: d["functions"].pop(INV8),                      "holds no shipped functions"),
+])
+def test_faulty_kit_facts_fail(kit, tmp_path, change, message):
+    data = liberty.kit_facts(kit, [INV8])
+    change(data)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibertyError, match=rf"{re.escape(str(facts))}: .*{message}"):
+        liberty.load_facts(facts, INV8)
+
+
+def test_garbled_or_missing_kit_facts_fail(tmp_path):
+    facts = tmp_path / "facts.json"
+    with pytest.raises(liberty.LibertyError, match="kit facts are missing"):
+        liberty.load_facts(facts, INV8)
+    facts.write_text('{"header": ')
+    with pytest.raises(liberty.LibertyError, match="kit facts cannot be read"):
+        liberty.load_facts(facts, INV8)

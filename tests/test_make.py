@@ -95,7 +95,7 @@ def test_changed_kit_rebuilds_and_unchanged_kit_does_not(project, kit, tmp_path)
 
     changed = kit_copy(tmp_path / "changed", kit, PARAMETER)
     code, output = make(project, changed, LIB)
-    assert code == 0 and remade(output) == ["characterise", "liberty"], output
+    assert code == 0 and sorted(remade(output)) == ["characterise", "kitfacts", "liberty"], output
     after = state_value(project, kit)
     assert after != before
     assert abs(after - before) / before > 1e-3

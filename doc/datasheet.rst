@@ -106,8 +106,10 @@ of a later release stand on signoff/pending with their reasons.
 ===================
 
 The figures in the following table were made by ``.ci/run`` on a clean clone of commit
-f61fcc5 on 2026-12-20, with an empty HOME, held to two cores of this machine by ``taskset``
-(1634 s in all). The bounds are the design's.
+89dbe1d on 2026-12-20, with an empty HOME and no TERM, held to two cores of this machine by
+``taskset`` (2297 s in all, while other work ran on the other cores). The bounds are the
+design's. The kit median is taken over every state of all nineteen cells, and the state of
+largest error is named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -116,23 +118,23 @@ f61fcc5 on 2026-12-20, with an empty HOME, held to two cores of this machine by 
    * - check
      - measured
      - bound
-   * - kit median at typ_1p20V_25C (68 states)
-     - 4.49 %
+   * - kit median at typ_1p20V_25C (154 states; largest error sg13g2_nand4_1 1110, -20.44 %)
+     - 4.37 %
      - 40 %
-   * - kit median at typ_1p50V_25C (68 states)
-     - 2.23 %
+   * - kit median at typ_1p50V_25C (154 states; largest error sg13g2_a221oi_1 00100, -28.46 %)
+     - 2.18 %
      - 40 %
-   * - kit median at slow_1p08V_125C (68 states)
-     - 0.99 %
+   * - kit median at slow_1p08V_125C (154 states; largest error sg13g2_a221oi_1 00100, -25.45 %)
+     - 0.81 %
      - 40 %
-   * - kit median at slow_1p35V_125C (68 states)
-     - 0.98 %
+   * - kit median at slow_1p35V_125C (154 states; largest error sg13g2_a221oi_1 00100, -26.03 %)
+     - 0.79 %
      - 40 %
-   * - kit median at fast_1p32V_m40C (68 states)
+   * - kit median at fast_1p32V_m40C (154 states; largest error sg13g2_a221oi_1 00100, -19.82 %)
      - 2.20 %
      - 40 %
-   * - kit median at fast_1p65V_m40C (68 states)
-     - 0.98 %
+   * - kit median at fast_1p65V_m40C (154 states; largest error sg13g2_a221oi_1 00100, -39.12 %)
+     - 0.87 %
      - 40 %
    * - fitted model at unseen points, worst of 7684 (mos_tt)
      - -0.422 % (-0.037 pA), sg13g2_nor4_2 state 1011 at -32.5 C, 0.80 V
@@ -146,74 +148,112 @@ f61fcc5 on 2026-12-20, with an empty HOME, held to two cores of this machine by 
    * - corner records against the model, worst of 204 (mos_ff)
      - -0.001 % (-0.003 pA), sg13g2_xor2_1 state 11 at fast_1p32V_m40C
      - 5 % or 1 pA
-   * - every written library against its records (80 per-cell and 10 merged files)
+   * - every written library against its records (190 per-cell and 10 merged files)
      - all agree
      - 1e-4 relative
-   * - standby leakage of the mapped test design at standby_hot, OpenSTA against the hand sum
-       of the library values of the states its 40 cells sit in
-     - 52.66016 nW against 52.66015 nW
+   * - standby leakage of sensor_ctrl at standby_hot (27 cells), OpenSTA against the hand sum
+     - 15204.3764 pW against 15204.3771 pW
      - 1e-3 relative
-   * - sg13g2_nand4_1 state 1111 at typ_1p20V_25C, channel part against VDD power
-     - 215.56 pW against 216.38 pW
-     - 2 %
-   * - the same state, gate part against input power
-     - 101.74 pW against 101.74 pW
-     - 2 %
+   * - standby leakage of gcd at standby_hot (236 cells), OpenSTA against the hand sum
+     - 124766.2027 pW against 124766.2057 pW
+     - 1e-3 relative
 
-In the same run, 17,768 of the 17,952 grid points converged directly, 161 by gmin stepping and
-22 by source stepping, and 3 of them needed Sparse 1.3. Of the 15,232 batch references, 15,079
-converged directly and 153 by gmin stepping. 23 of them needed Sparse 1.3 and 8 needed abstol
-1e-15 A. Of the 680 corner records, 9 converged by gmin stepping and 2 by source stepping, and
-2 needed a fresh load (one with Sparse 1.3, one with abstol 1e-15 A).
+Five of the six largest state errors fall on state 00100 of sg13g2_a221oi_1, one of the seven
+states that share the value of the kit's sum-of-products group for that cell. The sixth is state
+1110 of sg13g2_nand4_1, its least-leaking state, 9.7 pW below the kit's value.
 
 The mos_ss section has no fit, because no standby corner uses it. Its two shipped corners are
 compared with the kit only.
 
-2.1 Standby leakage of a mapped design
---------------------------------------
+2.1 Standby leakage of the mapped designs
+-----------------------------------------
 
-The design tests/cases/sensor_ctrl.v (wake-up decode, threshold compare, channel select, parity
-and sample multiplexer) is mapped by synth/map.tcl with Yosys and ABC onto every merged library.
-Every corner gives the same netlist of 40 cells, because the libraries hold no timing and the
-areas are the kit's. sta/standby_power.tcl reads it with the standby_hot library, sets the sleep
-vector of tests/cases/sensor_ctrl_sleep.txt with set_case_analysis, and prints the leakage of
-report_power. OpenSTA takes the value of the ``when`` group that each cell's inputs select, and
-cell_leakage_power only where no state is set. Note that OpenSTA stores Liberty values in single
-precision, so its total differs from the hand sum by about 2e-7. sg13g2_nor4_2 and sg13g2_buf_1
-are not used by the mapped design, so their values are not compared there.
+Two designs are mapped by synth/map.tcl with Yosys and ABC onto every merged library. The
+first is tests/cases/sensor_ctrl.v (wake-up decode, threshold compare, channel select, parity
+and sample multiplexer, 21 inputs). The second is the flow's gcd (tests/fixtures/gcd/), which is
+cut at its flip-flops before mapping (Yosys ``dfflegalize``, then ``expose -evert-dff``), so that
+each Q becomes an input and each D an output. The cut assumes that the sleep entry can load the
+flip-flops, and their own leakage is left out, because the libraries hold no sequential cell.
+Every corner gives the same netlists, because the libraries hold no timing and the areas are
+the kit's. The cells of each design mapped onto the standby_hot library in the CI run of section
+2 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - design
+     - cells
+     - by cell
+   * - sensor_ctrl
+     - 27
+     - a21oi_1 3, a221oi_1 1, a22oi_1 2, and2_1 2, inv_1 4, mux2_1 1, nand2_1 1, nand2b_1 4,
+       nor2_1 3, o21ai_1 2, xnor2_1 2, xor2_1 2
+   * - gcd
+     - 236
+     - a21oi_1 7, a221oi_1 3, a22oi_1 30, and2_1 4, inv_1 21, mux2_1 16, nand2_1 22,
+       nand2b_1 18, nand3_1 2, nand4_1 16, nor2_1 26, nor2b_1 13, nor3_1 10, o21ai_1 27,
+       xnor2_1 14, xor2_1 7
+
+sta/standby_power.tcl reads each mapped netlist with the standby_hot library, sets the sleep
+vector of tests/cases/sensor_ctrl_sleep.txt or tests/cases/gcd_sleep.txt with
+set_case_analysis, and prints the leakage of report_power. The hand sum reads the same netlist
+as Yosys JSON and the library with liberty-parser. OpenSTA takes the value of the ``when`` group
+that each cell's inputs select, and cell_leakage_power only where no state is set. Note that
+OpenSTA stores Liberty values in single precision, so its total differs from the hand sum by
+about 2e-7. sg13g2_inv_8, sg13g2_nor4_2 and sg13g2_buf_1 are not used by either mapped design,
+so their values are not compared there.
 
 2.2 Speed of the shared library
 -------------------------------
 
 ``make bench`` solves every state of sg13g2_nand4_1 at standby_cold five times in one
 libngspice session and once in one ``ngspice -b`` process per state, one thread each, and
-compares the leakage of the two. The following table gives a run of ``make bench`` at commit
-f61fcc5 on this machine, held to one core by ``taskset``.
+compares the leakage of the two. It also gives the share of the shared library's time spent
+outside ngspice's op commands. The following table gives three runs of ``make bench`` at commit
+e4e83c1 on this machine, each held to one core by ``taskset`` while other work ran on the
+other cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
    * - figure
-     - measured
+     - run 1
+     - run 2
+     - run 3
    * - shared library, load of libngspice, the kit models and the deck
-     - 290 ms
+     - 146 ms
+     - 240 ms
+     - 254 ms
    * - shared library, per state
-     - 6.75 ms
+     - 6.64 ms
+     - 7.75 ms
+     - 7.36 ms
+   * - share of that outside the op
+     - 13.2 %
+     - 13.0 %
+     - 13.6 %
    * - ``ngspice -b``, per state and process
-     - 274 ms
+     - 304 ms
+     - 345 ms
+     - 273 ms
    * - ratio of times per state
-     - 40.6
+     - 45.8
+     - 44.5
+     - 37.1
    * - worst relative difference of leakage
      - 3.4e-15
-   * - peak resident memory of the bench process
-     - 49.2 MiB
+     - 3.4e-15
+     - 3.4e-15
 
-The ratio misses the design's 50, so the row ``plan:bench:shared_library_speed`` stands on
-signoff/pending. The op alone takes about 5 ms of each state. The largest characterisation
-processes are the fit grids of the 16-state cells. Run under ``/usr/bin/time`` with an empty
-cache at commit f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 peaked at 80,016 kB
-and 80,260 kB of resident memory.
+An op's probes are read from ngspice's data callback in one call, and each record is built and
+checked on arrays, which took the share outside the op from 25 to 27 % (commit f61fcc5) to 13 %.
+The ratio still misses the design's 50, so the row ``plan:bench:shared_library_speed`` stands
+on signoff/pending with the rest of the time. The largest characterisation processes are the
+fit grids of the 16-state cells. Run under ``/usr/bin/time`` with an empty cache at commit
+f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 peaked at 80,016 kB and
+80,260 kB of resident memory.
 
 2.3 Leakage split at the standby corners
 ----------------------------------------

@@ -248,8 +248,7 @@ other cores.
      - 3.4e-15
 
 An op's probes are read from ngspice's data callback in one call, and each record is built and
-checked on arrays, which took the share outside the op from 25 to 27 % (commit f61fcc5) to 13 %.
-The ratio still misses the design's 50, so the row ``plan:bench:shared_library_speed`` stands
+checked on arrays. The ratio still misses the design's 50, so the row ``plan:bench:shared_library_speed`` stands
 on signoff/pending with the rest of the time. The largest characterisation processes are the
 fit grids of the 16-state cells. Run under ``/usr/bin/time`` with an empty cache at commit
 f61fcc5, the mos_ff grids of sg13g2_nor4_2 and sg13g2_a22oi_1 peaked at 80,016 kB and

@@ -19,6 +19,11 @@ PYTEST   := $(VENV)/bin/python -m pytest
 LISTS := $(BUILD)/lists.mk
 include $(LISTS)
 
+# The standby corners are the built corners that the kit does not ship, and
+# each bias point above zero at each of them is a corner of its own libraries.
+STANDBY_CORNERS := $(filter-out $(KIT_CORNERS),$(CORNERS))
+BIAS_NAMES      := $(foreach k,$(STANDBY_CORNERS),$(foreach b,$(BIAS_POINTS),$(k)_$(b)))
+
 $(LISTS): corners.toml newcornerleak/corners.py newcornerleak/lists.py
 	$(PYTHON) -m newcornerleak.lists make --out $@
 
@@ -50,7 +55,7 @@ DEPENDS  := $(RECORDS:.json=.d) $(FLOORS:.json=.d) $(GRIDS:.json=.d) $(BATCHES:.
 .DELETE_ON_ERROR:
 
 all: libs $(WRITTEN) split $(RANKING) reports synth sta
-all: search
+all: search bias
 
 # ---- environment -----------------------------------------------------
 
@@ -199,7 +204,7 @@ $(BUILD)/synth/$(1).design: FORCE
 $(BUILD)/sta/$(1)_$(STANDBY).settings: FORCE
 	$$(call settings,$$($(1)_FILE) $$($(1)_SLEEP),top=$(1) cut=$$($(1)_CUT) corner=$(STANDBY))
 
-$(foreach k,$(CORNERS),$(BUILD)/synth/$(k)/$(1).json): $(BUILD)/synth/%/$(1).json: \
+$(foreach k,$(CORNERS) $(BIAS_NAMES),$(BUILD)/synth/$(k)/$(1).json): $(BUILD)/synth/%/$(1).json: \
            $(BUILD)/lib/newcornerleak_%.lib $(BUILD)/synth/$(1).design synth/map.tcl $(TOOLS)
 	@mkdir -p $$(@D)
 	NCL_LIB=$$< NCL_DESIGN=$$($(1)_FILE) NCL_TOP=$(1) NCL_CUT=$$($(1)_CUT) \
@@ -241,7 +246,7 @@ $(BUILD)/sta/read_libs.txt: $(LIBS) $(MERGED) sta/read_libs.tcl $(STA_COMMON) $(
 # is a product of its own: the programs, the reordering by Yosys, the
 # equivalence proof, OpenSTA's power, the transistor-level op and the report,
 # which fails when any check misses its bound.
-SEARCH_CORNERS := $(filter-out $(KIT_CORNERS),$(CORNERS))
+SEARCH_CORNERS := $(STANDBY_CORNERS)
 
 # The files of one step of a design at every standby corner.
 search_files = $(foreach k,$(SEARCH_CORNERS),$(BUILD)/search/$(1)/$(k)/$(2))
@@ -304,6 +309,81 @@ $(SEARCH_REPORT): $(SEARCH_DONE) $(SOURCES) $(VENV)/installed
 search: $(SEARCH_REPORT)
 
 search-equiv: $(foreach d,$(DESIGNS),$(call search_files,$(d),equiv.json))
+
+# ---- reverse body-bias sweeps ----------------------------------------
+
+# Every cell is solved at every bias point of the corner table at every
+# standby corner, one command a cell and corner, whose zero-bias records must
+# equal the unbiased ones. Each bias point above zero gets a merged library,
+# which OpenSTA reads and Yosys maps, and a report per corner gathers the
+# cells. The kit's cells tie their wells to the rails, so the study is a
+# simulation only.
+BIAS_CORNERS  := $(STANDBY_CORNERS)
+BIAS_RECORDS  := $(foreach k,$(BIAS_CORNERS),$(foreach c,$(CELLS),$(BUILD)/bias/$(k)/$(c).json))
+BIAS_MERGED   := $(foreach n,$(BIAS_NAMES),$(BUILD)/lib/newcornerleak_$(n).lib)
+BIAS_REPORTS  := $(foreach k,$(BIAS_CORNERS),$(BUILD)/reports/bias_$(k).md)
+DEPENDS       += $(BIAS_RECORDS:.json=.d)
+
+-include $(BIAS_RECORDS:.json=.d)
+
+$(BIAS_RECORDS): $(BUILD)/bias/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAMP) \
+           $(VENV)/installed
+	$(NCL) bias --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+
+# One command writes the per-cell and merged libraries of every bias point of
+# a corner and reads each merged library back against the records.
+define bias_lib_rules
+$(foreach b,$(BIAS_POINTS),$(BUILD)/lib/newcornerleak_$(1)_$(b).lib) &: \
+           $(foreach c,$(CELLS),$(BUILD)/bias/$(1)/$(c).json) $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) bias-libs --corner $(1) --cells $(CELLS)
+endef
+
+$(foreach k,$(BIAS_CORNERS),$(eval $(call bias_lib_rules,$(k))))
+
+$(BIAS_REPORTS): $(BUILD)/reports/bias_%.md: \
+           $$(foreach c,$$(CELLS),$$(BUILD)/bias/$$*/$$(c).json $$(BUILD)/records/$$*/$$(c).json) \
+           $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) bias-report --corner $* --cells $(CELLS)
+
+$(BUILD)/sta/read_bias_libs.txt: $(BIAS_MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
+	@mkdir -p $(@D)
+	NCL_LIBS="$(BIAS_MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
+
+# The search of every design at every bias point of a corner runs in one
+# command, on the netlist mapped at the corner. It reads the corner's own
+# search for 0 V, and the mapping of the design onto every bias library,
+# which it compares with the corner's.
+BIAS_SEARCH        := $(VENV)/bin/python -m newcornerleak.bias_search
+BIAS_SEARCH_DONE   := $(foreach d,$(DESIGNS),$(foreach k,$(BIAS_CORNERS),\
+                      $(BUILD)/search/$(d)/$(k)/bias/result.json))
+BIAS_SEARCH_REPORT := $(BUILD)/reports/bias_search.md
+
+define bias_search_rules
+$(foreach k,$(BIAS_CORNERS),$(BUILD)/search/$(1)/$(k)/bias/result.json): \
+           $(BUILD)/search/$(1)/%/bias/result.json: \
+           $(BUILD)/search/$(1)/%/result.json $(BUILD)/synth/%/$(1).json \
+           $(BUILD)/lib/newcornerleak_%.lib \
+           $$$$(foreach b,$$$$(BIAS_POINTS),$$$$(BUILD)/lib/newcornerleak_$$$$*_$$$$(b).lib) \
+           $$$$(foreach b,$$$$(BIAS_POINTS),$$$$(BUILD)/synth/$$$$*_$$$$(b)/$(1).json) \
+           synth/reorder.tcl synth/equiv.tcl sta/standby_power.tcl $(STA_COMMON) \
+           $(SOURCES) $(STAMP) $(VENV)/installed $(TOOLS)
+	$(BIAS_SEARCH) run --build $(BUILD) --design $(1) --corner $$* --cut $$($(1)_CUT)
+endef
+
+$(foreach d,$(DESIGNS),$(eval $(call bias_search_rules,$(d))))
+
+$(BIAS_SEARCH_REPORT): $(BIAS_SEARCH_DONE) $(SOURCES) $(VENV)/installed
+	$(BIAS_SEARCH) summary --out $@ $(BIAS_SEARCH_DONE)
+
+.PHONY: bias bias-records bias-libs bias-search
+bias-records: $(BIAS_RECORDS)
+
+bias-libs: $(BIAS_MERGED) $(BUILD)/sta/read_bias_libs.txt \
+           $(foreach d,$(DESIGNS),$(foreach n,$(BIAS_NAMES),$(BUILD)/synth/$(n)/$(d).json))
+
+bias-search: $(BIAS_SEARCH_REPORT)
+
+bias: bias-records bias-libs $(BIAS_REPORTS) bias-search
 
 # ---- tests and sign-off ----------------------------------------------
 

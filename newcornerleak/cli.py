@@ -7,7 +7,7 @@ import functools
 import sys
 from pathlib import Path
 
-from . import batch, bench, cache, corners, floor, kit, liberty, merge, model, netlist, pdk
+from . import batch, bench, bias, cache, corners, floor, kit, liberty, merge, model, netlist, pdk
 from . import provenance, ranking, split, stacks
 from . import deck as decks
 from . import records as files
@@ -162,6 +162,114 @@ def cmd_written(args):
     path = report.written_report(out, the_kit, corner, rows, liberty.AGREEMENT)
     print(f"PASS written libraries {corner.name}: {len(rows)} files agree with their records "
           f"within {liberty.AGREEMENT:g}, report {path}")
+
+
+# ---- reverse body bias -----------------------------------------------
+
+def _bias_volts(table):
+    if table.bias is None:
+        raise StepError("the corner table has no [bias] table of bias points")
+    return table.bias.volts
+
+
+def cmd_bias(args):
+    """Every state of one cell at one corner at every bias point, in one deck.
+
+    The zero-bias records must equal the corner's unbiased records within
+    the acceptance bound.
+    """
+    table, the_kit = _setup(args)
+    corner = table.corner(args.corner)
+    volts  = _bias_volts(table)
+    plain  = netlist.load_cell(the_kit, args.cell)
+    cell   = bias.biased(plain)
+    run    = Path(args.build) / "run" / f"{cell.name}.{corner.name}.bias"
+    cached = Path(args.build) / "cache"
+    deck, found, failures = bias.sweep(the_kit, cell, corner, volts, run, cached)
+    if failures:
+        _fail_states(f"{cell.name} at {corner.name} with bias", failures)
+
+    unbiased = files.load_records(args.build, corner, plain)
+    rows, problems = bias.zero_differences(cell, found[0.0], unbiased)
+    if problems:
+        raise StepError(f"{cell.name} at {corner.name}: the zero-bias records differ from the "
+                        "unbiased ones:\n  " + "\n  ".join(problems))
+    worst = max(rows, key=lambda row: abs(row[3]) / abs(row[2]))
+    path  = bias.records_path(args.build, corner.name, cell.name)
+    files.write_json(path, {
+        "cell": cell.name, "corner": corner.name, "deck_hash": deck.hash,
+        "volts": list(volts),
+        "records": {bias.volts_key(v): found[v] for v in volts},
+        "zero": {"states": [{"state": s, "biased": b, "unbiased": u, "difference": d}
+                            for s, b, u, d in rows],
+                 "largest_relative": abs(worst[3]) / abs(worst[2]),
+                 "largest_state": worst[0]}})
+    files.write_depends(path, [cache.path_for(cached, deck.hash)])
+    least = {v: bias.mean_power(found[v]) for v in volts}
+    print(f"{cell.name} at {corner.name}: {len(cell.states())} states at {len(volts)} bias "
+          f"points, mean {least[0.0] * 1e12:.4g} pW unbiased, least "
+          f"{least[bias.least_bias(least)] * 1e12:.4g} pW at {bias.least_bias(least):g} V; "
+          f"zero bias within {abs(worst[3]) / abs(worst[2]):.1e} of the unbiased records "
+          f"({worst[0]}), {path}")
+
+
+def cmd_bias_libs(args):
+    """The per-cell and merged libraries of every bias point above zero at one corner.
+
+    Each merged library is read back against the records it was written from.
+    """
+    table, the_kit = _setup(args)
+    corner  = table.corner(args.corner)
+    volts   = _bias_volts(table)
+    header  = liberty.shipped_header(the_kit)
+    cells   = [netlist.load_cell(the_kit, name) for name in args.cells]
+    records = {cell.name: bias.load_records(args.build, corner, bias.biased(cell), volts)
+               for cell in cells}
+    for value in table.bias.points:
+        point = bias.BiasCorner(corner, value)
+        paths = [liberty.write(files.lib_path(args.build, point.name, cell.name), the_kit, cell,
+                               point, records[cell.name][value], header=header,
+                               wells=point.wells)
+                 for cell in cells]
+        out = files.merged_path(args.build, point.name)
+        merge.merge(paths, point, out, the_kit, wells=point.wells)
+        problems = liberty.check_cells_against_records(
+            out, [(cell, records[cell.name][value]) for cell in cells])
+        if problems:
+            out.unlink(missing_ok=True)
+            raise StepError(f"{len(problems)} written values of {out} disagree with their "
+                            "records:\n  " + "\n  ".join(problems))
+        print(f"PASS bias library {point.name}: {len(cells)} cells agree with their records "
+              f"within {liberty.AGREEMENT:g}, {out}")
+
+
+def cmd_bias_report(args):
+    """Leakage against bias of every cell and state at one corner, with a plot per cell."""
+    table, the_kit = _setup(args)
+    corner  = table.corner(args.corner)
+    volts   = _bias_volts(table)
+    folder  = Path(args.build) / "reports"
+    cells, zero, figures = [], {}, {}
+    for name in args.cells:
+        plain   = netlist.load_cell(the_kit, name)
+        records = bias.load_records(args.build, corner, bias.biased(plain), volts)
+        rows, problems = bias.zero_differences(plain, records[0.0],
+                                               files.load_records(args.build, corner, plain))
+        if problems:
+            raise StepError("\n  ".join([f"{name} at {corner.name}: the zero-bias records "
+                                         "differ from the unbiased ones:"] + problems))
+        state, biased_power, unbiased, difference = max(rows, key=lambda r: abs(r[3] / r[2]))
+        zero[name] = {"state": state, "biased": biased_power, "unbiased": unbiased,
+                      "difference": difference}
+        png = bias.plot(folder / f"bias_{corner.name}" / f"{name}.png", plain, corner, volts,
+                        records)
+        figures[name] = f"bias_{corner.name}/{png.name}"
+        cells.append((plain, records))
+    lines = report.preamble(f"Reverse body-bias sweep at {corner.name}", the_kit)
+    lines += bias.report_lines(corner, volts, cells, zero, figures)
+    path = folder / f"bias_{corner.name}.md"
+    files.write_text(path, "\n".join(lines) + "\n")
+    print(f"bias report {corner.name}: {len(cells)} cells at {len(volts)} bias points, {path}")
 
 
 # ---- fit grid and reference runs -------------------------------------
@@ -401,7 +509,7 @@ ERRORS = (StepError, files.RecordsError, corners.CornerError, pdk.KitError,
           netlist.NetlistError, decks.DeckError, simulator.SimulationError, cache.CacheError,
           liberty.LibertyError, merge.MergeError, kit.KitCompareError, model.ModelError,
           batch.BatchError, bench.BenchError, split.SplitError, stacks.StackError,
-          ranking.RankingError)
+          ranking.RankingError, bias.BiasError)
 
 COMMANDS = [
     ("stamp", cmd_stamp, "write the stamp of the kit and ngspice, only when they changed",
@@ -422,6 +530,15 @@ COMMANDS = [
     ("written", cmd_written, "compare the written libraries of a corner with their records",
      [("--corner", {"required": True, "help": "corner name of the corner table"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the corner's library"})]),
+    ("bias", cmd_bias, "solve every state of one cell at one corner at every bias point",
+     [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_inv_8"}),
+      ("--corner", {"required": True, "help": "corner name of the corner table"})]),
+    ("bias-libs", cmd_bias_libs, "write the libraries of every bias point of one corner",
+     [("--corner", {"required": True, "help": "corner name of the corner table"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells of the libraries"})]),
+    ("bias-report", cmd_bias_report, "write the bias report of one corner, a plot per cell",
+     [("--corner", {"required": True, "help": "corner name of the corner table"}),
+      ("--cells", {"nargs": "+", "required": True, "help": "cells of the report"})]),
     ("grid", cmd_grid, "solve one cell over the fit grid of one model section",
      [("--cell", {"required": True, "help": "kit cell name"}),
       ("--section", {"required": True, "help": "model section of the grid, such as mos_tt"})]),

@@ -16,6 +16,7 @@ SUPPLY_RANGE = (0.0, 2.0)
 CORNER_KEYS   = {"use", "models", "vdd", "temp", "shipped"}
 GRID_KEYS     = {"temps", "supplies", "sections"}
 BUILD_KEYS    = {"cells", "fitted", "corners"}
+BIAS_KEYS     = {"volts"}
 
 
 class CornerError(Exception):
@@ -48,11 +49,22 @@ class Built:
 
 
 @dataclass(frozen=True)
+class Bias:
+    volts:    tuple
+
+    @property
+    def points(self):
+        """The bias points above zero, each of which gets libraries of its own."""
+        return tuple(volts for volts in self.volts if volts > 0.0)
+
+
+@dataclass(frozen=True)
 class Table:
     kit:      str
     corners:  dict
     grid:     Grid
     built:    Built | None = None
+    bias:     Bias | None = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -75,7 +87,7 @@ def load(path="corners.toml"):
     except OSError as error:
         raise CornerError(f"{path}: cannot be read ({error.strerror})") from None
 
-    unknown = set(data) - {"kit", "corner", "grid", "build"}
+    unknown = set(data) - {"kit", "corner", "grid", "build", "bias"}
     if unknown:
         raise CornerError(f"{path}: unknown keys {sorted(unknown)}")
     kit = data.get("kit")
@@ -87,7 +99,8 @@ def load(path="corners.toml"):
     corners = {name: _corner(path, name, entry) for name, entry in data["corner"].items()}
     grid    = _grid(path, data.get("grid"))
     built   = _built(path, data["build"], corners) if "build" in data else None
-    return Table(kit=kit, corners=corners, grid=grid, built=built)
+    bias    = _bias(path, data["bias"]) if "bias" in data else None
+    return Table(kit=kit, corners=corners, grid=grid, built=built, bias=bias)
 
 
 def _number(path, where, entry, key):
@@ -186,3 +199,27 @@ def built(table):
     if table.built is None:
         raise CornerError("the corner table has no [build] table of cells and corners")
     return table.built
+
+
+# ---- reverse body bias -----------------------------------------------
+
+def _bias(path, bias):
+    if not isinstance(bias, dict):
+        raise CornerError(f"{path}: bias is not a table")
+    unknown = set(bias) - BIAS_KEYS
+    if unknown:
+        raise CornerError(f"{path}: bias: unknown keys {sorted(unknown)}")
+    values = bias.get("volts")
+    if not isinstance(values, list) or len(values) < 2:
+        raise CornerError(f"{path}: bias 'volts' must list zero and at least one bias")
+    values = tuple(_number(path, "bias", {"volts": v}, "volts") for v in values)
+    if values[0] != 0.0:
+        raise CornerError(f"{path}: bias 'volts' must start at 0, the unbiased point")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CornerError(f"{path}: bias 'volts' must rise strictly")
+    return Bias(volts=values)
+
+
+def bias_label(volts):
+    """A bias point in a name, such as rbb0p4 for 0.4 V."""
+    return "rbb" + f"{volts:g}".replace(".", "p")

@@ -25,6 +25,12 @@ def solver_options(abstol):
 
 OPTIONS = solver_options(ABSTOL)
 
+# An ON device at a few nV of Vds carries pA through about 1e-4 S, so the
+# default vntol of 1 uV lets the last Newton step leave tens of fA at its
+# drain: 13 fA on sg13g2_inv_8 at standby_cold with 0.6 V of bias, past the
+# 10 fA of the KCL check. Bias decks set vntol to 1 nV.
+BIAS_OPTIONS = OPTIONS + " vntol=1e-9"
+
 # At a few points no op meets abstol=1e-16 with either solver, because the
 # solution is limited by rounding. Those points are solved at 1e-15 A, ten
 # times below the 10 fA to which every record's residuals are checked.
@@ -58,7 +64,8 @@ def device_path(device):
 
 def probe_groups(cell):
     """Source currents and node voltages, then the quantities of each device."""
-    nodes  = ["i(VDD)", "i(VSS)"] + [f"i(VIN_{pin})" for pin in cell.inputs]
+    nodes  = ["i(VDD)", "i(VSS)"] + [f"i({well})" for well in cell.wells]
+    nodes += [f"i(VIN_{pin})" for pin in cell.inputs]
     nodes += [f"v({net})" for net in cell.ports]
     nodes += [f"v(x1.{net})" for net in cell.internal_nets]
     devices = [[f"@{device_path(device)}[{q}]" for q in QUANTITIES] for device in cell.devices]
@@ -191,6 +198,25 @@ def cell_deck(kit, cell, section, temp, vdd, label, abstol=ABSTOL):
                                                      devices=devices)
               for solver in SOLVERS}
     return Deck(texts=texts, hash=deck_hash(texts.values(), kit), abstol=abstol)
+
+
+def bias_deck(kit, cell, section, temp, vdd, label):
+    """Deck of a cell whose bulks sit on the well sources VNW and VPW, both at zero bias.
+
+    The cell must be one with wells (bias.biased), so its subcircuit text
+    has the wells as ports and the deck hash covers it.
+    """
+    if tuple(cell.wells) != ("VNW", "VPW"):
+        raise DeckError(f"{cell.name}: a bias deck needs a cell with the wells VNW and VPW, "
+                        f"not {list(cell.wells)}")
+    nodes, devices = probe_groups(cell)
+    texts = {solver: _template("bias.sp.j2").render(cell=cell, section=section,
+                                                    temp=_level(temp), vdd=_level(vdd),
+                                                    solver=solver, options=BIAS_OPTIONS,
+                                                    label=label, sources=nodes,
+                                                    devices=devices)
+             for solver in SOLVERS}
+    return Deck(texts=texts, hash=deck_hash(texts.values(), kit))
 
 
 def batch_deck(kit, cell, section, temp, vdd, states=None, solver=SOLVERS[0], approach=None,

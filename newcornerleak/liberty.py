@@ -23,6 +23,7 @@ THRESHOLD_KEYS = ("input_threshold_pct_fall", "input_threshold_pct_rise",
 PROCESS = 1
 
 POWER_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+WELL_TYPES   = {"VNW": "nwell", "VPW": "pwell"}
 
 
 class LibertyError(Exception):
@@ -409,8 +410,22 @@ def _number(value):
     return f"{value:.7g}"
 
 
-def write(path, kit, cell, corner, records, header=None):
-    """One whole library for one cell at one corner."""
+def well_note(wells):
+    """Comment lines of a library whose wells are reverse biased."""
+    levels = ", ".join(f"{name} {level:g} V" for name, level in wells.items())
+    return ["   The wells are reverse biased (" + levels + "). The kit's cells tie their",
+            "   wells to the rails and hold their own taps, so these values come from a",
+            "   simulation study with every bulk moved to VNW or VPW. The power of the",
+            "   well sources is counted in the VDD-related leakage_power groups, because",
+            "   OpenSTA 3.1.0 drops a leakage_power group related to a well pin."]
+
+
+def write(path, kit, cell, corner, records, header=None, wells=None):
+    """One whole library for one cell at one corner.
+
+    wells maps VNW and VPW to their levels for a library at a bias point,
+    whose records hold the power of the well sources in their totals.
+    """
     header = header or shipped_header(kit)
     scale  = power_scale(header["leakage_power_unit"])
     states = cell.states()
@@ -438,8 +453,12 @@ def write(path, kit, cell, corner, records, header=None):
     lines = [f"/* {cell.name} at {corner.name}: state-dependent leakage from newcornerleak's",
              f"   own ngspice runs ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C).",
              f"   Made at {made[0]}, from {made[1]} with {made[2]}.",
-             "   The library holds leakage only: no capacitance and no timing. */",
-             f"library ({library_name(corner, cell)}) {{",
+             "   The library holds leakage only: no capacitance and no timing. */"]
+    if wells:
+        lines[-1] = lines[-1][:-3]
+        lines += well_note(wells)
+        lines[-1] += " */"
+    lines += [f"library ({library_name(corner, cell)}) {{",
              f"  delay_model : {header['delay_model']};",
              f"  capacitive_load_unit ({load:g},{unit});"]
     lines += [f"  {key} : {header[key]};" for key in UNIT_KEYS + THRESHOLD_KEYS]
@@ -453,8 +472,9 @@ def write(path, kit, cell, corner, records, header=None):
               "  }",
               f"  default_operating_conditions : {corner.name};",
               f"  voltage_map (VDD, {corner.vdd:g});",
-              "  voltage_map (VSS, 0);",
-              f"  cell ({cell.name}) {{",
+              "  voltage_map (VSS, 0);"]
+    lines += [f"  voltage_map ({name}, {level:g});" for name, level in (wells or {}).items()]
+    lines += [f"  cell ({cell.name}) {{",
               f"    area : {cell.area:g};",
               f"    cell_leakage_power : {_number(mean)};",
               "    pg_pin (VDD) {",
@@ -465,6 +485,11 @@ def write(path, kit, cell, corner, records, header=None):
               "      pg_type : primary_ground;",
               "      voltage_name : VSS;",
               "    }"]
+    for name in wells or {}:
+        lines += [f"    pg_pin ({name}) {{",
+                  f"      pg_type : {WELL_TYPES[name]};",
+                  f"      voltage_name : {name};",
+                  "    }"]
     for state in states:
         lines += ["    leakage_power () {",
                   f"      when : \"{when(cell, state)}\";",
@@ -542,6 +567,32 @@ def check_against_records(path, cell, records):
         values, mean = read_states(path, cell)
     except LibertyError as error:
         return [str(error)]
+    return _against_records(path, cell, records, values, mean)
+
+
+def check_cells_against_records(path, cells):
+    """Problems of a merged file, read once, against the records of each (cell, records)."""
+    try:
+        _, library = read(path)
+        scale = library_scale(path, library)
+    except LibertyError as error:
+        return [str(error)]
+    problems = []
+    for cell, records in cells:
+        group = library.get_group("cell", cell.name)
+        if group is None:
+            problems.append(f"{path}: no cell {cell.name}")
+            continue
+        try:
+            values, mean = leakage_states(path, group, cell.inputs, scale)
+        except LibertyError as error:
+            problems.append(str(error))
+            continue
+        problems += _against_records(path, cell, records, values, mean)
+    return problems
+
+
+def _against_records(path, cell, records, values, mean):
     problems = []
     for state in cell.states():
         if state not in records:

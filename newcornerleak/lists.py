@@ -20,7 +20,10 @@ def make_text(table, source):
              ("FITTED",      built.fitted),
              ("CORNERS",     built.corners),
              ("KIT_CORNERS", built.shipped),
-             ("SECTIONS",    table.grid.sections)]
+             ("SECTIONS",    table.grid.sections),
+             ("BIAS_VOLTS",  [f"{v:g}" for v in table.bias.volts] if table.bias else []),
+             ("BIAS_POINTS", [corners.bias_label(v) for v in table.bias.points]
+                             if table.bias else [])]
     lines = [f"# Written by python -m newcornerleak.lists make from {source}; not edited.", ""]
     lines += [f"{name:<11} := {' '.join(values)}" for name, values in lists]
     return "\n".join(lines) + "\n"

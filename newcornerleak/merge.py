@@ -43,8 +43,8 @@ def _same(value, expected):
 
 # ---- checks of one input ---------------------------------------------
 
-def _conditions(path, library, corner):
-    """The input must be written for the named corner."""
+def _conditions(path, library, corner, wells=None):
+    """The input must be written for the named corner, and for its wells where given."""
     found = {"nom_voltage": library["nom_voltage"],
              "nom_temperature": library["nom_temperature"]}
     groups = library.get_groups("operating_conditions")
@@ -66,6 +66,19 @@ def _conditions(path, library, corner):
                 for args in library.get_attributes("voltage_map")}
     if not _same(supplies.get("VDD"), corner.vdd) or not _same(supplies.get("VSS"), 0.0):
         raise MergeError(f"{path}: voltage_map {supplies} is not VDD {corner.vdd:g}, VSS 0")
+    for name, level in (wells or {}).items():
+        if not _same(supplies.get(name), level):
+            raise MergeError(f"{path}: voltage_map {supplies} does not give {name} {level:g} V")
+
+
+def _well_pins(path, group, cell, wells):
+    """Each well of a biased library is a pg_pin of its kind."""
+    kinds = {liberty.unquote(pin.args[0]): liberty.unquote(pin["pg_type"])
+             for pin in group.get_groups("pg_pin")}
+    for name in wells:
+        if kinds.get(name) != liberty.WELL_TYPES[name]:
+            raise MergeError(f"{path}: {cell.name} has no pg_pin {name} of pg_type "
+                             f"{liberty.WELL_TYPES[name]} (pg_pins {kinds})")
 
 
 def _pins(path, group, cell):
@@ -90,7 +103,7 @@ def _pins(path, group, cell):
                              f"the logic of the {cell.name} netlist")
 
 
-def check_input(path, library, corner, kit):
+def check_input(path, library, corner, kit, wells=None):
     """One per-cell library as make writes it: its corner, its cell, every state once."""
     cells = library.get_groups("cell")
     if len(cells) != 1:
@@ -104,11 +117,13 @@ def check_input(path, library, corner, kit):
     if liberty.unquote(library.args[0]) != wanted:
         raise MergeError(f"{path}: library {liberty.unquote(library.args[0])} is not {wanted}, "
                          f"so it was not written for {name} at {corner.name}")
-    _conditions(path, library, corner)
+    _conditions(path, library, corner, wells)
     area = cells[0]["area"]
     if not _same(area, cell.area):
         raise MergeError(f"{path}: {name} has area {area}, its LEF macro {cell.area:g}")
     _pins(path, cells[0], cell)
+    if wells:
+        _well_pins(path, cells[0], cell, wells)
     try:
         scale = liberty.library_scale(path, library)
         values, mean = liberty.leakage_states(path, cells[0], cell.inputs, scale)
@@ -124,8 +139,11 @@ def check_input(path, library, corner, kit):
 
 # ---- merge -----------------------------------------------------------
 
-def merge(paths, corner, out, kit):
-    """Join checked per-cell libraries whose headers agree in all but the name."""
+def merge(paths, corner, out, kit, wells=None):
+    """Join checked per-cell libraries whose headers agree in all but the name.
+
+    wells gives the levels of VNW and VPW of libraries at a bias point.
+    """
     if not paths:
         raise MergeError("no Liberty files to merge")
     out = Path(out)
@@ -137,7 +155,7 @@ def merge(paths, corner, out, kit):
     reference, bodies, seen = None, [], set()
     for path in sorted(paths, key=str):
         text, library = _read(path)
-        name = check_input(path, library, corner, kit)
+        name = check_input(path, library, corner, kit, wells)
         if name in seen:
             raise MergeError(f"{path}: cell {name} is already in the merged library")
         seen.add(name)
@@ -151,8 +169,9 @@ def merge(paths, corner, out, kit):
 
     name = f"newcornerleak_{corner.name}"
     made = provenance.lines(kit)
+    note = "".join(f"\n{line}" for line in liberty.well_note(wells)) if wells else ""
     text = (f"/* {name}: merged from {len(bodies)} per-cell libraries of newcornerleak.\n"
-            f"   Made at {made[0]}, from {made[1]} with {made[2]}. */\n"
+            f"   Made at {made[0]}, from {made[1]} with {made[2]}.{note} */\n"
             f"library ({name}) {{{reference[1]}" + "".join(bodies) + "}\n")
     try:
         liberty.parse(text, f"the merged library {name}")

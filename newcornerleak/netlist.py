@@ -74,6 +74,7 @@ class Cell:
     inputs:   list = field(default_factory=list)
     outputs:  list = field(default_factory=list)
     area:     float = 0.0
+    wells:    tuple = ()
 
     @property
     def nets(self):

@@ -22,7 +22,7 @@ import numpy as np
 from scipy.optimize import Bounds, LinearConstraint, milp
 from scipy.sparse import csr_array
 
-from . import batch, corners, liberty, pdk, provenance, simulator, standby
+from . import batch, bias, corners, liberty, pdk, provenance, simulator, standby
 from . import deck as decks
 from . import netlist as kit_netlist
 from . import records as files
@@ -164,11 +164,14 @@ class Design:
         return self.netlist.module
 
 
-def load(netlist_path, library_path):
-    """A mapped netlist and a merged library, checked and put in topological order."""
+def load(netlist_path, library_path, cells=None):
+    """A mapped netlist and a merged library, checked and put in topological order.
+
+    cells are the library's cells where the caller has read them already.
+    """
     try:
         netlist = standby.read_json(netlist_path)
-        cells   = standby.read_library(library_path)
+        cells   = standby.read_library(library_path) if cells is None else cells
         if not netlist.inputs:
             raise SearchError(f"{netlist_path}: module {netlist.module} has no input bit")
         zero = standby.Sleep(Path(f"{netlist_path} at the all-low vector"),
@@ -516,10 +519,10 @@ def _solution_record(solution, descent):
             "descent_seconds": descent.seconds}
 
 
-def solve_design(netlist_path, library_path, solve=None):
+def solve_design(netlist_path, library_path, solve=None, cells=None):
     """Both programs, the descent beside each and the swaps at the reordered optimum."""
     started = time.perf_counter(), time.process_time()
-    design  = load(netlist_path, library_path)
+    design  = load(netlist_path, library_path, cells)
     loaded  = time.perf_counter() - started[0]
     results = {}
     for reordered in (False, True):
@@ -537,15 +540,24 @@ def solve_design(netlist_path, library_path, solve=None):
 
 def cmd_solve(args):
     design, results, swaps, loaded, process = solve_design(args.netlist, args.lib)
-    out     = Path(args.out_dir)
-    command = _command("solve", args.argv)
-    header  = [f"Least-leakage sleep vector of {design.name} on {args.lib}, each gate in its",
+    write_solution(Path(args.out_dir), design, results, swaps, loaded, process, args.netlist,
+                   args.lib, args.corner, _command("solve", args.argv))
+    mapped, reordered = results[False][0], results[True][0]
+    print(f"PASS search solve: {design.name} on {args.lib}: {mapped.watts * PICO:.4f} pW "
+          f"mapped, {reordered.watts * PICO:.4f} pW reordered ({len(swaps)} instances moved), "
+          f"programs {mapped.seconds:.2f} s and {reordered.seconds:.2f} s")
+
+
+def write_solution(out, design, results, swaps, loaded, process, netlist, lib, corner,
+                   command):
+    """plan.json, vector.txt and swaps.txt of one search in its folder."""
+    header  = [f"Least-leakage sleep vector of {design.name} on {lib}, each gate in its",
                "least-leaking pin order (reordered.v beside this file). Written by",
                f"`{command}`", f"at commit {provenance.commit()}; not edited."]
     lines   = [f"# swaps of {design.name} at its least-leakage vector, written by the search",
                "# instance  pin  net"] + connections(design, swaps)
-    plan = {"design": design.name, "netlist": str(args.netlist), "library": str(args.lib),
-            "corner": args.corner, "command": command, "commit": provenance.commit(),
+    plan = {"design": design.name, "netlist": str(netlist), "library": str(lib),
+            "corner": corner, "command": command, "commit": provenance.commit(),
             "inputs": design.inputs, "instances": len(design.netlist.instances),
             "random_vectors": RANDOM_VECTORS, "seed": SEED, "load_seconds": loaded,
             "process_seconds": process,
@@ -555,10 +567,7 @@ def cmd_solve(args):
     files.write_text(out / "swaps.txt", "\n".join(lines) + "\n")
     files.write_text(out / "vector.txt", vector_text(design, results[True][0].vector, header))
     files.write_json(out / "plan.json", plan)
-    mapped, reordered = results[False][0], results[True][0]
-    print(f"PASS search solve: {design.name} on {args.lib}: {mapped.watts * PICO:.4f} pW "
-          f"mapped, {reordered.watts * PICO:.4f} pW reordered ({len(swaps)} instances moved), "
-          f"programs {mapped.seconds:.2f} s and {reordered.seconds:.2f} s")
+    return plan
 
 
 def _command(name, argv):
@@ -662,14 +671,23 @@ def net_levels(netlist, cells, sleep):
     return found
 
 
-def op_deck(kit, corner, netlist, sleep, levels, solver=decks.SOLVERS[0]):
+def op_deck(kit, corner, netlist, sleep, levels, solver=decks.SOLVERS[0], volts=None):
     """One ngspice -b deck of the whole netlist at the vector, the kit's SPICE file included.
 
     Each net starts from a nodeset at its logic level. On gcd at standby_hot
     the op then took 29 iterations, against 775 of dynamic gmin stepping from
     zero. ngspice releases the nodesets before its last iterations, so they
     do not enter the solution.
+
+    With a reverse bias in volts, every instance is taken from the subcircuit
+    of its cell's bias deck, whose bulks are the ports VNW and VPW, and the
+    kit's SPICE file is not included, because its subcircuits tie the bulks
+    to the rails.
     """
+    biased, rails = {}, ("VDD", "VSS")
+    if volts is not None:
+        bias.check_bias(corner.vdd, volts, bias.model_limit(kit))
+        rails += tuple(bias.WELLS)
     nets = []
     for instance in netlist.instances:
         nets += [net for net in instance.pins.values() if not isinstance(net, int)]
@@ -681,12 +699,18 @@ def op_deck(kit, corner, netlist, sleep, levels, solver=decks.SOLVERS[0]):
     for index, instance in enumerate(netlist.instances):
         if instance.cell not in ports:
             try:
-                ports[instance.cell] = kit_netlist.read_subckt(kit.spice, instance.cell).ports
-            except kit_netlist.NetlistError as error:
+                if volts is None:
+                    ports[instance.cell] = kit_netlist.read_subckt(kit.spice,
+                                                                   instance.cell).ports
+                else:
+                    biased[instance.cell] = bias.biased(kit_netlist.load_cell(kit,
+                                                                              instance.cell))
+                    ports[instance.cell] = biased[instance.cell].ports
+            except (kit_netlist.NetlistError, bias.BiasError) as error:
                 raise SearchError(f"{instance.where}: {error}") from None
         wires = []
         for port in ports[instance.cell]:
-            if port in ("VDD", "VSS"):
+            if port in rails:
                 wires.append(port)
             elif port not in instance.pins:
                 wires.append(f"open_{index}_{port}")
@@ -704,21 +728,33 @@ def op_deck(kit, corner, netlist, sleep, levels, solver=decks.SOLVERS[0]):
     probes = ["i(VDD)", "i(VSS)"] + [f"i({sources[name]})" for name in netlist.inputs]
     starts = [{"node": nodes[net], "level": f"{corner.vdd * levels[net]:.6g}"}
               for net in nodes if net not in sleep.levels]
-    text = _template().render(
-        design=netlist.module, corner=corner.name, section=corner.models,
-        temp=f"{corner.temp:.6g}", vdd=f"{corner.vdd:.6g}", solver=solver,
-        options=decks.solver_options(OP_ABSTOL), kit_spice=kit.spice, sources=drives,
-        instances=rows, starts=starts, probes=probes, optran=decks.OPTRAN)
     supplies = {"VDD": corner.vdd, "VSS": 0.0}
+    if volts is None:
+        text = _template().render(
+            design=netlist.module, corner=corner.name, section=corner.models,
+            temp=f"{corner.temp:.6g}", vdd=f"{corner.vdd:.6g}", solver=solver,
+            options=decks.solver_options(OP_ABSTOL), kit_spice=kit.spice, sources=drives,
+            instances=rows, starts=starts, probes=probes, optran=decks.OPTRAN)
+    else:
+        wells = simulator.well_levels(corner.vdd, volts)
+        supplies.update(wells)
+        probes[2:2] = [f"i({well})" for well in wells]
+        text = _template("bias_search.sp.j2").render(
+            design=netlist.module, corner=corner.name, section=corner.models,
+            temp=f"{corner.temp:.6g}", vdd=f"{corner.vdd:.6g}", nwell=f"{wells['VNW']:.6g}",
+            pwell=f"{wells['VPW']:.6g}", solver=solver,
+            options=decks.solver_options(OP_ABSTOL), sources=drives,
+            subckts=[cell.subckt() for cell in biased.values()], instances=rows,
+            starts=starts, probes=probes, optran=decks.OPTRAN)
     supplies.update({sources[name]: corner.vdd * sleep.levels[name] for name in netlist.inputs})
     return text, supplies
 
 
-def _template():
+def _template(name="search.sp.j2"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(decks.DECK_DIR),
                                      undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template("search.sp.j2")
+    return environment.get_template(name)
 
 
 def read_op(lines, levels, corner, solver):
@@ -765,18 +801,23 @@ def read_op(lines, levels, corner, solver):
             "supply_current": currents["i(vdd)"]}
 
 
-def transistor_op(kit, corner, netlist_path, vector_path, library_path, run_dir):
-    """The leakage of the whole design at the vector from one op, KLU first."""
+def transistor_op(kit, corner, netlist_path, vector_path, library_path, run_dir, volts=None,
+                  cells=None):
+    """The leakage of the whole design at the vector from one op, KLU first.
+
+    volts is the reverse bias of both wells, and cells the library's cells
+    where the caller has read them already.
+    """
     try:
         netlist = standby.read_json(netlist_path)
         sleep   = standby.read_sleep(vector_path)
-        cells   = standby.read_library(library_path)
+        cells   = standby.read_library(library_path) if cells is None else cells
         nets    = net_levels(netlist, cells, sleep)
     except standby.StandbyError as error:
         raise SearchError(str(error)) from None
     attempts = []
     for solver in decks.SOLVERS:
-        text, levels = op_deck(kit, corner, netlist, sleep, nets, solver)
+        text, levels = op_deck(kit, corner, netlist, sleep, nets, solver, volts)
         before  = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.perf_counter()
         try:
@@ -843,14 +884,14 @@ def _vector_of(plan, key):
     return np.array([int(level) for level in plan[key]["vector"]], dtype=np.uint8)
 
 
-def check_corner(folder, mapped_path, lib, corner):
+def check_corner(folder, mapped_path, lib, corner, cells=None):
     """Every check of one search, and the figures that the report needs."""
     folder = Path(folder)
     plan   = _plan(folder / "plan.json")
     try:
         mapped    = standby.read_json(mapped_path)
         reordered = standby.read_json(folder / "reordered.json")
-        cells     = standby.read_library(lib)
+        cells     = standby.read_library(lib) if cells is None else cells
         vector    = standby.read_sleep(folder / "vector.txt")
         rows, total = standby.hand_sum(reordered, cells, vector)
         sta_instances, sta_total = standby.read_sta(folder / "sta.txt")
@@ -1208,7 +1249,7 @@ def parser():
     return top
 
 
-ERRORS = (SearchError, files.RecordsError, corners.CornerError, pdk.KitError,
+ERRORS = (SearchError, bias.BiasError, files.RecordsError, corners.CornerError, pdk.KitError,
           decks.DeckError, batch.BatchError, liberty.LibertyError)
 
 

@@ -41,8 +41,10 @@ class RejectedState(SimulationError):
 
 # ---- records ---------------------------------------------------------
 
-def record_key(state, temp, vdd):
-    return f"{state} {temp:g} {vdd:g}"
+def record_key(state, temp, vdd, bias=None):
+    """The key of a record; a record of a cell with wells also names its bias."""
+    key = f"{state} {temp:g} {vdd:g}"
+    return key if bias is None else f"{key} {bias:g}"
 
 
 def finite(value):
@@ -50,8 +52,19 @@ def finite(value):
             and math.isfinite(value))
 
 
-def source_levels(cell, state, vdd):
+def well_levels(vdd, bias):
+    """Both wells reverse biased by the same voltage: n-well above VDD, p-well below 0."""
+    return {"VNW": vdd + bias, "VPW": 0.0 - bias}
+
+
+def source_levels(cell, state, vdd, bias=None):
     levels = {"VDD": vdd, "VSS": 0.0}
+    if cell.wells:
+        if bias is None:
+            raise SimulationError(f"{cell.name} has its wells on sources of their own, so "
+                                  "its levels need a bias")
+        wells = well_levels(vdd, bias)
+        levels.update({well: wells[well] for well in cell.wells})
     levels.update({pin: vdd * bit for pin, bit in cell.input_values(state).items()})
     return levels
 
@@ -86,7 +99,7 @@ class Layout:
     def __init__(self, cell):
         self.cell    = cell
         self.probes  = decks.probes(cell)
-        self.sources = ["VDD", "VSS"] + list(cell.inputs)
+        self.sources = ["VDD", "VSS"] + list(cell.wells) + list(cell.inputs)
         self.nets    = list(cell.ports) + list(cell.internal_nets)
         self.devices = [device.name for device in cell.devices]
         quantities   = list(decks.QUANTITIES)
@@ -164,17 +177,21 @@ def _from_probes(shape, values):
     return sources, voltages, currents
 
 
-def build_record(cell, state, temp, vdd, raw, converged):
+def build_record(cell, state, temp, vdd, raw, converged, bias=None):
     """Turn the probe values of one operating point into a record.
 
     raw holds the values by probe name, or as an array in the order of the
     cell's probes.
     """
-    return record_and_arrays(cell, state, temp, vdd, raw, converged)[0]
+    return record_and_arrays(cell, state, temp, vdd, raw, converged, bias)[0]
 
 
-def record_and_arrays(cell, state, temp, vdd, raw, converged):
-    """A record from probe values, and its values as the checks read them."""
+def record_and_arrays(cell, state, temp, vdd, raw, converged, bias=None):
+    """A record from probe values, and its values as the checks read them.
+
+    A cell with wells takes the bias of its well sources, which the record
+    keeps.
+    """
     shape = layout(cell)
     if isinstance(raw, dict):
         missing = [name for name in shape.probes if name not in raw]
@@ -193,7 +210,7 @@ def record_and_arrays(cell, state, temp, vdd, raw, converged):
                             "not a finite number")
 
     sources, voltages, currents = _from_probes(shape, values)
-    levels  = source_levels(cell, state, vdd)
+    levels  = source_levels(cell, state, vdd, bias)
     wanted  = np.array([levels[name] for name in shape.sources])
     drawn   = dict(zip(shape.sources, sources.tolist()))
     rows    = currents.tolist()
@@ -208,6 +225,8 @@ def record_and_arrays(cell, state, temp, vdd, raw, converged):
                "devices":   {name: dict(zip(decks.QUANTITIES, row))
                              for name, row in zip(shape.devices, rows)},
                "power":     source_power(levels, drawn)}
+    if cell.wells:
+        record["bias"] = bias
     return record, Arrays(sources=sources, levels=wanted, voltages=voltages, currents=currents)
 
 
@@ -270,8 +289,9 @@ def value_problems(cell, record):
     """Entries of a record that are missing or not finite numbers."""
     if not isinstance(record, dict):
         return ["the record is not a table"]
-    pins = ["VDD", "VSS"] + list(cell.inputs)
-    problems  = _table_problems("record", record, ("temp", "vdd", "power"))
+    pins = ["VDD", "VSS"] + list(cell.wells) + list(cell.inputs)
+    numbers   = ("temp", "vdd", "power") + (("bias",) if cell.wells else ())
+    problems  = _table_problems("record", record, numbers)
     problems += _table_problems("sources", record.get("sources"), pins, exact=True)
     problems += _table_problems("levels", record.get("levels"), pins, exact=True)
     problems += _table_problems("voltages", record.get("voltages"),
@@ -321,11 +341,13 @@ def solution_problems(cell, record, values=None):
             problems.append(f"output {pin} at {seen:.4g} V is not within 10 % of the {rail:g} V "
                             "rail")
 
-    levels = source_levels(cell, state, vdd)
+    bias   = record.get("bias") if cell.wells else None
+    levels = source_levels(cell, state, vdd, bias)
     wanted = np.array([levels[name] for name in shape.sources])
     if not np.all(np.abs(values.levels - wanted) <= 1e-12):
+        where = f"at {vdd:g} V" if bias is None else f"at {vdd:g} V and {bias:g} V of bias"
         problems.append(f"source levels {record['levels']} are not those of state {state} "
-                        f"at {vdd:g} V")
+                        f"{where}")
 
     delivered = float(-np.dot(wanted, values.sources))
     if not within(record["power"], delivered, 1e-9, 1e-24):
@@ -348,9 +370,11 @@ def solution_problems(cell, record, values=None):
 def stored_problems(cell, key, record):
     """Problems of a record read back from a file under the given key."""
     problems = check_record(cell, record)
-    if not problems and key != record_key(record["state"], record["temp"], record["vdd"]):
+    bias = record.get("bias") if cell.wells else None
+    if not problems and key != record_key(record["state"], record["temp"], record["vdd"], bias):
+        where = "" if bias is None else f", {bias:g} V of bias"
         problems.append(f"it holds state {record['state']} at {record['temp']:g} C, "
-                        f"{record['vdd']:g} V")
+                        f"{record['vdd']:g} V{where}")
     return problems
 
 
@@ -359,6 +383,8 @@ def accept(cell, record, values=None):
     problems = solution_problems(cell, record, values)
     if problems:
         where = f"{cell.name} state {record['state']} at {record['temp']:g} C, {record['vdd']:g} V"
+        if cell.wells:
+            where += f", {record['bias']:g} V of bias"
         raise RejectedState(f"{where}: " + "; ".join(problems))
     return record
 
@@ -830,12 +856,14 @@ class Session:
                                   f"not the {self.abstol:g} A that the session set")
         self.abstol_read = True
 
-        record, values = record_and_arrays(self.cell, point.state, point.temp, point.vdd, raw,
-                                           converged)
+        record, values = self._record(point, raw, converged)
         record["start"]  = start
         record["solver"] = self.solver
         record["abstol"] = abstol
         return accept(self.cell, record, values)
+
+    def _record(self, point, raw, converged):
+        return record_and_arrays(self.cell, point.state, point.temp, point.vdd, raw, converged)
 
     def _step(self):
         try:

@@ -31,6 +31,7 @@ $(LISTS): corners.toml newcornerleak/corners.py newcornerleak/lists.py
 # tests/test_project.py fails while the committed file differs from a fresh one.
 lists: $(LISTS)
 	$(PYTHON) -m newcornerleak.lists signoff --out signoff/built.toml
+	$(PYTHON) -m newcornerleak.lists bias --out signoff/bias.toml
 
 # ---- products --------------------------------------------------------
 
@@ -345,6 +346,13 @@ $(BIAS_REPORTS): $(BUILD)/reports/bias_%.md: \
            $(SOURCES) $(STAMP) $(VENV)/installed
 	$(NCL) bias-report --corner $* --cells $(CELLS)
 
+# The subcircuits of the bias decks alone, which the signoff configuration of
+# the bias libraries simulates.
+BIAS_NETLISTS := $(foreach c,$(CELLS),$(BUILD)/bias/spice/$(c).sp)
+
+$(BIAS_NETLISTS) &: $(SOURCES) $(STAMP) $(VENV)/installed
+	$(NCL) bias-netlists --cells $(CELLS)
+
 $(BUILD)/sta/read_bias_libs.txt: $(BIAS_MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
 	@mkdir -p $(@D)
 	NCL_LIBS="$(BIAS_MERGED)" NCL_REPORT=$@ $(STA) sta/read_libs.tcl
@@ -378,7 +386,7 @@ $(BIAS_SEARCH_REPORT): $(BIAS_SEARCH_DONE) $(SOURCES) $(VENV)/installed
 .PHONY: bias bias-records bias-libs bias-search
 bias-records: $(BIAS_RECORDS)
 
-bias-libs: $(BIAS_MERGED) $(BUILD)/sta/read_bias_libs.txt \
+bias-libs: $(BIAS_MERGED) $(BUILD)/sta/read_bias_libs.txt $(BIAS_NETLISTS) \
            $(foreach d,$(DESIGNS),$(foreach n,$(BIAS_NAMES),$(BUILD)/synth/$(n)/$(d).json))
 
 bias-search: $(BIAS_SEARCH_REPORT)

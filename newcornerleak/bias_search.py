@@ -350,7 +350,12 @@ def cmd_summary(args):
             except (KeyError, TypeError, ZeroDivisionError) as error:
                 raise search.SearchError(f"the result of {design} at {corner} lacks "
                                          f"{error}") from None
-    lines += ["", f"## {number + 1} Limits", ""] + search.limits(1) + [""]
+    lines += ["", f"## {number + 1} Limits", "",
+              "The leakage of flip-flops is left out, because the libraries hold no sequential "
+              "cell. A design cut at its flip-flops (gcd) takes each Q as an input, which "
+              "assumes that the sleep entry can load the flip-flops with the vector.", "",
+              "Reordering changes the timing of a gate. The libraries hold no timing, so the "
+              "timing of a reordered netlist is not checked.", ""]
     files.write_text(args.out, "\n".join(lines))
     print(f"PASS bias search summary: {len(args.results)} searches, report {args.out}")
 

@@ -213,6 +213,19 @@ def cmd_bias(args):
           f"({worst[0]}), {path}")
 
 
+def cmd_bias_netlists(args):
+    """The subcircuit of each cell's bias deck, alone in a file, for signoff's netlist key."""
+    _, the_kit = _setup(args)
+    folder = Path(args.build) / "bias" / "spice"
+    for name in args.cells:
+        cell = bias.biased(netlist.load_cell(the_kit, name))
+        path = folder / f"{name}.sp"
+        files.write_text(path, f"* {name} of the bias decks, every bulk on VNW or VPW; written by "
+                               "newcornerleak bias-netlists from the kit's netlist\n"
+                               + cell.subckt() + "\n")
+    print(f"bias netlists: {len(args.cells)} cells in {folder}")
+
+
 def cmd_bias_libs(args):
     """The per-cell and merged libraries of every bias point above zero at one corner.
 
@@ -533,6 +546,8 @@ COMMANDS = [
     ("bias", cmd_bias, "solve every state of one cell at one corner at every bias point",
      [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_inv_8"}),
       ("--corner", {"required": True, "help": "corner name of the corner table"})]),
+    ("bias-netlists", cmd_bias_netlists, "write the subcircuit of each cell's bias deck",
+     [("--cells", {"nargs": "+", "required": True, "help": "cells to write"})]),
     ("bias-libs", cmd_bias_libs, "write the libraries of every bias point of one corner",
      [("--corner", {"required": True, "help": "corner name of the corner table"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the libraries"})]),

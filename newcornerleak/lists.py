@@ -52,7 +52,49 @@ def signoff_text(table, source):
     return "\n".join(lines) + "\n"
 
 
-TEXTS = {"make": make_text, "signoff": signoff_text}
+def bias_text(table, source):
+    """The signoff configuration of the libraries at every bias point above zero.
+
+    signoff simulates each cell from the subcircuit of its bias deck, with
+    VNW and VPW set from the corner's parameter vb.
+    """
+    built = corners.built(table)
+    if table.bias is None:
+        raise corners.CornerError(f"{source}: no [bias] table of bias points")
+    lines = ["# " + "=" * 70,
+             "# bias.toml  signoff configuration of the libraries at each bias point",
+             "# " + "=" * 70,
+             "",
+             f"# Written by python -m newcornerleak.lists bias from {source}. The kit's cells",
+             "# tie their wells to the rails and hold their own taps, so these libraries come",
+             "# from a simulation study, and signoff simulates each cell from the subcircuit",
+             "# of its bias deck, whose bulks are the ports VNW and VPW.",
+             "",
+             'kind = "models"',
+             f"kit  = {json.dumps(table.kit)}",
+             "",
+             "[library]",
+             f"cells   = {json.dumps(list(built.cells))}",
+             'netlist = "build/bias/spice/{cell}.sp"',
+             'bias    = {VNW = "vdd + vb", VPW = "-vb"}']
+    for name in built.corners:
+        corner = table.corners[name]
+        if corner.shipped:
+            continue
+        for volts in table.bias.points:
+            point = f"{name}_{corners.bias_label(volts)}"
+            lines += ["",
+                      "[[corner]]",
+                      f"name    = {json.dumps(point)}",
+                      f"process = {json.dumps(PROCESS[corner.models])}",
+                      f"vdd     = {json.dumps(corner.vdd)}",
+                      f"temp    = {json.dumps(corner.temp)}",
+                      f"params  = {{vb = {json.dumps(volts)}}}",
+                      f"lib     = {json.dumps([f'build/lib/newcornerleak_{point}.lib'])}"]
+    return "\n".join(lines) + "\n"
+
+
+TEXTS = {"make": make_text, "signoff": signoff_text, "bias": bias_text}
 
 
 # ---- command ---------------------------------------------------------

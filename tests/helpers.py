@@ -11,6 +11,7 @@ from newcornerleak import deck as decks
 def probe_values(cell, record):
     """Raw probe values from which build_record makes the record again."""
     raw = {"i(VDD)": record["sources"]["VDD"], "i(VSS)": record["sources"]["VSS"]}
+    raw.update({f"i({well})": record["sources"][well] for well in cell.wells})
     raw.update({f"i(VIN_{pin})": record["sources"][pin] for pin in cell.inputs})
     raw.update({f"v({net})": record["voltages"][net] for net in cell.ports})
     raw.update({f"v(x1.{net})": record["voltages"][net] for net in cell.internal_nets})

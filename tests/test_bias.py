@@ -1,0 +1,506 @@
+# ======================================================================
+# test_bias.py  bias decks, well records, bias limit and figures
+# ======================================================================
+
+import copy
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from helpers import probe_values
+from newcornerleak import batch, bias, corners, liberty, merge, netlist, simulator
+from newcornerleak import deck as decks
+
+CASES   = Path(__file__).resolve().parent / "cases"
+HAND    = CASES / "inv_8_bias_by_hand.sp"
+GOLDEN  = CASES / "cell_deck_inv_8_standby_typ.json"
+HAND_AT = 0.4
+
+
+# ---- fixtures --------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inv8(kit):
+    return netlist.load_cell(kit, "sg13g2_inv_8")
+
+
+@pytest.fixture(scope="module")
+def inv8_wells(inv8):
+    return bias.biased(inv8)
+
+
+@pytest.fixture(scope="module")
+def engine(kit, tmp_path_factory):
+    return simulator.engine(tmp_path_factory.mktemp("libngspice"), kit)
+
+
+@pytest.fixture(scope="module")
+def hot_sweep(engine, kit, table, inv8_wells, tmp_path_factory):
+    """sg13g2_inv_8 at standby_hot, unbiased deck and bias deck at 0 and 0.4 V."""
+    hot    = table.corner("standby_hot")
+    folder = tmp_path_factory.mktemp("bias")
+    deck, records, failures = bias.sweep(kit, inv8_wells, hot, [0.0, HAND_AT], folder / "run",
+                                         folder / "cache")
+    assert failures == {}
+    plain   = netlist.load_cell(kit, "sg13g2_inv_8")
+    flat    = decks.cell_deck(kit, plain, hot.models, hot.temp, hot.vdd, hot.name)
+    session = simulator.Session(engine, plain, flat, hot.temp, hot.vdd)
+    unbiased, failed = session.solve_group([simulator.Point(s, hot.temp, hot.vdd)
+                                            for s in plain.states()])
+    assert failed == {}
+    return hot, records, unbiased
+
+
+def hand_values(kit, text, folder):
+    """Total and well currents of each state of the hand-written deck."""
+    lines = batch.run_deck(kit, text, folder)
+    found = {}
+    for state in ("0", "1"):
+        block = lines[lines.index(f"{batch.MARK} state {state}"):
+                      lines.index(f"{batch.MARK} end {state}")]
+        values = dict(m.groups() for m in map(batch.VALUE_RE.match, block) if m)
+        found[state] = {name: float(values[name]) for name in ("total", "i(vnw)", "i(vpw)")}
+    return found
+
+
+# ---- hand-written deck -----------------------------------------------
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("state", ["0", "1"])
+def test_inv8_agrees_with_the_hand_written_deck(kit, hot_sweep, tmp_path, state):
+    _, records, _ = hot_sweep
+    record = records[HAND_AT][state]
+    hand   = hand_values(kit, HAND.read_text(), tmp_path)[state]
+    assert simulator.within(record["power"], hand["total"], 1e-4, 0.0)
+    for well in ("VNW", "VPW"):
+        assert simulator.within(record["sources"][well], hand[f"i({well.lower()})"], 1e-4, 0.0)
+
+
+@pytest.mark.ngspice
+def test_hand_written_comparison_catches_a_swapped_well(kit, hot_sweep, tmp_path):
+    _, records, _ = hot_sweep
+    swapped = (HAND.read_text().replace("PWELL sg13_lv_nmos", "SWAP sg13_lv_nmos")
+               .replace("NWELL sg13_lv_pmos", "PWELL sg13_lv_pmos")
+               .replace("SWAP sg13_lv_nmos", "NWELL sg13_lv_nmos"))
+    hand = hand_values(kit, swapped, tmp_path)
+    for state in ("0", "1"):
+        assert not simulator.within(records[HAND_AT][state]["power"], hand[state]["total"],
+                                    1e-4, 0.0)
+
+
+@pytest.mark.ngspice
+def test_hand_written_bound_catches_a_factor_of_two(kit, hot_sweep, tmp_path):
+    _, records, _ = hot_sweep
+    hand = hand_values(kit, HAND.read_text(), tmp_path)
+    for state in ("0", "1"):
+        assert not simulator.within(2 * records[HAND_AT][state]["power"], hand[state]["total"],
+                                    1e-4, 0.0)
+        assert not simulator.within(records[HAND_AT][state]["power"] / 2,
+                                    hand[state]["total"], 1e-4, 0.0)
+
+
+@pytest.mark.ngspice
+def test_n_well_draws_tens_of_picoamps_when_hot(hot_sweep):
+    _, records, _ = hot_sweep
+    assert -records[HAND_AT]["0"]["sources"]["VNW"] > 10e-12
+
+
+# ---- zero bias -------------------------------------------------------
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("state", ["0", "1"])
+def test_zero_bias_equals_the_unbiased_deck(hot_sweep, state):
+    _, records, unbiased = hot_sweep
+    assert simulator.within(records[0.0][state]["power"], unbiased[state]["power"], 1e-6, 0.0)
+
+
+@pytest.mark.ngspice
+def test_zero_bias_difference_past_the_bound_fails(hot_sweep, inv8):
+    _, records, unbiased = hot_sweep
+    moved = copy.deepcopy(records[0.0])
+    moved["1"]["power"] *= 1 + 1.1 * bias.ZERO_RELATIVE
+    rows, problems = bias.zero_differences(inv8, moved, unbiased)
+    assert len(problems) == 1 and "state 1" in problems[0]
+
+
+@pytest.mark.ngspice
+def test_zero_bias_difference_inside_the_bound_passes(hot_sweep, inv8):
+    _, records, unbiased = hot_sweep
+    moved = copy.deepcopy(records[0.0])
+    moved["1"]["power"] = unbiased["1"]["power"] * (1 + 0.9 * bias.ZERO_RELATIVE)
+    assert bias.zero_differences(inv8, moved, unbiased)[1] == []
+
+
+def test_zero_bias_missing_state_fails(inv8):
+    record = {"power": 1e-12}
+    assert bias.zero_differences(inv8, {"0": record}, {"0": record, "1": record})[1]
+
+
+# ---- records with wells ----------------------------------------------
+
+@pytest.mark.ngspice
+def test_well_record_passes_its_checks(hot_sweep, inv8_wells):
+    _, records, _ = hot_sweep
+    for record in records[HAND_AT].values():
+        assert simulator.check_record(inv8_wells, record) == []
+
+
+@pytest.mark.ngspice
+def test_well_power_is_in_the_total(hot_sweep):
+    _, records, _ = hot_sweep
+    record = records[HAND_AT]["0"]
+    drawn  = math.fsum(-record["levels"][n] * i for n, i in record["sources"].items())
+    assert record["power"] == pytest.approx(drawn, rel=1e-12, abs=0)
+    assert bias.well_power(record) > 0.05 * record["power"]
+
+
+@pytest.mark.ngspice
+def test_total_without_the_n_well_fails_on_its_value(hot_sweep, inv8_wells):
+    _, records, _ = hot_sweep
+    record = copy.deepcopy(records[HAND_AT]["0"])
+    record["power"] += record["levels"]["VNW"] * record["sources"]["VNW"]
+    problems = simulator.check_record(inv8_wells, record)
+    assert any("source currents deliver" in p for p in problems)
+
+
+@pytest.mark.ngspice
+def test_kcl_covers_the_well_nets(hot_sweep, inv8_wells):
+    _, records, _ = hot_sweep
+    record = copy.deepcopy(records[HAND_AT]["0"])
+    record["sources"]["VNW"] *= 2
+    record["power"] = math.fsum(-record["levels"][n] * i for n, i in record["sources"].items())
+    problems = simulator.check_record(inv8_wells, record)
+    assert any("net VNW" in p for p in problems)
+    assert any("device powers sum" in p for p in problems)
+
+
+@pytest.mark.ngspice
+def test_wrong_well_level_fails(hot_sweep, inv8_wells):
+    _, records, _ = hot_sweep
+    record = copy.deepcopy(records[HAND_AT]["1"])
+    record["bias"] = 0.3
+    problems = simulator.check_record(inv8_wells, record)
+    assert any("source levels" in p and "0.3 V of bias" in p for p in problems)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("value", [None, math.nan, "0.4"])
+def test_missing_or_garbled_bias_fails(hot_sweep, inv8_wells, value):
+    _, records, _ = hot_sweep
+    record = copy.deepcopy(records[HAND_AT]["1"])
+    if value is None:
+        del record["bias"]
+    else:
+        record["bias"] = value
+    assert any("bias" in p for p in simulator.check_record(inv8_wells, record))
+
+
+@pytest.mark.ngspice
+def test_probe_values_of_a_well_cell_build_the_same_record(hot_sweep, inv8_wells):
+    _, records, _ = hot_sweep
+    record = records[HAND_AT]["0"]
+    again  = simulator.build_record(inv8_wells, "0", record["temp"], record["vdd"],
+                                    probe_values(inv8_wells, record), record["converged"],
+                                    HAND_AT)
+    assert again["power"] == record["power"]
+    assert again["bias"] == HAND_AT
+
+
+def test_stored_key_names_the_bias(inv8_wells):
+    assert simulator.record_key("1", 85, 0.9, 0.4) == "1 85 0.9 0.4"
+    assert simulator.record_key("1", 85, 0.9) == "1 85 0.9"
+
+
+def test_levels_of_a_well_cell_need_a_bias(inv8_wells):
+    with pytest.raises(simulator.SimulationError, match="need a bias"):
+        simulator.source_levels(inv8_wells, "0", 0.9)
+
+
+def test_well_levels():
+    assert simulator.well_levels(0.9, 0.4) == {"VNW": pytest.approx(1.3, abs=1e-15),
+                                                "VPW": -0.4}
+
+
+# ---- cells and decks -------------------------------------------------
+
+def test_biased_cell_moves_every_bulk(inv8_wells):
+    bulks = {device.polarity: device.nets["b"] for device in inv8_wells.devices}
+    assert bulks == {"p": "VNW", "n": "VPW"}
+    assert inv8_wells.ports[-2:] == ["VNW", "VPW"]
+    assert inv8_wells.wells == ("VNW", "VPW")
+
+
+def test_biased_cell_leaves_the_kit_cell_alone(inv8, inv8_wells):
+    assert {device.nets["b"] for device in inv8.devices} == {"VDD", "VSS"}
+    assert inv8.wells == ()
+
+
+def test_bulk_off_its_rail_is_refused(inv8):
+    cell = copy.deepcopy(inv8)
+    cell.devices[0].nets["b"] = "Y"
+    with pytest.raises(bias.BiasError, match="bulk on Y"):
+        bias.biased(cell)
+
+
+def test_bias_deck_holds_the_wells(kit, inv8_wells):
+    deck  = decks.bias_deck(kit, inv8_wells, "mos_tt", 85, 0.9, "standby_hot")
+    lines = deck.text.splitlines()
+    assert lines[0].startswith("* newcornerleak sg13g2_inv_8")
+    assert "VNW       VNW  0  0.9" in lines and "VPW       VPW  0  0" in lines
+    assert ".subckt sg13g2_inv_8 Y A VDD VSS VNW VPW" in lines
+    assert any(line.startswith("XP0 Y A VDD VNW sg13_lv_pmos") for line in lines)
+    assert "X1 Y A VDD VSS VNW VPW sg13g2_inv_8" in lines
+    assert "i(VNW) i(VPW)" in next(line for line in lines if line.startswith(".save i(VDD)"))
+
+
+def test_bias_deck_refuses_a_cell_without_wells(kit, inv8):
+    with pytest.raises(decks.DeckError, match="wells"):
+        decks.bias_deck(kit, inv8, "mos_tt", 85, 0.9, "standby_hot")
+
+
+def test_unbiased_deck_text_is_unchanged(kit, table, inv8):
+    golden = json.loads(GOLDEN.read_text())
+    corner = table.corner(golden["corner"])
+    deck   = decks.cell_deck(kit, inv8, corner.models, corner.temp, corner.vdd, corner.name)
+    assert deck.texts == golden["texts"]
+
+
+def test_unbiased_probes_are_unchanged(inv8):
+    assert decks.probes(inv8)[:5] == ["i(VDD)", "i(VSS)", "i(VIN_A)", "v(Y)", "v(A)"]
+
+
+# ---- bias limit ------------------------------------------------------
+
+def test_limit_is_read_from_the_kit(kit):
+    limit = bias.model_limit(kit)
+    assert limit.volts == 1.6 and limit.path.name == "sg13g2_moslv_parm.lib"
+
+
+def test_bias_just_inside_the_limit_passes(kit):
+    assert bias.check_bias(0.9, 0.7, bias.model_limit(kit)) == pytest.approx(1.6, abs=1e-12)
+    assert bias.check_bias(0.99, 0.6, bias.model_limit(kit)) == pytest.approx(1.59, abs=1e-12)
+
+
+def test_bias_just_past_the_limit_is_refused(kit):
+    with pytest.raises(bias.BiasError, match=r"limit of 1\.6 V.*\|VGB\|, \|VDB\| and \|VSB\|"):
+        bias.check_bias(0.9, 0.701, bias.model_limit(kit))
+
+
+def test_bias_past_the_limit_at_the_worst_corner_is_refused(kit):
+    with pytest.raises(bias.BiasError, match="largest bias at 0.99 V is 0.61 V"):
+        bias.check_bias(0.99, 0.62, bias.model_limit(kit))
+
+
+@pytest.mark.parametrize("volts", [-0.1, math.nan, math.inf])
+def test_bias_that_is_no_reverse_voltage_is_refused(kit, volts):
+    with pytest.raises(bias.BiasError, match="not a finite voltage"):
+        bias.check_bias(0.9, volts, bias.model_limit(kit))
+
+
+@pytest.mark.ngspice
+def test_session_refuses_a_bias_past_the_limit(engine, kit, table, inv8_wells):
+    hot     = table.corner("standby_hot")
+    deck    = bias.deck_of(kit, inv8_wells, hot)
+    session = bias.BiasSession(engine, inv8_wells, deck, hot.temp, hot.vdd,
+                               bias.model_limit(kit))
+    with pytest.raises(bias.BiasError, match="1.6 V"):
+        session.set_bias(0.71)
+
+
+def _kit_with_limits(kit, tmp_path, text):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / bias.LIMIT_FILE).write_text(text)
+    return dataclasses.replace(kit, models=folder)
+
+
+def test_smallest_limit_of_the_model_file_is_taken(kit, tmp_path):
+    found = _kit_with_limits(kit, tmp_path, "+ VGB_MAX = 1.6 VDB_MAX = 1.6 VSB_MAX = 1.6\n"
+                                            "+ VGB_MAX = 1.5 VDB_MAX = 1.7 VSB_MAX = 1.6\n")
+    assert bias.model_limit(found).volts == 1.5
+
+
+def test_missing_limit_fails(kit, tmp_path):
+    found = _kit_with_limits(kit, tmp_path, "+ VGB_MAX = 1.6 VDB_MAX = 1.6\n")
+    with pytest.raises(bias.BiasError, match="gives no VSB_MAX"):
+        bias.model_limit(found)
+
+
+def test_garbled_limit_fails(kit, tmp_path):
+    found = _kit_with_limits(kit, tmp_path, "+ VGB_MAX = 1.6 VDB_MAX = high VSB_MAX = 1.6\n")
+    with pytest.raises(bias.BiasError, match="VDB_MAX = high is not a number"):
+        bias.model_limit(found)
+
+
+def test_missing_model_file_fails(kit, tmp_path):
+    with pytest.raises(bias.BiasError, match="model file is missing"):
+        bias.model_limit(dataclasses.replace(kit, models=tmp_path / "none"))
+
+
+# ---- figures ---------------------------------------------------------
+
+@pytest.mark.parametrize("values, least", [({0.0: 2e-12, 0.4: 1e-12}, 0.4),
+                                           ({0.4: 1e-12, 0.0: 2e-12}, 0.4),
+                                           ({0.0: 1e-12, 0.4: 2e-12}, 0.0),
+                                           ({0.4: 2e-12, 0.0: 1e-12}, 0.0)])
+def test_least_bias_on_unequal_values_in_both_orders(values, least):
+    assert bias.least_bias(values) == least
+
+
+def test_least_bias_tie_goes_to_the_smaller_bias():
+    assert bias.least_bias({0.5: 1e-12, 0.3: 1e-12}) == 0.3
+
+
+@pytest.mark.parametrize("values", [{}, {0.0: math.nan}, {0.0: "1e-12"}])
+def test_least_bias_of_missing_or_garbled_values_fails(values):
+    with pytest.raises(bias.BiasError):
+        bias.least_bias(values)
+
+
+@pytest.mark.parametrize("first, second, least", [(1e-12, 3e-12, "01"), (3e-12, 1e-12, "10")])
+def test_least_state_on_unequal_values_in_both_orders(first, second, least):
+    assert bias.least_state({"01": {"power": first}, "10": {"power": second}}) == least
+    assert bias.least_state({"10": {"power": second}, "01": {"power": first}}) == least
+
+
+def test_least_state_of_a_garbled_value_fails():
+    with pytest.raises(bias.BiasError, match="not a finite number"):
+        bias.least_state({"0": {"power": None}})
+
+
+def test_reduction_at_a_bias():
+    assert bias.reduction({0.0: 4e-12, 0.4: 1e-12}, 0.4) == pytest.approx(0.75, abs=1e-15)
+    with pytest.raises(bias.BiasError):
+        bias.reduction({0.4: 1e-12}, 0.4)
+
+
+def test_well_share_of_the_summed_states():
+    records = {"0": {"power": 3e-12, "levels": {"VNW": 1.0, "VPW": -0.1},
+                     "sources": {"VNW": -1e-12, "VPW": 0.0}},
+               "1": {"power": 1e-12, "levels": {"VNW": 1.0, "VPW": -0.1},
+                     "sources": {"VNW": 0.0, "VPW": 0.0}}}
+    assert bias.well_share(records) == pytest.approx(0.25, abs=1e-15)
+
+
+# ---- names and corner table ------------------------------------------
+
+def test_bias_point_names():
+    assert bias.label(0.4) == "rbb0p4"
+    assert bias.point_name("standby_typ", 0.1) == "standby_typ_rbb0p1"
+
+
+def test_bias_corner_carries_its_wells(table):
+    point = bias.BiasCorner(table.corner("standby_worst"), 0.6)
+    assert point.name == "standby_worst_rbb0p6" and point.shipped is None
+    assert point.wells == {"VNW": pytest.approx(1.59, abs=1e-12), "VPW": -0.6}
+
+
+def test_table_lists_the_bias_points(table):
+    assert table.bias.volts == (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+    assert table.bias.points[0] == 0.1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("volts = [0.1, 0.2]", "must start at 0"),
+    ("volts = [0.0, 0.2, 0.2]", "rise strictly"),
+    ("volts = [0.0, 'high']", "finite number"),
+    ("volts = [0.0]", "at least one bias"),
+    ("steps = [0.0, 0.1]", "unknown keys"),
+])
+def test_garbled_bias_table_fails(tmp_path, text, message):
+    source = (Path(__file__).resolve().parent.parent / "corners.toml").read_text()
+    start  = source.index("[bias]")
+    path   = tmp_path / "corners.toml"
+    path.write_text(source[:start] + "[bias]\n" + text + "\n")
+    with pytest.raises(corners.CornerError, match=message):
+        corners.load(path)
+
+
+# ---- libraries -------------------------------------------------------
+
+def _records(cell, watts):
+    return {state: {"power": watts * (1 + index)} for index, state in enumerate(cell.states())}
+
+
+@pytest.fixture(scope="module")
+def bias_libs(kit, table, inv8, tmp_path_factory):
+    point  = bias.BiasCorner(table.corner("standby_hot"), 0.4)
+    folder = tmp_path_factory.mktemp("libs")
+    path   = liberty.write(folder / "inv8.lib", kit, inv8, point, _records(inv8, 1e-10),
+                           wells=point.wells)
+    return point, path
+
+
+def test_bias_library_declares_the_wells(bias_libs):
+    _, path = bias_libs
+    text = path.read_text()
+    assert "voltage_map (VNW, 1.3);" in text and "voltage_map (VPW, -0.4);" in text
+    assert "pg_type : nwell;" in text and "pg_type : pwell;" in text
+    assert "hold their own taps" in text and "simulation study" in text
+    assert "OpenSTA 3.1.0 drops a leakage_power group" in text
+    assert "related_pg_pin : VNW" not in text
+
+
+def test_bias_library_merges_with_its_wells(kit, bias_libs, tmp_path):
+    point, path = bias_libs
+    out  = merge.merge([path], point, tmp_path / "merged.lib", kit, wells=point.wells)
+    text = out.read_text()
+    assert "voltage_map (VNW, 1.3);" in text and "simulation study" in text
+
+
+def test_merge_refuses_a_well_level_of_another_bias(kit, bias_libs, tmp_path):
+    point, path = bias_libs
+    with pytest.raises(merge.MergeError, match="does not give VNW 1.4"):
+        merge.merge([path], point, tmp_path / "merged.lib", kit,
+                    wells={"VNW": 1.4, "VPW": -0.5})
+
+
+def test_merge_refuses_a_library_without_its_well_pins(kit, bias_libs, tmp_path):
+    point, path = bias_libs
+    plain = tmp_path / "plain.lib"
+    plain.write_text(path.read_text().replace("pg_type : nwell;", "pg_type : primary_power;"))
+    with pytest.raises(merge.MergeError, match="no pg_pin VNW of pg_type nwell"):
+        merge.merge([plain], point, tmp_path / "merged.lib", kit, wells=point.wells)
+
+
+def test_merged_library_is_read_back_once_against_records(kit, bias_libs, inv8, tmp_path):
+    point, path = bias_libs
+    out = merge.merge([path], point, tmp_path / "merged.lib", kit, wells=point.wells)
+    assert liberty.check_cells_against_records(out, [(inv8, _records(inv8, 1e-10))]) == []
+    moved = _records(inv8, 1e-10)
+    moved["1"]["power"] *= 1.001
+    problems = liberty.check_cells_against_records(out, [(inv8, moved)])
+    assert len(problems) == 2 and "state 1" in problems[0]
+
+
+def test_missing_library_fails_the_read_back(inv8, tmp_path):
+    problems = liberty.check_cells_against_records(tmp_path / "none.lib",
+                                                   [(inv8, _records(inv8, 1e-10))])
+    assert problems and "missing" in problems[0]
+
+
+# ---- reports ---------------------------------------------------------
+
+def test_every_report_says_it_is_a_simulation_study():
+    assert "hold" in bias.CAVEAT and "taps" in bias.CAVEAT and "simulation study" in bias.CAVEAT
+    assert "tie" in bias.CAVEAT
+
+
+@pytest.mark.ngspice
+def test_corner_report_holds_the_records(hot_sweep, inv8, tmp_path):
+    hot, records, unbiased = hot_sweep
+    rows, _ = bias.zero_differences(inv8, records[0.0], unbiased)
+    state, biased_power, plain, difference = rows[0]
+    lines = bias.report_lines(hot, [0.0, HAND_AT], [(inv8, records)],
+                              {inv8.name: {"state": state, "biased": biased_power,
+                                           "unbiased": plain, "difference": difference}},
+                              {inv8.name: "bias_standby_hot/sg13g2_inv_8.png"})
+    text = "\n".join(lines)
+    assert bias.CAVEAT in text
+    row = next(line for line in lines if line.startswith("| 0 | "))
+    assert f"{records[HAND_AT]['0']['power'] * 1e12:.4g}" in row
+    assert row.endswith(f"| {HAND_AT:g} V |")

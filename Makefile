@@ -398,8 +398,9 @@ bias: bias-records bias-libs $(BIAS_REPORTS) bias-search
 test: $(VENV)/installed
 	$(PYTEST) -q
 
-signoff: libs $(WRITTEN)
+signoff: libs $(WRITTEN) bias-libs
 	signoff run signoff/newcornerleak.toml
+	signoff run signoff/bias.toml
 
 check: all
 	$(MAKE) test

@@ -9,7 +9,7 @@ This table holds the findings of the review of the architecture (R1 to R12), of 
 review of the plan (S1), of the runs of the first cells with bad data (B1 to B9), of the runs of
 the first cells as a new user (U1 to U8), of the first runs of all cells at all corners (C1 to
 C6), of the same runs as a new user would make them (A1 to A7), of the review of the plan for
-the second release (V1, V3 and V4) and of the ranking run on the documents' worked examples (D1
+the second release (V1 to V4) and of the ranking run on the documents' worked examples (D1
 to D5). Each row gives its failing case, its severity, the fix
 made or the reason for none, and the test or run that covers it. A row whose cover comes with
 a later part of the project names that part, and the part stands on signoff/pending until it is
@@ -462,6 +462,24 @@ The findings are listed in the following table, most severe first.
        values and a state covered by none (each in both orders of the groups), an output
        literal that fits no state, the kit's "B&C" of sg13g2_nor3_1 and the sum of products of
        sg13g2_a221oi_1. The kit gate at every shipped corner with all nineteen cells.
+   * - V2
+     - medium
+     - The search run again at a bias point would check the library sum against a whole-design
+       op built from the kit's subcircuits, which tie the bulks to the rails again.
+       sg13g2_inv_8 at standby_typ with 0.4 V of bias gives 66.70 and 67.84 pW in the bias deck
+       and 137.9 and 271.8 pW in the kit's subcircuit, so the 0.1 % check would fail at every
+       bias point.
+     - At a bias point the whole-design op takes every instance from the subcircuit of its
+       cell's bias deck, whose bulks are the ports VNW and VPW, places those subcircuits in the
+       deck and does not include the kit's SPICE file. The op deck drives VNW at VDD + Vb and
+       VPW at -Vb, and their power enters the op's total. The bias deck and the op deck share
+       one subcircuit text, made by ``bias.biased`` from the kit's netlist.
+     - The whole-design op at every bias point of both designs at every standby corner (48
+       ops, each within 0.1 % of the search's sum, build/reports/bias_search.md), and
+       ``tests/test_bias_search.py``: the op deck takes every instance from the bias
+       subcircuits with every bulk on its well, and the op of one sg13g2_inv_8 at standby_hot
+       with 0.4 V agrees with the bias library from the bias subcircuit and misses it from the
+       kit's.
    * - V3
      - medium
      - The budgets did not add up. The eleven mapping cells took 10 to 13 s a corner (about 1 s a

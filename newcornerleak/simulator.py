@@ -360,7 +360,7 @@ def solution_problems(cell, record, values=None):
     delivered = float(-np.dot(wanted, values.sources))
     if not within(record["power"], delivered, 1e-9, 1e-24):
         problems.append(f"power {record['power']:.6e} W is not the {delivered:.6e} W that its "
-                        "source currents deliver")
+                        f"source currents deliver ({record['power'] - delivered:+.3e} W apart)")
 
     sums, scales = _net_sums(shape, values)
     outside = ~(np.abs(sums) <= np.maximum(REL_BOUND * scales, CURRENT_FLOOR))

@@ -7,6 +7,8 @@ import dataclasses
 import json
 import math
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -504,3 +506,42 @@ def test_corner_report_holds_the_records(hot_sweep, inv8, tmp_path):
     row = next(line for line in lines if line.startswith("| 0 | "))
     assert f"{records[HAND_AT]['0']['power'] * 1e12:.4g}" in row
     assert row.endswith(f"| {HAND_AT:g} V |")
+
+
+# ---- planted fault ---------------------------------------------------
+
+FAULT = Path(__file__).resolve().parent / "faults" / "vnw_left_out_of_power.patch"
+
+CHECK = """
+import json, sys
+from newcornerleak import bias, netlist, pdk, simulator
+data  = json.load(open(sys.argv[1]))
+cell  = bias.biased(netlist.load_cell(pdk.locate(), "sg13g2_inv_8"))
+again = simulator.build_record(cell, "0", data["record"]["temp"], data["record"]["vdd"],
+                               data["probes"], "direct", data["bias"])
+print("STORED", simulator.check_record(cell, data["record"]))
+print("AFRESH", simulator.check_record(cell, again))
+"""
+
+
+@pytest.mark.ngspice
+def test_planted_fault_is_caught_on_the_power_value(hot_sweep, inv8_wells, tmp_path):
+    _, records, _ = hot_sweep
+    record = records[HAND_AT]["0"]
+    copy_root = tmp_path / "copy"
+    shutil.copytree(Path(__file__).resolve().parent.parent / "newcornerleak",
+                    copy_root / "newcornerleak")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy_root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = tmp_path / "record.json"
+    data.write_text(json.dumps({"record": record, "bias": HAND_AT,
+                                "probes": probe_values(inv8_wells, record)}))
+    done = subprocess.run([sys.executable, "-c", CHECK, str(data)], cwd=copy_root,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    stored = next(line for line in done.stdout.splitlines() if line.startswith("STORED"))
+    afresh = next(line for line in done.stdout.splitlines() if line.startswith("AFRESH"))
+    assert "that its source currents deliver" in stored
+    assert "device powers sum to" in afresh
+    assert simulator.check_record(inv8_wells, record) == []

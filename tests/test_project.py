@@ -112,3 +112,40 @@ def test_every_fault_patch_says_it_is_a_deliberate_test_bug():
 def test_no_fault_is_a_switch_in_the_package():
     for path in (ROOT / "newcornerleak").glob("*.py"):
         assert "deliberate test bug" not in path.read_text(), path
+
+
+# ---- bias libraries --------------------------------------------------
+
+BIAS_CONFIG = ROOT / "signoff" / "bias.toml"
+
+
+def test_committed_bias_configuration_is_that_of_the_corner_table():
+    table = corners.load(ROOT / "corners.toml")
+    assert BIAS_CONFIG.read_text() == lists.bias_text(table, "corners.toml"), \
+        "signoff/bias.toml differs from the corner table; run make lists and commit it"
+
+
+def test_bias_configuration_holds_the_largest_bias_of_every_standby_corner():
+    table    = corners.load(ROOT / "corners.toml")
+    config   = tomllib.loads(BIAS_CONFIG.read_text())
+    standby  = [name for name in built(ROOT).corners if not table.corners[name].shipped]
+    volts    = max(table.bias.volts)
+    expected = {f"{name}_{corners.bias_label(volts)}": (name, volts) for name in standby}
+    assert {corner["name"] for corner in config["corner"]} == set(expected)
+    for corner in config["corner"]:
+        name, volts = expected[corner["name"]]
+        assert corner["params"] == {"vb": volts}
+        assert corner["vdd"] == table.corners[name].vdd
+        assert corner["lib"] == [f"build/lib/newcornerleak_{corner['name']}.lib"]
+    assert config["library"]["cells"] == list(built(ROOT).cells)
+    assert config["library"]["bias"] == {"VNW": "vdd + vb", "VPW": "-vb"}
+
+
+def test_bias_sweep_fits_the_model_limit_at_every_standby_corner(kit):
+    from newcornerleak import bias
+    table = corners.load(ROOT / "corners.toml")
+    limit = bias.model_limit(kit)
+    for name in built(ROOT).corners:
+        if not table.corners[name].shipped:
+            for volts in table.bias.volts:
+                bias.check_bias(table.corners[name].vdd, volts, limit)

@@ -44,8 +44,8 @@ A corner or a cell is added as follows.
 1. A corner gets a `[corner.NAME]` table in corners.toml (`models`, `vdd`, `temp`, and `shipped`
    for a corner that the kit ships) and its name in `[build] corners`. A cell gets its kit name
    in `[build] cells`, and in `[build] fitted` if it needs a fitted model.
-2. `make lists` writes signoff/built.toml, which is committed with the table. A test fails while
-   the committed file differs from the table.
+2. `make lists` writes signoff/built.toml and signoff/bias.toml, which are committed with the
+   table. A test fails while a committed file differs from the table.
 3. `make check` builds and checks everything again. doc/min_max_states.md is then copied from
    build/reports/extremes.md, because a test compares the two.
 
@@ -82,6 +82,28 @@ listed in the following table.
 build/reports/search.md gathers every design and corner, and doc/search.md is a committed summary
 of one run. `make search-equiv` runs the equivalence proofs alone. A design of the user's own
 (`DESIGN_TOP=...`) is searched like the others.
+
+`make bias`, a step of `make`, runs the reverse body-bias study at every standby corner. The
+kit's cells tie their wells to the rails and hold their own taps, so the study is a simulation
+only, and every report and library of it says so. In a bias deck the bulk of every PMOS device
+moves to the source VNW at VDD + Vb and that of every NMOS device to VPW at -Vb, and both
+sources enter the total and every acceptance check. The bias points are the `[bias] volts` of
+corners.toml (0 to 0.6 V in steps of 0.1 V). A bias past the limit of 1.6 V that the kit's model
+files set for |VGB|, |VDB| and |VSB| (VDD + Vb) is refused. The products are listed in the
+following table.
+
+| product | content |
+|---|---|
+| build/bias/CORNER/CELL.json | every state at every bias point, one command a cell and corner; the zero-bias records must equal the unbiased ones within the acceptance bound |
+| build/lib/newcornerleak_CORNER_rbb0p4.lib | the merged library at a bias point above zero (here 0.4 V), with VNW and VPW as pg_pin groups, read back against the records, read by OpenSTA and mapped by Yosys |
+| build/bias/spice/CELL.sp | the subcircuit of the cell's bias deck, which signoff/bias.toml simulates |
+| build/reports/bias_CORNER.md | leakage against bias of every cell and state, a plot per cell, the bias of least leakage, the least-leakage state at each bias and the share of the wells |
+| build/search/DESIGN/CORNER/bias/report.md | the standby-vector search at every bias point on the netlist mapped at the corner, each whole-design op from the bias decks' subcircuits |
+
+build/reports/bias_search.md gathers the searches, and doc/bias.md is a committed summary of
+one run. `make check` also runs `signoff run signoff/bias.toml`, which simulates each cell from
+its bias deck's subcircuit and judges the library at the largest bias of each standby corner.
+`make lists` writes it from corners.toml, and the other bias points stand on signoff/pending.
 
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of

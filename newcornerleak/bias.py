@@ -432,8 +432,11 @@ def report_lines(corner, volts, cells, zero, figures):
                      + " | ".join(least_state(records[v]) for v in volts) + " |")
     lines += ["", "## 3 Well current", "",
               "The share of the summed leakage of all states of each cell that the two well "
-              "sources deliver is listed in the following table in %. The rest is delivered "
-              "by VDD and the inputs.", "", head + " | largest state share |", rule + "---:|"]
+              "sources deliver is listed in the following table in %, with the largest share "
+              "of one state. The rest is delivered by VDD and the inputs. A share above 100 % "
+              "means that VDD takes in part of the n-well current, which reaches it through "
+              "the sources of the PMOS devices.", "", head + " | largest state share |",
+              rule + "---:|"]
     for cell, records in cells:
         shares  = [100 * well_share(records[v]) for v in volts]
         largest = max(((100 * well_power(record) / record["power"], value, state)

@@ -60,9 +60,15 @@ def renamed(path, name):
 
 # ---- reading every library -------------------------------------------
 
-def test_every_written_library_reads_clean(tmp_path):
-    per_cell = sorted((BUILD / "lib").glob("*/*.lib"))
-    merged   = sorted((BUILD / "lib").glob("newcornerleak_*.lib"))
+# A library at a bias point has the wells as pg_pins, which the unbiased
+# library of the same cell lacks, so OpenSTA warns when both are read in one
+# run (Warning 1110). Each kind is read in a run of its own, as make reads them.
+@pytest.mark.parametrize("biased", [False, True], ids=["unbiased", "biased"])
+def test_every_written_library_reads_clean(tmp_path, biased):
+    per_cell = [path for path in sorted((BUILD / "lib").glob("*/*.lib"))
+                if ("_rbb" in path.parent.name) == biased]
+    merged   = [path for path in sorted((BUILD / "lib").glob("newcornerleak_*.lib"))
+                if ("_rbb" in path.name) == biased]
     if not per_cell or not merged:
         pytest.fail("build/lib lacks per-cell or merged libraries; run make before the tests")
     libs   = per_cell + merged

@@ -582,6 +582,11 @@ The figures of rows V4 and D1 to D5 come from the run of ``newcornerleak ranking
 ``tests/test_ranking_documents.py`` at the same commit. The figures of the ranking before rows
 D1 to D3 were fixed come from the same build ranked at commit 63e09e1.
 
+The figures of row V2 come from the bias records of sg13g2_inv_8 at standby_typ
+(build/bias/standby_typ/sg13g2_inv_8.json) and the unbiased records of the same cell and
+corner, both of the run of ``make bias`` named in the introduction of the reverse body-bias
+study results.
+
 The figures of row S1 come from the records that ``.ci/run`` wrote on a clean clone of commit
 9c201f4 on this machine (build/records/typ_1p20V_25C/sg13g2_nand4_1.json), the run that the data
 sheet names. The figures of rows B6 and B7 come from the tests named in those rows, run at the

@@ -94,7 +94,7 @@ following table.
 
 | product | content |
 |---|---|
-| build/bias/CORNER/CELL.json | every state at every bias point, one command a cell and corner; the zero-bias records must equal the unbiased ones within the acceptance bound |
+| build/bias/CORNER/CELL.json | every state at every bias point, one command a cell and corner. The zero-bias records must equal the unbiased ones within the acceptance bound. |
 | build/lib/newcornerleak_CORNER_rbb0p4.lib | the merged library at a bias point above zero (here 0.4 V), with VNW and VPW as pg_pin groups, read back against the records, read by OpenSTA and mapped by Yosys |
 | build/bias/spice/CELL.sp | the subcircuit of the cell's bias deck, which signoff/bias.toml simulates |
 | build/reports/bias_CORNER.md | leakage against bias of every cell and state, a plot per cell, the bias of least leakage, the least-leakage state at each bias and the share of the wells |

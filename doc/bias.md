@@ -10,11 +10,11 @@ all nineteen cells and their 154 states. The model files limit |VGB|, |VDB| and 
 which ngspice does not check, so the package refuses a bias whose VDD + Vb passes it (0.70 V at
 0.90 V, 0.61 V at 0.99 V).
 
-Every figure below comes from one run: `make bias JOBS=2` at commit 103befc, pinned to two
-cores, after `make all` had built everything else at that commit (only documents were
-edited beside it, so the reports say "with uncommitted changes") (build/reports/bias_CORNER.md,
-build/search/DESIGN/CORNER/bias/report.md and build/reports/bias_search.md of that run).
-Leakage is in pW.
+Every figure below comes from one run of `make bias JOBS=2` at commit 103befc, pinned to two
+cores, after `make all` had built everything else at that commit. Only documents were edited
+beside that commit, which is why the reports of the run say "with uncommitted changes". Those
+reports are build/reports/bias_CORNER.md, build/search/DESIGN/CORNER/bias/report.md and
+build/reports/bias_search.md. Leakage is in pW.
 
 ## 1 Cells at standby_typ and standby_hot
 
@@ -46,8 +46,9 @@ in the following table.
 
 Every cell leaks least at the largest bias, 0.6 V, at both corners. The reduction at 0.4 V is
 37 % to 68 % at standby_typ and 63 % to 75 % at standby_hot. The stacked cells gain least at
-standby_typ (sg13g2_nand4_1 37 %, sg13g2_nor4_2 47 %), because gate current, which reverse bias
-does not cut, is a larger part of their leakage there.
+standby_typ (sg13g2_nand4_1 37 %, sg13g2_nor4_2 47 %). Their leakage there is mostly gate
+current, which reverse bias does not cut (row V4 of the design review gives 23.5 of 24.6 pW
+for sg13g2_nand4_1 in state 0000).
 
 ## 2 Cells at standby_cold and standby_worst
 
@@ -163,8 +164,10 @@ themselves are listed in each design's report.
 | gcd | standby_worst | 2617184.7 | 1806996.8 (12) | 1298423.2 (12) | 970067.3 (14) | 754593.8 (14) | 611389.3 (12) | 515355.8 (12) |
 
 The best vector moves with the bias. On gcd at standby_typ it differs from the 0 V answer in
-17 bits at 0.1 V and 39 bits at 0.6 V. At standby_cold the bias buys 12 % on gcd and 12 % on
-sensor_ctrl at 0.6 V.
+17 bits at 0.1 V and 39 bits at 0.6 V. Kept at 0.6 V, the reordered netlist and vector found
+at 0 V leak 15.4 % more than the 0.6 V answer on sensor_ctrl and 7.4 % more on gcd at
+standby_typ, and 0 % to 2.7 % more at the other corners. At standby_cold 0.6 V of bias buys about 12 % on both
+designs.
 
 ## 6 Checks
 
@@ -172,7 +175,7 @@ The checks of the study and their results are listed in the following table.
 
 | check | bound | result |
 |---|---|---|
-| zero-bias records against the unbiased records, every cell and corner | 1e-3 relative or 10 fW | largest 6.1e-6 relative (sg13g2_xor2_1, state 11, standby_cold) |
+| total leakage of every state at 0 V in the bias deck against the unbiased record, 154 states at 4 corners | 1e-3 relative or 10 fW | largest 6.1e-6 relative (sg13g2_xor2_1, state 11, standby_cold) |
 | records with the wells, KCL, total and device power | 1e-3 relative or 10 fA, 10 fW | 4,312 records accepted |
 | sg13g2_inv_8 at standby_hot, 0.4 V, against a hand-written deck with its bulks brought out | 1e-4 relative | equal to the printed digits in both states |
 | bias limit at 0.90 V | 0.70 V passes, 0.701 V is refused | as bounded |

@@ -14,7 +14,7 @@ The project is driven by make. A user needs the two commands of the following ta
 | command | effect |
 |---|---|
 | `make` | installs the package into `.venv`, characterises every built cell at every built corner, fits the leakage model and writes build/lib/ and build/reports/ |
-| `make check` | runs `make`, the tests, the project's own checks and `signoff run signoff/newcornerleak.toml` whole |
+| `make check` | runs `make`, the tests, the project's own checks, `signoff run signoff/newcornerleak.toml` whole and `signoff run signoff/bias.toml` whole |
 
 The test command of the project is `make check`. The targets `make libs` (the merged
 libraries), `make written` (every written library against its records) and `make validate` (the
@@ -128,7 +128,7 @@ another kit.
 ## 3 Sign-off
 
 signoff is a tool that the project needs, and it is the project's sign-off. Only the last line
-`SIGNOFF PASS` of a whole run is signed off. `SIGNOFF OPEN` means that every failing item stands
+`SIGNOFF PASS` of a whole run of each configuration is signed off. `SIGNOFF OPEN` means that every failing item stands
 on signoff/pending, which lists every cell, corner, check, study and fault of the design that is
 not built yet, each with its reason. No release is made while that list holds a row.
 

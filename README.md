@@ -128,9 +128,10 @@ another kit.
 ## 3 Sign-off
 
 signoff is a tool that the project needs, and it is the project's sign-off. Only the last line
-`SIGNOFF PASS` of a whole run of each configuration is signed off. `SIGNOFF OPEN` means that every failing item stands
-on signoff/pending, which lists every cell, corner, check, study and fault of the design that is
-not built yet, each with its reason. No release is made while that list holds a row.
+`SIGNOFF PASS` of a whole run of each configuration is signed off. `SIGNOFF OPEN` means that
+every failing item stands on signoff/pending, which lists every cell, corner, check, study and
+fault of the design that is not built yet, each with its reason. No release is made while that
+list holds a row.
 
 ## 4 Simulator binding
 

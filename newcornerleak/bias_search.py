@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import math
 import resource
 import shlex
 import sys
@@ -123,16 +124,26 @@ def search_point(kit, point, paths, cells, command):
             "inputs": plan["inputs"]}
 
 
+def _watts(value, what):
+    """A leakage read back from a file must be a finite positive number."""
+    if not (isinstance(value, float) and math.isfinite(value) and value > 0.0):
+        raise search.SearchError(f"{what} is {value!r}, not a finite positive leakage")
+    return value
+
+
 def zero_point(paths):
     """The figures of the unbiased search of the corner, which make has run already."""
-    result = files.read_json(paths.zero / "result.json", "search result")
+    path   = paths.zero / "result.json"
+    result = files.read_json(path, "search result")
     plan   = search._plan(paths.zero / "plan.json")
     try:
-        return {"volts": 0.0, "mapped": result["mapped"], "reordered": result["reordered"],
-                "swaps": result["swaps"], "sta": result["sta"], "op": result["op"],
+        _watts(result["sta"], f"{path}: sta")
+        _watts(result["op"]["watts"], f"{path}: op watts")
+        return {"volts": 0.0, "mapped": plan["mapped"], "reordered": plan["reordered"],
+                "swaps": len(plan["swaps"]), "sta": result["sta"], "op": result["op"],
                 "seconds": {}, "inputs": plan["inputs"]}
     except (KeyError, TypeError) as error:
-        raise search.SearchError(f"{paths.zero / 'result.json'}: lacks {error}") from None
+        raise search.SearchError(f"{path}: lacks {error}") from None
 
 
 # ---- across bias points ----------------------------------------------
@@ -311,11 +322,12 @@ def cmd_run(args):
 def cmd_summary(args):
     table   = corners.load(args.table)
     kit     = pdk.locate(table.kit)
-    results = {}
+    results, path_of = {}, {}
     for path in args.results:
         result = files.read_json(path, "bias search result")
         try:
             results.setdefault(result["design"], {})[result["corner"]] = result
+            path_of[result["design"], result["corner"]] = path
         except (KeyError, TypeError):
             raise search.SearchError(f"{path}: names no design and corner") from None
     lines = ["# Standby-vector search with reverse body bias", "",
@@ -342,6 +354,10 @@ def cmd_summary(args):
                     lines += ["| corner | " + " | ".join(f"{v} V" for v in volts)
                               + " | largest op agreement | process-s |",
                               "|---|" + "---:|" * (len(volts) + 2)]
+                for v in volts:
+                    for what, value in (("op", points[v]["op"]["watts"]),
+                                        ("search", points[v]["reordered"]["watts"])):
+                        _watts(value, f"{path_of[design, corner]}: {what} at {v} V")
                 worst = max(abs(points[v]["op"]["watts"] - points[v]["reordered"]["watts"])
                             / points[v]["reordered"]["watts"] for v in volts)
                 lines.append(f"| {corner} | "

@@ -2,6 +2,7 @@
 # test_bias_search.py  whole-design op and search at a bias point
 # ======================================================================
 
+import json
 import re
 import shutil
 
@@ -124,3 +125,30 @@ def test_every_bias_search_report_says_it_is_a_simulation_study(design):
                                   "standby_worst"])
 def test_every_corner_report_says_it_is_a_simulation_study(name):
     assert bias.CAVEAT in built(BUILD / "reports" / f"bias_{name}.md").read_text()
+
+
+# ---- results read back -----------------------------------------------
+
+@pytest.mark.parametrize("value", [None, float("nan"), -1e-12, "1e-9"])
+def test_garbled_leakage_of_a_result_fails(value):
+    with pytest.raises(search.SearchError, match="not a finite positive leakage"):
+        bias_search._watts(value, "result.json: op watts")
+
+
+def test_summary_of_a_garbled_result_fails(tmp_path):
+    source = built(BUILD / "search" / "sensor_ctrl" / "standby_typ" / "bias" / "result.json")
+    data   = json.loads(source.read_text())
+    data["points"]["0.4"]["op"]["watts"] = float("nan")
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(data))
+    assert bias_search.main(["summary", "--out", str(tmp_path / "summary.md"), str(path)]) == 1
+    assert not (tmp_path / "summary.md").exists()
+
+
+def test_summary_of_the_built_results_names_every_design(tmp_path):
+    results = [str(built(BUILD / "search" / d / k / "bias" / "result.json"))
+               for d in DESIGNS for k in ("standby_typ", "standby_hot")]
+    out = tmp_path / "summary.md"
+    assert bias_search.main(["summary", "--out", str(out)] + results) == 0
+    text = out.read_text()
+    assert bias.CAVEAT in text and "## 1 sensor_ctrl" in text and "## 2 gcd" in text

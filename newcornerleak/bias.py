@@ -17,16 +17,16 @@ from . import records as files
 # Each well source holds the bulks of one polarity, which the kit ties to a rail.
 WELLS  = {"VNW": "p", "VPW": "n"}
 RAILS  = {"p": netlist.SUPPLY, "n": netlist.GROUND}
-KINDS  = {"VNW": "nwell", "VPW": "pwell"}
 
 # The model files give these limits for every low-voltage device, and
-# ngspice does not check them.
-LIMIT_FILE = "sg13g2_moslv_parm.lib"
-LIMIT_KEYS = ("VGB_MAX", "VDB_MAX", "VSB_MAX")
+# ngspice does not check them. A bias that reaches the limit exactly passes,
+# so the slack only absorbs the rounding of VDD + Vb (0.99 + 0.61).
+LIMIT_FILE  = "sg13g2_moslv_parm.lib"
+LIMIT_KEYS  = ("VGB_MAX", "VDB_MAX", "VSB_MAX")
 LIMIT_SLACK = 1e-9
 
-# The acceptance bound of section 4.4, to which the zero-bias records must
-# equal the unbiased ones.
+# The acceptance bound of the record checks, to which the zero-bias records
+# must equal the unbiased ones.
 ZERO_RELATIVE = simulator.REL_BOUND
 ZERO_FLOOR    = simulator.POWER_FLOOR
 

@@ -376,9 +376,11 @@ def plot(path, cell, corner, volts, records):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # Twenty colours, then the same colours dotted, so no two states look alike.
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for state in cell.states():
+    for index, state in enumerate(cell.states()):
         axes.plot(volts, [records[value][state]["power"] * 1e12 for value in volts],
+                  color=plt.cm.tab20(index % 20), linestyle="-" if index < 20 else ":",
                   marker="o", markersize=3, linewidth=1, label=state)
     axes.plot(volts, [mean_power(records[value]) * 1e12 for value in volts], color="black",
               linewidth=2, linestyle="--", label="mean")

@@ -177,14 +177,14 @@ The checks of the study and their results are listed in the following table.
 |---|---|---|
 | total leakage of every state at 0 V in the bias deck against the unbiased record, 154 states at 4 corners | 1e-3 relative or 10 fW | largest 6.1e-6 relative (sg13g2_xor2_1, state 11, standby_cold) |
 | records with the wells, KCL, total and device power | 1e-3 relative or 10 fA, 10 fW | 4,312 records accepted |
-| sg13g2_inv_8 at standby_hot, 0.4 V, against a hand-written deck with its bulks brought out | 1e-4 relative | equal to the printed digits in both states |
+| sg13g2_inv_8 at standby_hot, 0.4 V, against a hand-written deck with its bulks brought out | 1e-4 relative | equal to the 15 printed digits in both states |
 | bias limit at 0.90 V | 0.70 V passes, 0.701 V is refused | as bounded |
 | 24 bias libraries read back against their records | 1e-4 relative | pass |
 | OpenSTA read of the 24 bias libraries | no warning | pass |
 | Yosys mapping of both designs onto every bias library | same netlist as the corner's | 48 of 48 equal |
 | whole-design op from the bias subcircuits against the search's sum (48 searches) | 0.1 % | largest +1.8e-4 (gcd, standby_worst, 0.1 V) |
-| signoff/bias.toml, the 0.6 V library of each standby corner | signoff's own | SIGNOFF_CI |
-| planted fault: VNW left out of the power sum | must fail | caught |
+| signoff/bias.toml, the 0.6 V library of each standby corner | signoff's own | SIGNOFF PASS in the CI run of commit 1c25d3d (liberty 244, logic 76 and arcs 272 items) |
+| planted fault: VNW left out of the power sum | must fail | caught in the CI run's signoff faults |
 
 The whole-design op of row V2 of the design review takes every instance from the subcircuit of
 its cell's bias deck. Taken from the kit's subcircuits, which tie the bulks to the rails, the op
@@ -207,9 +207,9 @@ A&B: 20.27 pW in the library, 71.57 pW in signoff's ngspice), so the check sees 
 The planted fault (tests/faults/vnw_left_out_of_power.patch) leaves VNW out of the power sum of
 a record and of its checks. With the records of the cache, `make
 build/bias/standby_hot/sg13g2_inv_8.json` fails because a stored total is not the power that
-its source currents deliver. With the cache removed, the records solved afresh fail the
-device-power check (8.47e-10 W of device power against 7.42e-10 W from the sources for state 1
-at 0.4 V).
+its source currents deliver. In a trial made by hand on a copy with the cache file of that deck
+removed, the records solved afresh failed the device-power check (8.47e-10 W of device power
+against 7.42e-10 W from the sources for state 1 at 0.4 V).
 
 ## 7 Times
 
@@ -231,6 +231,13 @@ commands (90 to 147 process-s a corner), the six whole-design ops took 45 to 54 
 the programs with their library reads 37 to 92. The reordered programs of gcd at standby_cold
 took 9.6 to 15.8 s each.
 
+`.ci/run` on a clean clone of commit 1c25d3d with an empty HOME, held to two cores by
+`taskset`, took 2721 s and passed, with both signoff configurations at SIGNOFF PASS. The same
+script on main at commit 89dbe1d took 2297 s on this machine earlier the same day, so the study
+adds about 420 s to CI, and CI misses its 40 minutes (2400 s) by 321 s. The CI run spent 1336 s
+in `make`, 247 s in the tests, 1066 s in the signoff run of the project's configuration (936 s
+of it in its seven faults, 6 s in the fault of this study) and 70 s in signoff/bias.toml.
+
 ## 8 Limits
 
 The study is a simulation. Cells with reverse body bias need wells and substrate that the cell
@@ -242,11 +249,11 @@ an ON device at a few nV of Vds carries pA through about 1e-4 S. The unbiased de
 options, so their records and hashes are unchanged.
 
 The whole-design op at each bias point is one `ngspice -b` process on the reordered netlist of
-that point. Most of each gcd op is ngspice expanding the model subcircuit of every device (about
-5 s of 8.6 s), which one process per design and corner could share only across one netlist,
-and the reordered netlist differs at every bias point. A second op of gcd in one process after 3
-inputs were altered took about 13 s against 3.9 s for the first, because ngspice starts every
-op from the deck's nodesets.
+that point. In trials made by hand on the op deck of gcd at standby_typ, ngspice spent 4.7 s of
+8.6 s expanding the model subcircuit of every device, which one process per design and corner
+could share only across one netlist, and the reordered netlist differs at every bias point. In
+the same trials a second op in one process, after 3 inputs were altered, took about 13 s
+against 3.9 s for the first, as ngspice starts it from the deck's nodesets again.
 
 The leakage of flip-flops is left out, because the libraries hold no sequential cell. The cut
 of gcd at its flip-flops assumes that the sleep entry can load them with the vector. The timing

@@ -99,8 +99,12 @@ table at the six shipped corners. The cells have 154 input states in all.
      - Y = (!A&!B) | (A&B)
 
 The written libraries are build/lib/newcornerleak_CORNER.lib, one for each corner, and one file
-for each cell and corner under build/lib/CORNER/. The speed of the shared library and the studies
-of a later release stand on signoff/pending with their reasons.
+for each cell and corner under build/lib/CORNER/. Each bias point above zero of the reverse
+body-bias study has a library of its own at each standby corner
+(build/lib/newcornerleak_CORNER_rbb0p4.lib for 0.4 V), which comes from a simulation study only,
+because the kit's cells tie their wells to the rails and hold their own taps. The speed of the
+shared library, the budgets that are missed and the bias libraries that CI does not sign off
+stand on signoff/pending with their reasons.
 
 2 Measured accuracy
 ===================

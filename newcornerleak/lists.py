@@ -20,7 +20,10 @@ def make_text(table, source):
              ("FITTED",      built.fitted),
              ("CORNERS",     built.corners),
              ("KIT_CORNERS", built.shipped),
-             ("SECTIONS",    table.grid.sections)]
+             ("SECTIONS",    table.grid.sections),
+             ("BIAS_VOLTS",  [f"{v:g}" for v in table.bias.volts] if table.bias else []),
+             ("BIAS_POINTS", [corners.bias_label(v) for v in table.bias.points]
+                             if table.bias else [])]
     lines = [f"# Written by python -m newcornerleak.lists make from {source}; not edited.", ""]
     lines += [f"{name:<11} := {' '.join(values)}" for name, values in lists]
     return "\n".join(lines) + "\n"
@@ -49,7 +52,53 @@ def signoff_text(table, source):
     return "\n".join(lines) + "\n"
 
 
-TEXTS = {"make": make_text, "signoff": signoff_text}
+def bias_text(table, source):
+    """The signoff configuration of the library at the largest bias of each standby corner.
+
+    signoff simulates each cell from the subcircuit of its bias deck, with
+    VNW and VPW set from the corner's parameter vb. The other bias points
+    stand on signoff/pending, because signing off every point takes longer
+    than CI can give.
+    """
+    built = corners.built(table)
+    if table.bias is None:
+        raise corners.CornerError(f"{source}: no [bias] table of bias points")
+    lines = ["# " + "=" * 70,
+             "# bias.toml  signoff configuration of the libraries at each bias point",
+             "# " + "=" * 70,
+             "",
+             f"# Written by python -m newcornerleak.lists bias from {source}. The kit's cells",
+             "# tie their wells to the rails and hold their own taps, so these libraries come",
+             "# from a simulation study, and signoff simulates each cell from the subcircuit",
+             "# of its bias deck, whose bulks are the ports VNW and VPW. Each standby corner",
+             "# is signed off at its largest bias, and the other bias points stand on",
+             "# signoff/pending.",
+             "",
+             'kind = "models"',
+             f"kit  = {json.dumps(table.kit)}",
+             "",
+             "[library]",
+             f"cells   = {json.dumps(list(built.cells))}",
+             'netlist = "build/bias/spice/{cell}.sp"',
+             'bias    = {VNW = "vdd + vb", VPW = "-vb"}']
+    for name in built.corners:
+        corner = table.corners[name]
+        if corner.shipped:
+            continue
+        for volts in table.bias.points[-1:]:
+            point = f"{name}_{corners.bias_label(volts)}"
+            lines += ["",
+                      "[[corner]]",
+                      f"name    = {json.dumps(point)}",
+                      f"process = {json.dumps(PROCESS[corner.models])}",
+                      f"vdd     = {json.dumps(corner.vdd)}",
+                      f"temp    = {json.dumps(corner.temp)}",
+                      f"params  = {{vb = {json.dumps(volts)}}}",
+                      f"lib     = {json.dumps([f'build/lib/newcornerleak_{point}.lib'])}"]
+    return "\n".join(lines) + "\n"
+
+
+TEXTS = {"make": make_text, "signoff": signoff_text, "bias": bias_text}
 
 
 # ---- command ---------------------------------------------------------

@@ -14,7 +14,7 @@ The project is driven by make. A user needs the two commands of the following ta
 | command | effect |
 |---|---|
 | `make` | installs the package into `.venv`, characterises every built cell at every built corner, fits the leakage model and writes build/lib/ and build/reports/ |
-| `make check` | runs `make`, the tests, the project's own checks and `signoff run signoff/newcornerleak.toml` whole |
+| `make check` | runs `make`, the tests, the project's own checks, `signoff run signoff/newcornerleak.toml` whole and `signoff run signoff/bias.toml` whole |
 
 The test command of the project is `make check`. The targets `make libs` (the merged
 libraries), `make written` (every written library against its records) and `make validate` (the
@@ -44,8 +44,8 @@ A corner or a cell is added as follows.
 1. A corner gets a `[corner.NAME]` table in corners.toml (`models`, `vdd`, `temp`, and `shipped`
    for a corner that the kit ships) and its name in `[build] corners`. A cell gets its kit name
    in `[build] cells`, and in `[build] fitted` if it needs a fitted model.
-2. `make lists` writes signoff/built.toml, which is committed with the table. A test fails while
-   the committed file differs from the table.
+2. `make lists` writes signoff/built.toml and signoff/bias.toml, which are committed with the
+   table. A test fails while a committed file differs from the table.
 3. `make check` builds and checks everything again. doc/min_max_states.md is then copied from
    build/reports/extremes.md, because a test compares the two.
 
@@ -83,6 +83,28 @@ build/reports/search.md gathers every design and corner, and doc/search.md is a 
 of one run. `make search-equiv` runs the equivalence proofs alone. A design of the user's own
 (`DESIGN_TOP=...`) is searched like the others.
 
+`make bias`, a step of `make`, runs the reverse body-bias study at every standby corner. The
+kit's cells tie their wells to the rails and hold their own taps, so the study is a simulation
+only, and every report and library of it says so. In a bias deck the bulk of every PMOS device
+moves to the source VNW at VDD + Vb and that of every NMOS device to VPW at -Vb, and both
+sources enter the total and every acceptance check. The bias points are the `[bias] volts` of
+corners.toml (0 to 0.6 V in steps of 0.1 V). A bias past the limit of 1.6 V that the kit's model
+files set for |VGB|, |VDB| and |VSB| (VDD + Vb) is refused. The products are listed in the
+following table.
+
+| product | content |
+|---|---|
+| build/bias/CORNER/CELL.json | every state at every bias point, one command a cell and corner. The zero-bias records must equal the unbiased ones within the acceptance bound. |
+| build/lib/newcornerleak_CORNER_rbb0p4.lib | the merged library at a bias point above zero (here 0.4 V), with VNW and VPW as pg_pin groups, read back against the records, read by OpenSTA and mapped by Yosys |
+| build/bias/spice/CELL.sp | the subcircuit of the cell's bias deck, which signoff/bias.toml simulates |
+| build/reports/bias_CORNER.md | leakage against bias of every cell and state, a plot per cell, the bias of least leakage, the least-leakage state at each bias and the share of the wells |
+| build/search/DESIGN/CORNER/bias/report.md | the standby-vector search at every bias point on the netlist mapped at the corner, each whole-design op from the bias decks' subcircuits |
+
+build/reports/bias_search.md gathers the searches, and doc/bias.md is a committed summary of
+one run. `make check` also runs `signoff run signoff/bias.toml`, which simulates each cell from
+its bias deck's subcircuit and judges the library at the largest bias of each standby corner.
+`make lists` writes it from corners.toml, and the other bias points stand on signoff/pending.
+
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of
 them changes, so a new kit or simulator rebuilds the libraries, while the cache in build/cache
@@ -106,9 +128,10 @@ another kit.
 ## 3 Sign-off
 
 signoff is a tool that the project needs, and it is the project's sign-off. Only the last line
-`SIGNOFF PASS` of a whole run is signed off. `SIGNOFF OPEN` means that every failing item stands
-on signoff/pending, which lists every cell, corner, check, study and fault of the design that is
-not built yet, each with its reason. No release is made while that list holds a row.
+`SIGNOFF PASS` of a whole run of each configuration is signed off. `SIGNOFF OPEN` means that
+every failing item stands on signoff/pending, which lists every cell, corner, check, study and
+fault of the design that is not built yet, each with its reason. No release is made while that
+list holds a row.
 
 ## 4 Simulator binding
 

@@ -15,7 +15,9 @@ PYTEST   := $(VENV)/bin/python -m pytest
 # ---- what is built ---------------------------------------------------
 
 # The cells, corners and model sections are named once, in corners.toml, and
-# read from there into a list file that make includes and remakes first.
+# read from there into a list file that make includes and remakes first. The
+# file also gives READS_COMMAND, the package files that each command reads,
+# from the imports of the package, which each product depends on.
 LISTS := $(BUILD)/lists.mk
 include $(LISTS)
 
@@ -24,7 +26,7 @@ include $(LISTS)
 STANDBY_CORNERS := $(filter-out $(KIT_CORNERS),$(CORNERS))
 BIAS_NAMES      := $(foreach k,$(STANDBY_CORNERS),$(foreach b,$(BIAS_POINTS),$(k)_$(b)))
 
-$(LISTS): corners.toml newcornerleak/corners.py newcornerleak/lists.py
+$(LISTS): corners.toml $(wildcard newcornerleak/*.py) $(wildcard decks/*.j2)
 	$(PYTHON) -m newcornerleak.lists make --out $@
 
 # The signoff configuration includes the same lists, which are committed.
@@ -35,7 +37,6 @@ lists: $(LISTS)
 
 # ---- products --------------------------------------------------------
 
-SOURCES  := $(wildcard newcornerleak/*.py) $(wildcard decks/*.j2) corners.toml
 STAMP    := $(BUILD)/stamp
 RECORDS  := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/records/$(k)/$(c).json))
 FLOORS   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(BUILD)/floor/$(k)/$(c).json))
@@ -82,29 +83,29 @@ FORCE:
 
 libs: $(MERGED)
 
-$(RECORDS): $(BUILD)/records/%.json: $(SOURCES) $(STAMP) $(VENV)/installed
+$(RECORDS): $(BUILD)/records/%.json: $(READS_characterise) $(STAMP) $(VENV)/installed
 	$(NCL) characterise --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 # The shipped header and functions are read once, because liberty-parser
 # takes about 1.3 s to import.
 FACTS    := $(BUILD)/kit/facts.json
 
-$(FACTS): $(SOURCES) $(STAMP) $(VENV)/installed
+$(FACTS): $(READS_kitfacts) $(STAMP) $(VENV)/installed
 	$(NCL) kitfacts --cells $(CELLS) --out $@
 
-$(LIBS): $(BUILD)/lib/%.lib: $(BUILD)/records/%.json $(FACTS) $(SOURCES) $(STAMP) \
+$(LIBS): $(BUILD)/lib/%.lib: $(BUILD)/records/%.json $(FACTS) $(READS_liberty) $(STAMP) \
          $(VENV)/installed
 	$(NCL) liberty --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 $(MERGED): $(BUILD)/lib/newcornerleak_%.lib: $$(foreach c,$$(CELLS),$$(BUILD)/lib/$$*/$$(c).lib) \
-           $(SOURCES) $(STAMP) $(VENV)/installed
+           $(READS_merge) $(STAMP) $(VENV)/installed
 	$(NCL) merge --corner $* --out $@ $(filter %.lib,$^)
 
 written: $(WRITTEN)
 
 $(WRITTEN): $(BUILD)/reports/written_%.md: $(BUILD)/lib/newcornerleak_%.lib \
             $$(foreach c,$$(CELLS),$$(BUILD)/lib/$$*/$$(c).lib $$(BUILD)/records/$$*/$$(c).json) \
-            $(SOURCES) $(STAMP) $(VENV)/installed
+            $(READS_written) $(STAMP) $(VENV)/installed
 	$(NCL) written --corner $* --cells $(CELLS)
 
 # ---- leakage split ---------------------------------------------------
@@ -113,24 +114,24 @@ split: $(SPLITS) $(CHECKED) $(EXTREMES)
 
 $(SPLITS): $(BUILD)/reports/split_%.md: \
            $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json $$(BUILD)/floor/$$*/$$(c).json) \
-           $(SOURCES) $(STAMP) $(VENV)/installed
+           $(READS_split) $(STAMP) $(VENV)/installed
 	$(NCL) split --corner $* --cells $(CELLS)
 
 # The read-back is a product of its own, so a report edited by hand is
 # newer than it and is read back, and fails, at every later make.
 $(CHECKED): $(BUILD)/reports/split_%.checked: $(BUILD)/reports/split_%.md \
            $$(foreach c,$$(CELLS),$$(BUILD)/records/$$*/$$(c).json $$(BUILD)/floor/$$*/$$(c).json) \
-           $(SOURCES) $(STAMP) $(VENV)/installed
+           $(READS_split_check) $(STAMP) $(VENV)/installed
 	$(NCL) split-check --corner $* --cells $(CELLS)
 
-$(EXTREMES): $(RECORDS) $(FLOORS) $(SOURCES) $(STAMP) $(VENV)/installed
+$(EXTREMES): $(RECORDS) $(FLOORS) $(READS_extremes) $(STAMP) $(VENV)/installed
 	$(NCL) extremes --corners $(CORNERS) --cells $(CELLS) --out $@
 
 # ---- state ranking ---------------------------------------------------
 
 # A cell whose predicted minimum misses the simulated one is a result, which
 # the command prints, not a failure.
-$(RANKING): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
+$(RANKING): $(RECORDS) $(READS_ranking) $(STAMP) $(VENV)/installed
 	$(NCL) ranking --corners $(CORNERS) --cells $(CELLS) --out $@
 
 # Every corner state solved again at abstol ten times smaller, for the
@@ -138,17 +139,17 @@ $(RANKING): $(RECORDS) $(SOURCES) $(STAMP) $(VENV)/installed
 # written with its reason and keeps the acceptance bound.
 floors: $(FLOORS)
 
-$(FLOORS): $(BUILD)/floor/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAMP) $(VENV)/installed
+$(FLOORS): $(BUILD)/floor/%.json: $(BUILD)/records/%.json $(READS_floor) $(STAMP) $(VENV)/installed
 	$(NCL) floor --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 # ---- fit grid and reference runs -------------------------------------
 
 models: $(GRIDS) $(BATCHES)
 
-$(GRIDS): $(BUILD)/grid/%.json: $(SOURCES) $(STAMP) $(VENV)/installed
+$(GRIDS): $(BUILD)/grid/%.json: $(READS_grid) $(STAMP) $(VENV)/installed
 	$(NCL) grid --cell $(notdir $*) --section $(patsubst %/,%,$(dir $*))
 
-$(BATCHES): $(BUILD)/batch/%.json: $(SOURCES) $(STAMP) $(VENV)/installed
+$(BATCHES): $(BUILD)/batch/%.json: $(READS_batch) $(STAMP) $(VENV)/installed
 	$(NCL) batch --cell $(notdir $*) --section $(patsubst %/,%,$(dir $*))
 
 # ---- own checks and reports ------------------------------------------
@@ -230,7 +231,7 @@ $(BUILD)/sta/$(1)_$(STANDBY).txt: $(BUILD)/synth/$(STANDBY)/$(1).json \
 
 $(BUILD)/sta/$(1)_$(STANDBY).md: $(BUILD)/sta/$(1)_$(STANDBY).txt \
            $(BUILD)/synth/$(STANDBY)/$(1).json $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
-           $(BUILD)/sta/$(1)_$(STANDBY).settings $(SOURCES) $(VENV)/installed
+           $(BUILD)/sta/$(1)_$(STANDBY).settings $(READS_standby) $(VENV)/installed
 	$(VENV)/bin/python -m newcornerleak.standby \
 	    --lib $(BUILD)/lib/newcornerleak_$(STANDBY).lib \
 	    --netlist $(BUILD)/synth/$(STANDBY)/$(1).json --sleep $$($(1)_SLEEP) --sta $$< \
@@ -267,7 +268,8 @@ SEARCH_REPORT  := $(BUILD)/reports/search.md
 
 define search_rules
 $(call search_files,$(1),plan.json): $(BUILD)/search/$(1)/%/plan.json: \
-           $(BUILD)/synth/%/$(1).json $(BUILD)/lib/newcornerleak_%.lib $(SOURCES) $(VENV)/installed
+           $(BUILD)/synth/%/$(1).json $(BUILD)/lib/newcornerleak_%.lib $(READS_search) \
+           $(VENV)/installed
 	$(SEARCH) solve --netlist $(BUILD)/synth/$$*/$(1).json \
 	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --corner $$* --out-dir $$(@D)
 
@@ -279,7 +281,8 @@ $(call search_files,$(1),reordered.json): $(BUILD)/search/$(1)/%/reordered.json:
 
 $(call search_files,$(1),equiv.json): $(BUILD)/search/$(1)/%/equiv.json: \
            $(BUILD)/search/$(1)/%/reordered.json $(BUILD)/synth/%/$(1).json \
-           $(BUILD)/lib/newcornerleak_%.lib synth/equiv.tcl $(SOURCES) $(VENV)/installed $(TOOLS)
+           $(BUILD)/lib/newcornerleak_%.lib synth/equiv.tcl $(READS_search) $(VENV)/installed \
+           $(TOOLS)
 	$(SEARCH) equiv --lib $(BUILD)/lib/newcornerleak_$$*.lib \
 	    --gold $(BUILD)/synth/$$*/$(1).v --gate $$(@D)/reordered.v --top $(1) --out $$@
 
@@ -291,7 +294,7 @@ $(call search_files,$(1),sta.txt): $(BUILD)/search/$(1)/%/sta.txt: \
 
 $(call search_files,$(1),op.json): $(BUILD)/search/$(1)/%/op.json: \
            $(BUILD)/search/$(1)/%/reordered.json $(BUILD)/lib/newcornerleak_%.lib \
-           $(SOURCES) $(STAMP) $(VENV)/installed
+           $(READS_search) $(STAMP) $(VENV)/installed
 	$(SEARCH) op --netlist $$(@D)/reordered.json --vector $$(@D)/vector.txt \
 	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --corner $$* --run-dir $$(@D)/op --out $$@
 
@@ -301,7 +304,7 @@ $(call search_files,$(1),result.json): $(BUILD)/search/$(1)/%/result.json: \
            $(BUILD)/search/$(1)/%/equiv.json $(BUILD)/search/$(1)/%/sta.txt \
            $(BUILD)/search/$(1)/%/op.json $(call search_files,$(1),plan.json) \
            $(call search_files,$(1),reordered.json) $(BUILD)/synth/%/$(1).json \
-           $(SEARCH_LIBS) $(SOURCES) $(STAMP) $(VENV)/installed
+           $(SEARCH_LIBS) $(READS_search) $(STAMP) $(VENV)/installed
 	$(SEARCH) report --corner $$* --netlist $(BUILD)/synth/$$*/$(1).json \
 	    --lib $(BUILD)/lib/newcornerleak_$$*.lib --cut $$($(1)_CUT) \
 	    --corner-dirs $(foreach k,$(SEARCH_CORNERS),$(k)=$(BUILD)/search/$(1)/$(k))
@@ -309,7 +312,7 @@ endef
 
 $(foreach d,$(DESIGNS),$(eval $(call search_rules,$(d))))
 
-$(SEARCH_REPORT): $(SEARCH_DONE) $(SOURCES) $(VENV)/installed
+$(SEARCH_REPORT): $(SEARCH_DONE) $(READS_search) $(VENV)/installed
 	$(SEARCH) summary --out $@ $(SEARCH_DONE)
 
 # The equivalence proofs alone, which the pin-swap fault of the signoff
@@ -335,7 +338,7 @@ DEPENDS       += $(BIAS_RECORDS:.json=.d)
 
 -include $(BIAS_RECORDS:.json=.d)
 
-$(BIAS_RECORDS): $(BUILD)/bias/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAMP) \
+$(BIAS_RECORDS): $(BUILD)/bias/%.json: $(BUILD)/records/%.json $(READS_bias) $(STAMP) \
            $(VENV)/installed
 	$(NCL) bias --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
@@ -343,7 +346,8 @@ $(BIAS_RECORDS): $(BUILD)/bias/%.json: $(BUILD)/records/%.json $(SOURCES) $(STAM
 # a corner and reads each merged library back against the records.
 define bias_lib_rules
 $(foreach b,$(BIAS_POINTS),$(BUILD)/lib/newcornerleak_$(1)_$(b).lib) &: \
-           $(foreach c,$(CELLS),$(BUILD)/bias/$(1)/$(c).json) $(SOURCES) $(STAMP) $(VENV)/installed
+           $(foreach c,$(CELLS),$(BUILD)/bias/$(1)/$(c).json) $(READS_bias_libs) $(STAMP) \
+           $(VENV)/installed
 	$(NCL) bias-libs --corner $(1) --cells $(CELLS)
 endef
 
@@ -351,14 +355,14 @@ $(foreach k,$(BIAS_CORNERS),$(eval $(call bias_lib_rules,$(k))))
 
 $(BIAS_REPORTS): $(BUILD)/reports/bias_%.md: \
            $$(foreach c,$$(CELLS),$$(BUILD)/bias/$$*/$$(c).json $$(BUILD)/records/$$*/$$(c).json) \
-           $(SOURCES) $(STAMP) $(VENV)/installed
+           $(READS_bias_report) $(STAMP) $(VENV)/installed
 	$(NCL) bias-report --corner $* --cells $(CELLS)
 
 # The subcircuits of the bias decks alone, which the signoff configuration of
 # the bias libraries simulates.
 BIAS_NETLISTS := $(foreach c,$(CELLS),$(BUILD)/bias/spice/$(c).sp)
 
-$(BIAS_NETLISTS) &: $(SOURCES) $(STAMP) $(VENV)/installed
+$(BIAS_NETLISTS) &: $(READS_bias_netlists) $(STAMP) $(VENV)/installed
 	$(NCL) bias-netlists --cells $(CELLS)
 
 $(BUILD)/sta/read_bias_libs.txt: $(BIAS_MERGED) sta/read_libs.tcl $(STA_COMMON) $(TOOLS)
@@ -382,13 +386,13 @@ $(foreach k,$(BIAS_CORNERS),$(BUILD)/search/$(1)/$(k)/bias/result.json): \
            $$$$(foreach b,$$$$(BIAS_POINTS),$$$$(BUILD)/lib/newcornerleak_$$$$*_$$$$(b).lib) \
            $$$$(foreach b,$$$$(BIAS_POINTS),$$$$(BUILD)/synth/$$$$*_$$$$(b)/$(1).json) \
            synth/reorder.tcl synth/equiv.tcl sta/standby_power.tcl $(STA_COMMON) \
-           $(SOURCES) $(STAMP) $(VENV)/installed $(TOOLS)
+           $(READS_bias_search) $(STAMP) $(VENV)/installed $(TOOLS)
 	$(BIAS_SEARCH) run --build $(BUILD) --design $(1) --corner $$* --cut $$($(1)_CUT)
 endef
 
 $(foreach d,$(DESIGNS),$(eval $(call bias_search_rules,$(d))))
 
-$(BIAS_SEARCH_REPORT): $(BIAS_SEARCH_DONE) $(SOURCES) $(VENV)/installed
+$(BIAS_SEARCH_REPORT): $(BIAS_SEARCH_DONE) $(READS_bias_search) $(VENV)/installed
 	$(BIAS_SEARCH) summary --out $@ $(BIAS_SEARCH_DONE)
 
 .PHONY: bias bias-records bias-libs bias-search

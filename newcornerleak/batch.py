@@ -10,7 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import cache
+from . import cache, errors
 from . import deck as decks
 from . import raw
 from . import simulator
@@ -19,7 +19,7 @@ MARK        = "newcornerleak"
 RAMP_VOLTS  = 0.05
 
 
-class BatchError(Exception):
+class BatchError(errors.Error):
     pass
 
 

@@ -8,17 +8,16 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import batch, netlist, simulator
+from . import batch, errors, netlist, simulator
 from . import deck as decks
 
 # ---- limits ----------------------------------------------------------
 
 RATIO_LIMIT = 50.0
 AGREEMENT   = simulator.REL_BOUND
-ROUNDS      = 5
 
 
-class BenchError(Exception):
+class BenchError(errors.Error):
     pass
 
 

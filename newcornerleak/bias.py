@@ -8,7 +8,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cache, corners, netlist, simulator
+from . import cache, corners, errors, netlist, simulator
 from . import deck as decks
 from . import records as files
 
@@ -31,7 +31,7 @@ ZERO_RELATIVE = simulator.REL_BOUND
 ZERO_FLOOR    = simulator.POWER_FLOOR
 
 
-class BiasError(Exception):
+class BiasError(errors.Error):
     pass
 
 

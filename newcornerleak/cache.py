@@ -8,10 +8,12 @@ import re
 import tempfile
 from pathlib import Path
 
+from . import errors
+
 FORMAT = 1
 
 
-class CacheError(Exception):
+class CacheError(errors.Error):
     pass
 
 

@@ -8,16 +8,13 @@ import json
 import sys
 from pathlib import Path
 
-from . import batch, bench, bias, cache, corners, floor, kit, liberty, merge, model, netlist, pdk
-from . import provenance, ranking, split, stacks
-from . import deck as decks
-from . import records as files
-from . import report, simulator
+from . import corners, errors, pdk
 
-BUILD = Path("build")
+BUILD        = Path("build")
+BENCH_ROUNDS = 5
 
 
-class StepError(Exception):
+class StepError(errors.Error):
     pass
 
 
@@ -30,6 +27,8 @@ def _setup(args):
 
 def simulate(the_kit, cell, deck, points, run_dir, cache_dir):
     """Records of every point, from the cache where it holds them."""
+    from . import cache, simulator
+
     check   = functools.partial(simulator.stored_problems, cell)
     cached  = cache.load(cache_dir, deck.hash, check)
     missing = [p for p in points
@@ -61,6 +60,9 @@ def _grid_section(table, section):
 
 def cmd_stamp(args):
     """Rewrite the stamp only when the kit or ngspice changed, so make rebuilds then only."""
+    from . import deck as decks
+    from . import records as files
+
     _, the_kit = _setup(args)
     path = Path(args.out)
     text = decks.stamp_text(the_kit)
@@ -73,6 +75,10 @@ def cmd_stamp(args):
 # ---- corner records and libraries ------------------------------------
 
 def cmd_characterise(args):
+    from . import cache, netlist, simulator
+    from . import deck as decks
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     cell   = netlist.load_cell(the_kit, args.cell)
@@ -99,6 +105,9 @@ def cmd_floor(args):
     A state that finds no solution there is written with ngspice's reason
     and keeps the acceptance bound as its floor. Any other error fails.
     """
+    from . import cache, floor, netlist
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     cell   = netlist.load_cell(the_kit, args.cell)
@@ -127,6 +136,9 @@ def cmd_floor(args):
 
 def cmd_kitfacts(args):
     """The shipped header and functions that every per-cell library step reads."""
+    from . import liberty
+    from . import records as files
+
     _, the_kit = _setup(args)
     facts = liberty.kit_facts(the_kit, args.cells)
     files.write_text(Path(args.out), json.dumps(facts, indent=1, sort_keys=True) + "\n")
@@ -134,6 +146,9 @@ def cmd_kitfacts(args):
 
 
 def cmd_liberty(args):
+    from . import liberty, netlist
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner  = table.corner(args.corner)
     cell    = netlist.load_cell(the_kit, args.cell)
@@ -145,6 +160,8 @@ def cmd_liberty(args):
 
 
 def cmd_merge(args):
+    from . import merge
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     out = merge.merge([Path(p) for p in args.files], corner, Path(args.out), the_kit)
@@ -153,6 +170,9 @@ def cmd_merge(args):
 
 def cmd_written(args):
     """Every written library of a corner against the records it was written from."""
+    from . import liberty, netlist, report
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     merged = files.merged_path(args.build, corner.name)
@@ -188,6 +208,9 @@ def cmd_bias(args):
     The zero-bias records must equal the corner's unbiased records within
     the acceptance bound.
     """
+    from . import bias, cache, netlist
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     volts  = _bias_volts(table)
@@ -225,6 +248,9 @@ def cmd_bias(args):
 
 def cmd_bias_netlists(args):
     """The subcircuit of each cell's bias deck, alone in a file, for signoff's netlist key."""
+    from . import bias, netlist
+    from . import records as files
+
     _, the_kit = _setup(args)
     folder = Path(args.build) / "bias" / "spice"
     for name in args.cells:
@@ -241,6 +267,9 @@ def cmd_bias_libs(args):
 
     Each merged library is read back against the records it was written from.
     """
+    from . import bias, liberty, merge, netlist
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner  = table.corner(args.corner)
     volts   = _bias_volts(table)
@@ -269,6 +298,9 @@ def cmd_bias_libs(args):
 
 def cmd_bias_report(args):
     """Leakage against bias of every cell and state at one corner, with a plot per cell."""
+    from . import bias, netlist, report
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner  = table.corner(args.corner)
     volts   = _bias_volts(table)
@@ -299,6 +331,10 @@ def cmd_bias_report(args):
 # ---- fit grid and reference runs -------------------------------------
 
 def cmd_grid(args):
+    from . import cache, netlist, simulator
+    from . import deck as decks
+    from . import records as files
+
     table, the_kit = _setup(args)
     _grid_section(table, args.section)
     cell = netlist.load_cell(the_kit, args.cell)
@@ -322,6 +358,10 @@ def cmd_grid(args):
 
 
 def cmd_batch(args):
+    from . import batch, cache, model, netlist
+    from . import deck as decks
+    from . import records as files
+
     table, the_kit = _setup(args)
     _grid_section(table, args.section)
     cell   = netlist.load_cell(the_kit, args.cell)
@@ -349,6 +389,9 @@ def cmd_batch(args):
 # ---- own checks ------------------------------------------------------
 
 def cmd_kit(args):
+    from . import kit, liberty, netlist, provenance, report
+    from . import records as files
+
     table, the_kit = _setup(args)
     corner = table.corner(args.corner)
     if not corner.shipped:
@@ -374,6 +417,9 @@ def _point_label(points):
 
 
 def cmd_validate(args):
+    from . import model, netlist, provenance, report, simulator
+    from . import records as files
+
     table, the_kit = _setup(args)
     section = _grid_section(table, args.section)
     grid    = table.grid
@@ -431,6 +477,9 @@ def _verdict(what, section, errors, worst):
 
 
 def cmd_report(args):
+    from . import netlist, report
+    from . import records as files
+
     table, the_kit = _setup(args)
     for corner_name in args.corners:
         corner = table.corner(corner_name)
@@ -445,6 +494,8 @@ def cmd_report(args):
 
 def cmd_bench(args):
     """Time per state of the shared library against one ngspice -b process per state."""
+    from . import bench
+
     table, the_kit = _setup(args)
     return bench.run(the_kit, table, args.cell, args.corner, args.rounds, args.build)
 
@@ -453,6 +504,9 @@ def cmd_bench(args):
 
 def _split_inputs(args, corner):
     """Records and floors of every cell at one corner."""
+    from . import floor, netlist
+    from . import records as files
+
     cells = []
     for name in args.cells:
         cell    = netlist.load_cell(args.kit, name)
@@ -467,6 +521,8 @@ def split_path(build, corner):
 
 def cmd_split(args):
     """Split report of one corner, from its records and floor files."""
+    from . import report, stacks
+
     table, args.kit = _setup(args)
     corner = table.corner(args.corner)
     cells  = [(cell, records, floors, stacks.table(cell, records))
@@ -481,6 +537,8 @@ def cmd_split_check(args):
     A report that disagrees is left in place, so every later make reads it
     back again until it is made anew.
     """
+    from . import report
+
     table, args.kit = _setup(args)
     corner = table.corner(args.corner)
     path   = split_path(args.build, corner)
@@ -500,6 +558,8 @@ def cmd_split_check(args):
 
 def cmd_extremes(args):
     """Least and greatest states of every cell at every corner."""
+    from . import report
+
     table, args.kit = _setup(args)
     corners = [(corner, _split_inputs(args, corner))
                for corner in (table.corner(name) for name in args.corners)]
@@ -512,6 +572,9 @@ def cmd_extremes(args):
 
 def cmd_ranking(args):
     """Predicted state order of every cell against its records at every corner."""
+    from . import netlist, ranking
+    from . import records as files
+
     table, the_kit = _setup(args)
     cells   = [netlist.load_cell(the_kit, name) for name in args.cells]
     corners = []
@@ -529,11 +592,9 @@ def cmd_ranking(args):
 
 # ---- entry -----------------------------------------------------------
 
-ERRORS = (StepError, files.RecordsError, corners.CornerError, pdk.KitError,
-          netlist.NetlistError, decks.DeckError, simulator.SimulationError, cache.CacheError,
-          liberty.LibertyError, merge.MergeError, kit.KitCompareError, model.ModelError,
-          batch.BatchError, bench.BenchError, split.SplitError, stacks.StackError,
-          ranking.RankingError, bias.BiasError)
+# Each command imports the modules it uses, so that it reads, and make ties
+# its products to, only those. Every error of the package is an errors.Error.
+ERRORS = (errors.Error,)
 
 COMMANDS = [
     ("stamp", cmd_stamp, "write the stamp of the kit and ngspice, only when they changed",
@@ -585,9 +646,9 @@ COMMANDS = [
     ("bench", cmd_bench, "time the shared library against one ngspice -b process per state",
      [("--cell", {"required": True, "help": "kit cell name, such as sg13g2_nand4_1"}),
       ("--corner", {"required": True, "help": "corner name of the corner table"}),
-      ("--rounds", {"type": int, "default": bench.ROUNDS,
+      ("--rounds", {"type": int, "default": BENCH_ROUNDS,
                     "help": f"rounds of every state with the shared library "
-                            f"(default: {bench.ROUNDS})"})]),
+                            f"(default: {BENCH_ROUNDS})"})]),
     ("split", cmd_split, "write the leakage split of one corner",
      [("--corner", {"required": True, "help": "corner name of the corner table"}),
       ("--cells", {"nargs": "+", "required": True, "help": "cells of the report"})]),

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pdk
+from . import errors, pdk
 
 SECTIONS   = ("mos_tt", "mos_ss", "mos_ff")
 TEMP_RANGE   = (-40.0, 125.0)
@@ -19,7 +19,7 @@ BUILD_KEYS    = {"cells", "fitted", "corners"}
 BIAS_KEYS     = {"volts"}
 
 
-class CornerError(Exception):
+class CornerError(errors.Error):
     pass
 
 

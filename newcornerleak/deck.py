@@ -13,6 +13,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import errors
+
 DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
 
 # Default abstol (1e-12 A) is as large as a stacked state's leakage at -40 C.
@@ -77,7 +79,7 @@ def probes(cell):
     return nodes + [name for group in devices for name in group]
 
 
-class DeckError(Exception):
+class DeckError(errors.Error):
     pass
 
 

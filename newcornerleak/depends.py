@@ -5,11 +5,13 @@
 import ast
 from pathlib import Path
 
+from . import errors
+
 PACKAGE = Path(__file__).resolve().parent
 NAME    = PACKAGE.name
 
 
-class DependsError(Exception):
+class DependsError(errors.Error):
     pass
 
 
@@ -77,7 +79,7 @@ def command_modules(command):
     name = "cmd_" + command.replace("-", "_")
     if name not in defined:
         raise DependsError(f"{PACKAGE / 'cli.py'}: has no function {name}")
-    direct = {"cli"}
+    direct = set()
     for node in tree.body:
         if isinstance(node, (ast.Import, ast.ImportFrom)):
             direct |= _imported(node)
@@ -89,14 +91,31 @@ def command_modules(command):
         seen.add(function)
         direct |= _imported(defined[function])
         waiting += sorted(_called(defined[function], defined) - seen)
-    return closure(direct)
+    return closure(direct) | {"cli"}
+
+
+def commands():
+    """The commands of the command line, one cmd_ function each."""
+    return [node.name[4:] for node in _tree("cli").body
+            if isinstance(node, ast.FunctionDef) and node.name.startswith("cmd_")]
+
+
+ENTRIES = ("standby", "search", "bias_search")
 
 
 def files(modules):
-    """The files of the modules, the package's own start files, and the deck templates
-    where a module renders them."""
+    """The files of the modules, the package's own start files, the corner table, and
+    the deck templates where a module renders them."""
     found = {"__init__", "__main__"} | set(modules)
     paths = sorted(PACKAGE / f"{module}.py" for module in found)
     if any("DECK_DIR" in (PACKAGE / f"{module}.py").read_text() for module in found):
         paths += sorted((PACKAGE.parent / "decks").glob("*.j2"))
+    paths.append(PACKAGE.parent / "corners.toml")
     return [path.relative_to(PACKAGE.parent).as_posix() for path in paths]
+
+
+def reads():
+    """The files that each command and each module run with python -m reads, by name."""
+    found = {command: files(command_modules(command)) for command in commands()}
+    found.update({module: files(closure({module})) for module in ENTRIES})
+    return found

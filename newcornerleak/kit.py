@@ -5,12 +5,12 @@
 import statistics
 from dataclasses import dataclass
 
-from . import liberty, netlist
+from . import errors, liberty, netlist
 
 MEDIAN_BOUND = 0.40
 
 
-class KitCompareError(Exception):
+class KitCompareError(errors.Error):
     pass
 
 

@@ -8,7 +8,7 @@ import math
 import re
 from pathlib import Path
 
-from . import netlist, provenance
+from . import errors, netlist, provenance
 from . import records as files
 
 HEADER_CORNER = "typ_1p20V_25C"
@@ -27,7 +27,7 @@ POWER_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0
 WELL_TYPES   = {"VNW": "nwell", "VPW": "pwell"}
 
 
-class LibertyError(Exception):
+class LibertyError(errors.Error):
     pass
 
 

@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import corners
+from . import corners, depends
 
 PROCESS = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff"}
 
@@ -26,6 +26,10 @@ def make_text(table, source):
                              if table.bias else [])]
     lines = [f"# Written by python -m newcornerleak.lists make from {source}; not edited.", ""]
     lines += [f"{name:<11} := {' '.join(values)}" for name, values in lists]
+
+    # The files that each step reads, from the imports of the package.
+    lines += ["", "# Files read by each command and by each module run with python -m."]
+    lines += [f"READS_{name} := {' '.join(paths)}" for name, paths in depends.reads().items()]
     return "\n".join(lines) + "\n"
 
 
@@ -128,7 +132,7 @@ def main(argv=None):
     try:
         text = TEXTS[args.kind](corners.load(args.table), args.table)
         changed = write(args.out, text)
-    except corners.CornerError as error:
+    except (corners.CornerError, depends.DependsError) as error:
         print(f"newcornerleak.lists: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -5,13 +5,13 @@
 import re
 from pathlib import Path
 
-from . import liberty, netlist, provenance
+from . import errors, liberty, netlist, provenance
 from . import records as files
 
 CONDITION_TOLERANCE = 1e-6
 
 
-class MergeError(Exception):
+class MergeError(errors.Error):
     pass
 
 

@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass
 
+from . import errors
 from .simulator import record_key
 
 KELVIN       = 273.15
@@ -12,7 +13,7 @@ REL_BOUND    = 0.05
 ABS_BOUND    = 1e-12
 
 
-class ModelError(Exception):
+class ModelError(errors.Error):
     pass
 
 

@@ -7,6 +7,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import errors
+
 SUPPLY   = "VDD"
 GROUND   = "VSS"
 RAILS    = (SUPPLY, GROUND)
@@ -17,7 +19,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-class NetlistError(Exception):
+class NetlistError(errors.Error):
     pass
 
 

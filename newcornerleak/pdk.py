@@ -6,11 +6,13 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import errors
+
 KIT_NAME = "ihp-sg13g2"
 STDCELL  = "sg13g2_stdcell"
 
 
-class KitError(Exception):
+class KitError(errors.Error):
     pass
 
 

@@ -6,11 +6,11 @@ import math
 import statistics
 from dataclasses import dataclass, field, replace
 
-from . import netlist, report, simulator, split, stacks
+from . import errors, netlist, report, simulator, split, stacks
 from .netlist import GROUND, SUPPLY
 
 
-class RankingError(Exception):
+class RankingError(errors.Error):
     pass
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import errors
+
 # ---- format ----------------------------------------------------------
 
 BINARY     = b"\nBinary:\n"
@@ -17,7 +19,7 @@ REQUIRED   = ("Plotname", "Flags", "No. Variables", "No. Points")
 DOUBLE     = np.dtype("<f8")
 
 
-class RawError(Exception):
+class RawError(errors.Error):
     pass
 
 

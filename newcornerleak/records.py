@@ -6,13 +6,13 @@ import contextlib
 import json
 from pathlib import Path
 
-from . import simulator
+from . import errors, simulator
 
 SLIM = ("state", "temp", "vdd", "power", "levels", "sources", "converged", "start", "solver",
         "abstol")
 
 
-class RecordsError(Exception):
+class RecordsError(errors.Error):
     pass
 
 

@@ -22,7 +22,7 @@ import numpy as np
 from scipy.optimize import Bounds, LinearConstraint, milp
 from scipy.sparse import csr_array
 
-from . import batch, bias, corners, liberty, pdk, provenance, simulator, standby
+from . import batch, bias, corners, errors, liberty, pdk, provenance, simulator, standby
 from . import deck as decks
 from . import netlist as kit_netlist
 from . import records as files
@@ -62,7 +62,7 @@ THESIS_GATE         = 0.26
 MARK = batch.MARK
 
 
-class SearchError(Exception):
+class SearchError(errors.Error):
     pass
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import errors
 from . import deck as decks
 from . import netlist
 
@@ -31,7 +32,7 @@ RAMP_VOLTS   = 0.05
 RAMP_DEGREES = 5.0
 
 
-class SimulationError(Exception):
+class SimulationError(errors.Error):
     pass
 
 

@@ -2,10 +2,10 @@
 # split.py  channel, gate and remaining parts of device power
 # ======================================================================
 
-from . import simulator
+from . import errors, simulator
 
 
-class SplitError(Exception):
+class SplitError(errors.Error):
     pass
 
 

@@ -6,6 +6,7 @@ import math
 import re
 from dataclasses import dataclass
 
+from . import errors
 from .netlist import GROUND, RAILS, SUPPLY
 
 # ---- networks and categories -----------------------------------------
@@ -26,7 +27,7 @@ CATEGORIES = {
 }
 
 
-class StackError(Exception):
+class StackError(errors.Error):
     pass
 
 

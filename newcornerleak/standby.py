@@ -11,13 +11,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import liberty, provenance
+from . import errors, liberty, provenance
 from . import records as files
 
 AGREEMENT = 1e-3
 
 
-class StandbyError(Exception):
+class StandbyError(errors.Error):
     pass
 
 

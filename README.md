@@ -22,7 +22,7 @@ fitted model at unseen points) are steps of `make`, which the fault entries of t
 configuration run alone. `make synth` maps the designs onto every merged
 library with Yosys, and `make sta` reads every written library in one OpenSTA run and compares
 the standby leakage that OpenSTA reports for each mapped design with the library's own values.
-`make floors` solves every corner state again with abstol ten times smaller
+`make floors`, a step of `make`, solves every corner state again with abstol ten times smaller
 (build/floor/CORNER/CELL.json), which gives the resolution floor of each part. A state that finds
 no solution there keeps the acceptance bound, and its floor file says why. `make split` writes the
 leakage split of every state at every corner with those floors (build/reports/split_CORNER.md),
@@ -32,8 +32,8 @@ the least and greatest states of every cell (build/reports/extremes.md, of which
 doc/min_max_states.md is a committed copy). `make` also ranks the states of every cell from its
 netlist alone (build/reports/ranking.md) and prints each cell whose predicted minimum misses the
 simulated one, and each whose predicted minimum has a larger gate part than channel part, where
-no netlist-only order can be right. `make bench` times the shared library against one `ngspice -b` process per state.
-It is not a step of `make`, because it measures time.
+no netlist-only order can be right. `make bench` times the shared library against one
+`ngspice -b` process per state. It is not a step of `make`, because it measures time.
 
 The corners, the fit grid and what is built are defined once, in corners.toml. Its `[build]`
 table names the built cells, the fitted cells (which also get the fit grid and the unseen-point
@@ -108,7 +108,10 @@ its bias deck's subcircuit and judges the library at the largest bias of each st
 Every product of make depends on build/stamp, which holds the fingerprint of the kit's model,
 OSDI, netlist, LEF and Liberty files and of ngspice. The stamp is rewritten only when one of
 them changes, so a new kit or simulator rebuilds the libraries, while the cache in build/cache
-still saves every run whose deck is unchanged.
+still saves every run whose deck is unchanged. Each product also depends on the package files
+that its command reads. Each command imports the modules it uses, and build/lists.mk gives
+their files, found from the package's imports, as READS_COMMAND, so a change to the Liberty
+writer remakes the libraries but not the records.
 
 ## 2 Tools
 
@@ -151,6 +154,6 @@ The repository is laid out as follows.
 | corners.toml | corner table, fit grid, and the built cells and corners |
 | signoff/ | signoff configuration, its built lists (written by `make lists`) and the pending list |
 | synth/, sta/ | the Yosys mapping script and the OpenSTA Tcl |
-| tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |
+| tests/ | unit tests, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (planted bugs) |
 | doc/ | the data sheet, the design review table and run summaries |
 | .ci/run | the CI script |

@@ -354,13 +354,19 @@ largest error is named beside it.
    * - standby leakage of sensor_ctrl at standby_hot (27 cells), OpenSTA against the hand sum
      - 15204.3764 pW against 15204.3771 pW
      - 1e-3 relative
-   * - standby leakage of gcd at standby_hot (236 cells), OpenSTA against the hand sum
-     - 124766.2027 pW against 124766.2057 pW
+   * - standby leakage of gcd at standby_hot (216 cells, the run of commit 37baf1a), OpenSTA
+       against the hand sum
+     - 112015.5488 pW against 112015.5141 pW
      - 1e-3 relative
 
 Five of the six largest state errors fall on state 00100 of sg13g2_a221oi_1, one of the seven
 states that share the value of the kit's sum-of-products group for that cell. The sixth is state
 1110 of sg13g2_nand4_1, its least-leaking state, 9.7 pW below the kit's value.
+
+The gcd row comes from the ``make`` step of ``.ci/run`` on a clean clone of commit 37baf1a on
+2026-12-21, with the library of 67 cells (eight cores, an empty HOME and no TERM). The row
+above it was made again by that run with the same figures. The other rows are of the library
+of nineteen cells.
 
 The mos_ss section has no fit, because no standby corner uses it. Its two shipped corners are
 compared with the kit only.
@@ -375,34 +381,19 @@ cut at its flip-flops before mapping (Yosys ``dfflegalize``, then ``expose -ever
 each Q becomes an input and each D an output. The cut assumes that the sleep entry can load the
 flip-flops, and their own leakage is left out, because the libraries hold no sequential cell.
 Every corner gives the same netlists, because the libraries hold no timing and the areas are
-the kit's. The cells of each design mapped onto the standby_hot library in the CI run of section
-2 are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 15 55
-
-   * - design
-     - cells
-     - by cell
-   * - sensor_ctrl
-     - 27
-     - a21oi_1 3, a221oi_1 1, a22oi_1 2, and2_1 2, inv_1 4, mux2_1 1, nand2_1 1, nand2b_1 4,
-       nor2_1 3, o21ai_1 2, xnor2_1 2, xor2_1 2
-   * - gcd
-     - 236
-     - a21oi_1 7, a221oi_1 3, a22oi_1 30, and2_1 4, inv_1 21, mux2_1 16, nand2_1 22,
-       nand2b_1 18, nand3_1 2, nand4_1 16, nor2_1 26, nor2b_1 13, nor3_1 10, o21ai_1 27,
-       xnor2_1 14, xor2_1 7
+the kit's. The cells of each design mapped onto the standby_hot library are listed in section 1
+of the standby-vector search results. The run of commit 37baf1a named in section 2 mapped the
+same cells in the same counts.
 
 sta/standby_power.tcl reads each mapped netlist with the standby_hot library, sets the sleep
 vector of tests/cases/sensor_ctrl_sleep.txt or tests/cases/gcd_sleep.txt with
 set_case_analysis, and prints the leakage of report_power. The hand sum reads the same netlist
 as Yosys JSON and the library with liberty-parser. OpenSTA takes the value of the ``when`` group
-that each cell's inputs select, and cell_leakage_power only where no state is set. Note that
-OpenSTA stores Liberty values in single precision, so its total differs from the hand sum by
-about 2e-7. sg13g2_inv_8, sg13g2_nor4_2 and sg13g2_buf_1 are not used by either mapped design,
-so their values are not compared there.
+that each cell's inputs select, and cell_leakage_power only where no state is set. A disabled
+three-state cell is the exception (section 2.5), and neither mapped design places one. Note
+that OpenSTA stores Liberty values in single precision, so its total differs from the hand sum
+by less than 1e-6 relative. Only the 17 cells of the search results' table are placed, so the
+values of the other 50 cells of the library are not compared there.
 
 2.2 Speed of the shared library
 -------------------------------
@@ -869,11 +860,15 @@ file whose three_state differs from the netlist's.
 A disabled output is held at each rail by an ideal source, whose power is counted in the
 state's total like an input's, because a bus in a block is always held. A floating output is no
 state of the library. Each cell therefore has six states: two enabled states and four disabled
-states, and every ``when`` names Z at its level, as the kit's sg13g2_einvn_2 does
-("A&TE_B&!Z"). The source is in the deck for every state, so that one deck serves all six. In an
-enabled state it holds Z at the level that the cell drives. The held output's source enters the
+states, and every ``when`` names Z at its level, as the kit's enabled groups of sg13g2_einvn_2
+do ("A&!TE_B&!Z"). The source is in the deck for every state, so that one deck serves all six. In
+an enabled state it holds Z at the level that the cell drives. The held output's source enters the
 KCL sum at Z and the power sum of every record, and the comment of each library says how its
 disabled states are defined.
+
+OpenSTA gives a disabled output no level from its bus, so it takes cell_leakage_power for a
+disabled three-state cell unless set_case_analysis also sets that cell's Z pin. The level set
+on Z must be the level that the bus holds.
 
 The records of the six cells at typ_1p20V_25C are listed in the following table, in pW. They
 come from the ``make all`` run (JOBS=2, two cores of this machine) whose libraries and reports

@@ -307,9 +307,10 @@ shared library and the budgets that are missed stand on signoff/pending with the
 
 The figures in the following table were made by ``.ci/run`` on a clean clone of commit
 89dbe1d on 2026-12-20, with an empty HOME and no TERM, held to two cores of this machine by
-``taskset`` (2297 s in all, while other work ran on the other cores). The bounds are the
-design's. The kit median is taken over every state of all nineteen cells, and the state of
-largest error is named beside it.
+``taskset`` (2297 s in all, while other work ran on the other cores). The gcd row is the
+exception, and its run is named below the table. The bounds are the design's. The kit median
+is taken over every state of all nineteen cells, and the state of largest error is named beside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +365,9 @@ states that share the value of the kit's sum-of-products group for that cell. Th
 1110 of sg13g2_nand4_1, its least-leaking state, 9.7 pW below the kit's value.
 
 The gcd row comes from the ``make`` step of ``.ci/run`` on a clean clone of commit 37baf1a on
-2026-12-21, with the library of 67 cells (eight cores, an empty HOME and no TERM). The row
-above it was made again by that run with the same figures. The other rows are of the library
-of nineteen cells.
+2026-12-21, with the library of 67 cells (eight cores, an empty HOME and no TERM). That run
+gave the figures of the sensor_ctrl row again. The other rows are of the library of nineteen
+cells.
 
 The mos_ss section has no fit, because no standby corner uses it. Its two shipped corners are
 compared with the kit only.
